@@ -1,0 +1,30 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/mobra.toml
+JOBS ?= 6
+
+PROGRAMS := pattern checkerboard read_access power leakage wake droop
+STIMULUS := $(PROGRAMS:%=build/stim/%.inc)
+
+.PHONY: all stimulus pattern test clean
+all: stimulus sequencer
+
+include scripts/sequencer.mk
+
+# STIMULUS
+stimulus: $(STIMULUS)
+
+build/stim/%.inc: mobra/stimulus.py mobra/programs.py
+	$(PYTHON) -m mobra.stimulus $* --out build/stim
+
+# MAIN JOB
+pattern: all
+	$(SIGNOFF) sim $(CONFIG) pattern --corner tt
+
+# TESTS
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,25 @@
+MOBRA checkerboard, fast mode at 150 MHz then robust mode at 100 MHz
+.include common/macro.inc
+.include common/clock.inc
+.include common/address.inc
+.include common/controls.inc
+.include common/outputs.inc
+.include ../build/stim/checkerboard.inc
+.include common/capture.inc
+
+* RACES
+* Measured at the edge that ends the write of entry 6 and starts the read of entry 5; every
+* word line, bit line and latch clock of the macro is loaded alike in the schematic.
+.save v(xdut.pch_b) v(xdut.rwl0_5) v(xdut.rlat) v(xdut.wwl6) v(xdut.xslice0.wbl) v(xdut.xlat_ra0_1.d_2)
+.meas tran precharge_off trig v(xdut.pch_b) val={0.9*vdd} rise=1 td={t_race-1n} targ v(xdut.rwl0_5) val={0.1*vdd} rise=1 td={t_race-1n}
+.meas tran race_precharge_off_ps param='precharge_off*1e12'
+.meas tran precharge_on trig v(xdut.rwl0_5) val={0.1*vdd} fall=1 td={t_race} targ v(xdut.pch_b) val={0.9*vdd} fall=1 td={t_race}
+.meas tran race_precharge_on_ps param='precharge_on*1e12'
+.meas tran read_latch_open trig v(xdut.rwl0_5) val={0.1*vdd} fall=1 td={t_race} targ v(xdut.rlat) val={0.1*vdd} rise=1 td={t_race}
+.meas tran race_read_latch_open_ps param='read_latch_open*1e12'
+.meas tran write_data trig v(xdut.wwl6) val={0.1*vdd} fall=1 td={t_race-1n} targ v(xdut.xslice0.wbl) val={0.5*vdd} cross=1 td={t_race}
+.meas tran race_write_data_ps param='write_data*1e12'
+.meas tran read_latch_hold trig v(xdut.rlat) val={0.5*vdd} fall=1 td={t_race-1n} targ v(xdut.xlat_ra0_1.d_2) val={0.5*vdd} rise=1 td={t_race-1n}
+.meas tran race_read_latch_hold_ps param='read_latch_hold*1e12'
+
+.tran 100p {t_stop}

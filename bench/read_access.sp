@@ -1,0 +1,38 @@
+MOBRA read access on the critical slice, clock pin to loaded rd output
+.include common/slice.inc
+.include common/clock.inc
+.include ../build/stim/read_access.inc
+
+* ACCESS TIMES
+* Each read is timed from the macro's clk pin to its rd pin at half supply, on both ports: a 1 after
+* a 0, a 0 after a 1 (the reset pulse), and a 1 written by the same edge.
+.save v(clk) v(rd0_0) v(rd1_0)
+.meas tran fast_settled_0_0 trig v(clk) val={0.5*vdd} rise=1 td={t_fast_settled-1n} targ v(rd0_0) val={0.5*vdd} rise=1 td={t_fast_settled}
+.meas tran fast_settled_1_0 trig v(clk) val={0.5*vdd} rise=1 td={t_fast_settled-1n} targ v(rd1_0) val={0.5*vdd} rise=1 td={t_fast_settled}
+.meas tran fast_zero_0_0 trig v(clk) val={0.5*vdd} rise=1 td={t_fast_zero-1n} targ v(rd0_0) val={0.5*vdd} fall=1 td={t_fast_zero}
+.meas tran fast_zero_1_0 trig v(clk) val={0.5*vdd} rise=1 td={t_fast_zero-1n} targ v(rd1_0) val={0.5*vdd} fall=1 td={t_fast_zero}
+.meas tran fast_written_0_0 trig v(clk) val={0.5*vdd} rise=1 td={t_fast_written-1n} targ v(rd0_0) val={0.5*vdd} rise=1 td={t_fast_written}
+.meas tran fast_written_1_0 trig v(clk) val={0.5*vdd} rise=1 td={t_fast_written-1n} targ v(rd1_0) val={0.5*vdd} rise=1 td={t_fast_written}
+.meas tran t_access_fast_ns param='max(max(max(max(max(fast_settled_0_0,fast_settled_1_0),fast_zero_0_0),fast_zero_1_0),fast_written_0_0),fast_written_1_0)*1e9'
+.meas tran robust_settled_0_0 trig v(clk) val={0.5*vdd} rise=1 td={t_robust_settled-1n} targ v(rd0_0) val={0.5*vdd} rise=1 td={t_robust_settled}
+.meas tran robust_settled_1_0 trig v(clk) val={0.5*vdd} rise=1 td={t_robust_settled-1n} targ v(rd1_0) val={0.5*vdd} rise=1 td={t_robust_settled}
+.meas tran robust_zero_0_0 trig v(clk) val={0.5*vdd} rise=1 td={t_robust_zero-1n} targ v(rd0_0) val={0.5*vdd} fall=1 td={t_robust_zero}
+.meas tran robust_zero_1_0 trig v(clk) val={0.5*vdd} rise=1 td={t_robust_zero-1n} targ v(rd1_0) val={0.5*vdd} fall=1 td={t_robust_zero}
+.meas tran robust_written_0_0 trig v(clk) val={0.5*vdd} rise=1 td={t_robust_written-1n} targ v(rd0_0) val={0.5*vdd} rise=1 td={t_robust_written}
+.meas tran robust_written_1_0 trig v(clk) val={0.5*vdd} rise=1 td={t_robust_written-1n} targ v(rd1_0) val={0.5*vdd} rise=1 td={t_robust_written}
+.meas tran t_access_robust_ns param='max(max(max(max(max(robust_settled_0_0,robust_settled_1_0),robust_zero_0_0),robust_zero_1_0),robust_written_0_0),robust_written_1_0)*1e9'
+
+* STAGES OF THE SETTLED FAST READ, PORT 0 BIT 0
+.save v(xdut.evl) v(xdut.rwl0_15) v(xdut.xslice.lbl0_lo) v(xdut.xslice.keep0)
+.meas tran clock trig v(clk) val={0.5*vdd} rise=1 td={t_fast_settled-1n} targ v(xdut.evl) val={0.5*vdd} rise=1 td={t_fast_settled-1n}
+.meas tran word_line trig v(xdut.evl) val={0.5*vdd} rise=1 td={t_fast_settled-1n} targ v(xdut.rwl0_15) val={0.5*vdd} rise=1 td={t_fast_settled-1n}
+.meas tran bit_line trig v(xdut.rwl0_15) val={0.5*vdd} rise=1 td={t_fast_settled-1n} targ v(xdut.xslice.lbl0_lo) val={0.5*vdd} fall=1 td={t_fast_settled}
+.meas tran merge trig v(xdut.xslice.lbl0_lo) val={0.5*vdd} fall=1 td={t_fast_settled} targ v(xdut.xslice.keep0) val={0.5*vdd} rise=1 td={t_fast_settled}
+.meas tran output trig v(xdut.xslice.keep0) val={0.5*vdd} rise=1 td={t_fast_settled} targ v(rd0_0) val={0.5*vdd} rise=1 td={t_fast_settled}
+.meas tran stage_clock_ps param='clock*1e12'
+.meas tran stage_word_line_ps param='word_line*1e12'
+.meas tran stage_bit_line_ps param='bit_line*1e12'
+.meas tran stage_merge_ps param='merge*1e12'
+.meas tran stage_output_ps param='output*1e12'
+
+.tran 100p {t_stop}

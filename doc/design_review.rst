@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification and the
+plan. They worked concrete cases through it and reported the faults below, each with its failing
+case. A second reading of the plan added C1 to C4. The last column names the bench or test that
+covers the case in this project. Figures come from the runs named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Parked leakage at ff, 1.98 V, 125 C over 5 uA once word-line drivers, precharge devices and cell
+       pull-ups are counted by their off PMOS width.
+     - breaks parked_leakage
+     - hvt pull-ups at L 1.0 in the cell, standard-threshold precharge and keepers at L 0.5 and 1.0, hvt
+       PMOS in every logic gate, no floating word line or cell supply. No block sits behind a sleep header.
+     - leakage bench at ff_hot (i_parked_ua). The split by block and device type is not built yet.
+   * - R2
+     - Clock pin to word line at ss, -40 C, too slow with a NOR4 final gate and an unbudgeted 125 C.
+     - costs margin
+     - Active-high predecode with the enable folded in, final NAND3 with the phase clock at the output end
+       of its stack, inverting word-line driver.
+     - read_access at ss, -40 and 125 C, with its stage delays printed
+   * - R3
+     - Read-latch hold at ff. A park hold gate in front of the macro's clock lets the pipeline's next
+       address through the read latches and fires a second word line.
+     - breaks function
+     - hold is a macro pin gating clk in the first stage of mobra_clkgen. The read latches close one NOR3
+       after the clk pin and have a two-inverter hold delay on their inputs.
+     - race_read_latch_hold_ps in the checkerboard, every corner; inputs launched by dfxtp_1 in every bench
+   * - R4
+     - Read latches reopening before the word lines close, so a runt word-line pulse sets a latch that
+       holds 0.
+     - breaks function
+     - Read latches open only after a delay line longer than the word-line fall. The output latch sets
+       only while the evaluate clock and its port's latched enable are high.
+     - race_read_latch_open_ps in the checkerboard; back-to-back reads of 0000 then FFFF in the pattern
+   * - R5
+     - Droop beyond leakage: a just-written 0 shares charge with its stack's middle node, and full-swing
+       neighbours couple into the line.
+     - breaks droop_robust
+     - Write bit lines are driven only while clk is low. The droop bench has worst data, a just-written 0
+       and port 1 discharging its line in the same half.
+     - droop bench (droop_mv, droop_fast_mv)
+   * - R6
+     - Asynchronous reset while a write word line is up cuts the low phase and overlaps sleep with
+       precharge.
+     - breaks function
+     - rst_n acts on the state register only. hold and sleep are flip-flop outputs, and sleep rises only at
+       an edge where hold is already high. Wake is taken from the level.
+     - wake bench (reset_bits_bad). The Icarus reset test is not built yet.
+   * - R7
+     - Write latches transparent through park, so toggling write inputs cost 20 to 30 uA.
+     - costs standby current
+     - The write-latch clock is a NAND3 of the clock, the delayed clock and not hold.
+     - leakage bench (i_parked_toggling_ua)
+   * - R8
+     - The wake row passing with no real read, because every output latch read FFFF in park.
+     - a locked row measured falsely
+     - The set is qualified by the evaluate clock and the latched enable, so rd holds through park.
+     - wake bench reads A5C3 before park and 5A3C first after it on both ports (rd_lost_bits)
+   * - C1
+     - A read-enable latch behind a sleep header loses its 0 in a long park, so wake sets every output
+       latch and rd reads FFFF.
+     - breaks function
+     - Already handled: no block sits behind a header. The read-enable latches and reset-pulse generators
+       are on the permanent supply.
+     - wake bench, rd_lost_bits
+   * - C2
+     - A read launched with a write to the same entry sees a half-restored cell at ss, cold, 150 MHz.
+     - breaks function
+     - Cell pull-up sized to finish the write within the low phase. The checkerboard reads an entry on
+       both ports in the cycle that writes it, with both data changes, and read_access times a 1 written
+       by the same edge.
+     - checkerboard (bits_bad_same_edge_fast, bits_bad_same_edge_robust), read_access
+   * - C3
+     - The fast-mode keeper is never tested with worst data, so a stored 0 among ones can read as 1.
+     - breaks function
+     - The checkerboard writes 0000 to entry 0 and FFFF to the other 15, then reads entry 0 on both ports
+       in fast mode at every corner.
+     - checkerboard (bits_bad_zero_among_ones_fast)
+   * - C4
+     - Withdrawing park during entry delays the first read to three or four cycles.
+     - breaks wake_first_read
+     - park low cancels entry. At P1 the sequencer returns to active with hold low; at P2 it drops hold,
+       keeps sleep low and raises ready at that edge.
+     - wake bench, counted from the first edge that sees park low (first_good_read_cycles_cancel_p1 and _p2)

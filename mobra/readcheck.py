@@ -1,0 +1,215 @@
+import argparse
+import bisect
+import json
+import math
+import os
+import sys
+from dataclasses import dataclass, field
+
+BITS = 16
+HIGH = 0.7  # fractions of vdd
+LOW = 0.3
+
+
+class CheckError(ValueError):
+    pass
+
+
+@dataclass
+class ReadResult:
+    read: dict
+    bits: list  # sampled bit values, None where the level is undecided
+    wrong: int
+
+    def text(self) -> str:
+        return (f"read port {self.read['port']} entry {self.read['entry']} cycle {self.read['cycle']}: "
+                f"expected {self.read['word']:04x} got {word_text(self.bits)}")
+
+
+@dataclass
+class Results:
+    reads: list[ReadResult] = field(default_factory=list)
+    groups: dict[str, list[int]] = field(default_factory=dict)  # group -> [ok, bad]
+    cases: dict[tuple[str, str], list[int]] = field(default_factory=dict)  # (case, group) -> [ok, bad]
+
+    def figures(self) -> list[tuple[str, int]]:
+        figures = []
+        for group, (ok, bad) in self.groups.items():
+            suffix = f"_{group}" if group else ""
+            figures += [(f"bits_ok{suffix}", ok), (f"bits_bad{suffix}", bad)]
+        for (case, group), (ok, bad) in self.cases.items():
+            suffix = f"_{case}_{group}" if group else f"_{case}"
+            figures.append((f"bits_bad{suffix}", bad))
+        return figures
+
+
+def word_text(bits: list) -> str:
+    digits = []
+    for nibble in range(BITS // 4 - 1, -1, -1):
+        chunk = bits[4 * nibble:4 * nibble + 4]
+        if None in chunk:
+            digits.append("x")
+        else:
+            digits.append(f"{sum(bit << i for i, bit in enumerate(chunk)):x}")
+    return "".join(digits)
+
+
+# INPUT FILES
+
+def column_name(text: str) -> str:
+    name = text.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def load_expect(path) -> list[dict]:
+    try:
+        with open(path) as handle:
+            expect = json.load(handle)
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise CheckError(f"{path}: not valid JSON ({error})") from None
+
+    reads = expect.get("reads") if isinstance(expect, dict) else None
+    if not isinstance(reads, list):
+        raise CheckError(f"{path}: no list of reads")
+    if not reads:
+        raise CheckError(f"{path}: no expected reads")
+    for read in reads:
+        if not isinstance(read, dict) or read.get("port") not in (0, 1) \
+                or not isinstance(read.get("word"), int) or not isinstance(read.get("sample_ns"), (int, float)):
+            raise CheckError(f"{path}: malformed read {read!r}")
+        read.setdefault("entry", "?")
+        read.setdefault("cycle", "?")
+        read.setdefault("group", "")
+        read.setdefault("case", "")
+    return reads
+
+
+def load_data(path, wanted: list[str]) -> tuple[list[float], dict[str, list[float]]]:
+    """Time scale in seconds and the wanted columns of an ngspice wrdata file."""
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error.strerror}") from None
+
+    with handle:
+        header = handle.readline().split()
+        if not header:
+            raise CheckError(f"{path}: empty file")
+        names = [column_name(text) for text in header]
+        missing = [name for name in wanted if name not in names]
+        if missing:
+            raise CheckError(f"{path}: no column for {', '.join(missing)}")
+        index = {name: names.index(name) for name in wanted}
+
+        times = []
+        columns = {name: [] for name in wanted}
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(names):
+                raise CheckError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+            try:
+                row = [float(text) for text in fields]
+            except ValueError:
+                raise CheckError(f"{path}:{number}: garbled row") from None
+            if not all(math.isfinite(value) for value in row):
+                raise CheckError(f"{path}:{number}: value not finite")
+            if times and row[0] < times[-1]:
+                raise CheckError(f"{path}:{number}: time goes backwards")
+            times.append(row[0])
+            for name, column in index.items():
+                columns[name].append(row[column])
+
+    if not times:
+        raise CheckError(f"{path}: no data rows")
+    return times, columns
+
+
+def interpolate(times: list[float], values: list[float], t: float) -> float:
+    i = bisect.bisect_right(times, t)
+    if i == len(times):
+        return values[-1]
+    t0, t1 = times[i - 1], times[i]
+    if t1 == t0:
+        return values[i]
+    return values[i - 1] + (values[i] - values[i - 1]) * (t - t0) / (t1 - t0)
+
+
+# CHECK
+
+def check(expect_json, data_file, vdd) -> Results:
+    if vdd is None or not vdd > 0:
+        raise CheckError(f"supply {vdd!r} V is not a positive voltage")
+    reads = load_expect(expect_json)
+    wanted = sorted({f"q{read['port']}_{bit}" for read in reads for bit in range(BITS)})
+    times, columns = load_data(data_file, wanted)
+
+    for read in reads:
+        t = read["sample_ns"] * 1e-9
+        if not times[0] <= t <= times[-1]:
+            raise CheckError(f"sample at {read['sample_ns']} ns lies outside the data, "
+                             f"{times[0] * 1e9:g} to {times[-1] * 1e9:g} ns")
+
+    results = Results()
+    for read in reads:
+        t = read["sample_ns"] * 1e-9
+        bits = []
+        wrong = 0
+        for bit in range(BITS):
+            v = interpolate(times, columns[f"q{read['port']}_{bit}"], t)
+            level = 1 if v > HIGH * vdd else 0 if v < LOW * vdd else None
+            bits.append(level)
+            if level != read["word"] >> bit & 1:
+                wrong += 1
+        results.reads.append(ReadResult(read, bits, wrong))
+
+        # Case reads are counted apart, so that they can never make up for a miss in the main pattern.
+        if read["case"]:
+            tally = results.cases.setdefault((read["case"], read["group"]), [0, 0])
+        else:
+            tally = results.groups.setdefault(read["group"], [0, 0])
+        tally[0] += BITS - wrong
+        tally[1] += wrong
+    return results
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m mobra.readcheck",
+                                     description="Check captured read data of a simulation against the expected words.")
+    parser.add_argument("--expect", required=True, help="expected reads, JSON from mobra.stimulus")
+    parser.add_argument("--data", required=True, help="ngspice wrdata file with q0_* and q1_* columns")
+    parser.add_argument("--vdd", type=float, help="supply in volts (default: SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+
+    vdd = args.vdd
+    if vdd is None:
+        text = os.environ.get("SIGNOFF_VDD")
+        if not text:
+            print("error: no supply given, use --vdd or set SIGNOFF_VDD", file=sys.stderr)
+            return 2
+        try:
+            vdd = float(text)
+        except ValueError:
+            print(f"error: SIGNOFF_VDD={text!r} is not a number", file=sys.stderr)
+            return 2
+
+    try:
+        results = check(args.expect, args.data, vdd)
+    except CheckError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for result in results.reads:
+        print(result.text())
+    for name, value in results.figures():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,261 @@
+import argparse
+import json
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+FIRST_EDGE_NS = 3.0   # settling time before cycle 0, clock low
+RAMP_NS = 0.1
+DATA_LEAD = 0.25      # data moves this fraction of the previous cycle before the edge
+SAMPLE_AT = 0.6       # capture output sampled this far into the capture cycle
+ENTRIES = 16
+PORTS = (0, 1)
+POINTS_PER_LINE = 6
+
+NAME_PATTERN = re.compile(r"[a-z][a-z0-9_]*")
+
+
+@dataclass
+class Cycle:
+    period_ns: float
+    values: dict[str, int] = field(default_factory=dict)
+    high_ns: float | None = None
+    group: str = ""
+    case: str = ""
+    label: str = ""
+
+    @property
+    def high(self) -> float:
+        return self.period_ns / 2 if self.high_ns is None else self.high_ns
+
+
+@dataclass
+class Program:
+    signals: dict[str, int]  # name -> width in bits
+    cycles: list[Cycle] = field(default_factory=list)
+
+
+# CHECKS AND CARRY-OVER
+
+def resolve(program: Program) -> list[dict[str, int]]:
+    """Full signal values of every cycle, after carry-over and range checks."""
+    for name, width in program.signals.items():
+        if not NAME_PATTERN.fullmatch(name):
+            raise ValueError(f"signal name {name!r} is not a lower-case identifier")
+        if not isinstance(width, int) or width < 1:
+            raise ValueError(f"signal {name} has width {width!r}")
+    if not program.cycles:
+        raise ValueError("program has no cycles")
+
+    labels = set()
+    current: dict[str, int] = {}
+    resolved = []
+    for k, cycle in enumerate(program.cycles):
+        if not cycle.period_ns > 2 * RAMP_NS:
+            raise ValueError(f"cycle {k}: period {cycle.period_ns} ns is too short")
+        if not RAMP_NS <= cycle.high <= cycle.period_ns - RAMP_NS:
+            raise ValueError(f"cycle {k}: high time {cycle.high} ns does not fit the period")
+        if cycle.label:
+            if not NAME_PATTERN.fullmatch(cycle.label):
+                raise ValueError(f"cycle {k}: label {cycle.label!r} is not a lower-case identifier")
+            if cycle.label in labels:
+                raise ValueError(f"cycle {k}: label {cycle.label} used twice")
+            labels.add(cycle.label)
+
+        for name, value in cycle.values.items():
+            if name not in program.signals:
+                raise ValueError(f"cycle {k}: unknown signal {name}")
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise ValueError(f"cycle {k}: {name} = {value!r} is not an integer")
+            if not 0 <= value < 1 << program.signals[name]:
+                raise ValueError(f"cycle {k}: {name} = {value} does not fit {program.signals[name]} bits")
+            current[name] = value
+
+        missing = [name for name in program.signals if name not in current]
+        if missing:
+            raise ValueError(f"cycle {k}: no initial value for {', '.join(missing)}")
+        resolved.append(dict(current))
+    return resolved
+
+
+# TIMES
+
+def edge_times(program: Program) -> list[float]:
+    """Rising edge of every cycle, then the end of the last cycle, in ns."""
+    periods = [cycle.period_ns for cycle in program.cycles]
+    return [round(FIRST_EDGE_NS + math.fsum(periods[:k]), 9) for k in range(len(periods) + 1)]
+
+
+def format_ns(t: float) -> str:
+    text = f"{t:.6f}".rstrip("0").rstrip(".")
+    return "0" if text == "0" else text + "n"
+
+
+def labels(program: Program) -> dict[str, float]:
+    edges = edge_times(program)
+    return {cycle.label: edges[k] for k, cycle in enumerate(program.cycles) if cycle.label}
+
+
+# BEHAVIOURAL MODEL
+
+def expected_reads(program: Program) -> list[dict]:
+    resolved = resolve(program)
+    edges = edge_times(program)
+    memory: list[int | None] = [None] * ENTRIES
+    reads = []
+
+    for k, values in enumerate(resolved):
+        if values.get("we", 0):
+            memory[values["wa"]] = values["wd"]
+
+        for port in PORTS:
+            if not values.get(f"re{port}", 0):
+                continue
+            entry = values.get(f"ra{port}")
+            if entry is None:
+                raise ValueError(f"cycle {k}: read port {port} enabled without an address signal")
+            if memory[entry] is None:
+                raise ValueError(f"cycle {k}: port {port} reads entry {entry}, which was never written")
+            capture = k + 2
+            if capture >= len(program.cycles):
+                raise ValueError(f"cycle {k}: read on port {port} has no capture edge in the program")
+            reads.append({
+                "port": port,
+                "entry": entry,
+                "word": memory[entry],
+                "cycle": k,
+                "group": program.cycles[k].group,
+                "case": program.cycles[k].case,
+                "sample_ns": round(edges[capture] + SAMPLE_AT * program.cycles[capture].period_ns, 9),
+            })
+    return reads
+
+
+# WAVEFORMS
+
+def clock_points(program: Program, edges: list[float]) -> list[tuple[float, str]]:
+    half = RAMP_NS / 2
+    points = [(0.0, "0")]
+    for k, cycle in enumerate(program.cycles):
+        rise, fall = edges[k], edges[k] + cycle.high
+        points += [(rise - half, "0"), (rise + half, "{vdd}"), (fall - half, "{vdd}"), (fall + half, "0")]
+    points.append((edges[-1], "0"))
+    return points
+
+
+def data_points(program: Program, edges: list[float], resolved: list[dict[str, int]],
+                name: str, bit: int) -> list[tuple[float, str]]:
+    half = RAMP_NS / 2
+    level = ["0", "{vdd}"]
+    previous = resolved[0][name] >> bit & 1
+    points = [(0.0, level[previous])]
+    for k in range(1, len(resolved)):
+        value = resolved[k][name] >> bit & 1
+        if value == previous:
+            continue
+        change = edges[k] - DATA_LEAD * program.cycles[k - 1].period_ns
+        points += [(change - half, level[previous]), (change + half, level[value])]
+        previous = value
+    points.append((edges[-1], level[previous]))
+    return points
+
+
+def pwl_source(source: str, node: str, points: list[tuple[float, str]]) -> list[str]:
+    # A clock held high to within one ramp of the next edge gives a repeated
+    # time point; drop it, since ngspice wants the PWL times to increase.
+    kept = []
+    for t, level in points:
+        t = round(t, 6)
+        if kept and t == kept[-1][0]:
+            if level != kept[-1][1]:
+                raise ValueError(f"{source}: step at {t} ns")
+            continue
+        kept.append((t, level))
+
+    pairs = [f"{format_ns(t)} {level}" for t, level in kept]
+    chunks = [" ".join(pairs[i:i + POINTS_PER_LINE]) for i in range(0, len(pairs), POINTS_PER_LINE)]
+    lines = [f"{source} {node} 0 PWL({chunks[0]}"]
+    lines += [f"+ {chunk}" for chunk in chunks[1:]]
+    lines[-1] += ")"
+    return lines
+
+
+def nodes(program: Program):
+    for name, width in program.signals.items():
+        if width == 1:
+            yield name, 0, f"d_{name}"
+        else:
+            for bit in range(width):
+                yield name, bit, f"d_{name}_{bit}"
+
+
+# OUTPUT
+
+def render(program: Program, name: str) -> str:
+    resolved = resolve(program)
+    edges = edge_times(program)
+    lines = [f"* generated by mobra/stimulus.py from mobra/programs.py:{name}, do not edit", ""]
+
+    lines.append("* TIMES")
+    lines.append(f".param t_stop={format_ns(edges[-1])}")
+    for k, cycle in enumerate(program.cycles):
+        if cycle.label:
+            lines.append(f".param t_{cycle.label}={format_ns(edges[k])}")
+            lines.append(f".param t_{cycle.label}_end={format_ns(edges[k + 1])}")
+
+    lines += ["", "* CLOCK"]
+    lines += pwl_source("Vclk", "clk_src", clock_points(program, edges))
+
+    lines += ["", "* INPUTS"]
+    for signal, bit, node in nodes(program):
+        lines += pwl_source(f"V{node}", node, data_points(program, edges, resolved, signal, bit))
+    return "\n".join(lines) + "\n"
+
+
+def write(program: Program, name: str, folder) -> tuple[Path, Path]:
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = render(program, name)
+    expect = {
+        "reads": expected_reads(program),
+        "t_stop_ns": edge_times(program)[-1],
+        "labels": labels(program),
+        "edges_ns": edge_times(program),
+    }
+    include_path = folder / f"{name}.inc"
+    expect_path = folder / f"{name}.json"
+    include_path.write_text(netlist)
+    expect_path.write_text(json.dumps(expect, indent=1) + "\n")
+    return include_path, expect_path
+
+
+def main(argv=None) -> int:
+    from mobra import programs
+
+    parser = argparse.ArgumentParser(prog="python3 -m mobra.stimulus",
+                                     description="Write ngspice input sources and expected reads of test programs.")
+    parser.add_argument("names", nargs="+", metavar="NAME", help=f"one of: {', '.join(programs.PROGRAMS)}")
+    parser.add_argument("--out", default="build/stim", help="output folder (default build/stim)")
+    args = parser.parse_args(argv)
+
+    unknown = [name for name in args.names if name not in programs.PROGRAMS]
+    if unknown:
+        parser.error(f"unknown program {', '.join(unknown)}")
+
+    for name in args.names:
+        program = programs.PROGRAMS[name]()
+        try:
+            include_path, expect_path = write(program, name, args.out)
+        except ValueError as error:
+            print(f"error: {name}: {error}", file=sys.stderr)
+            return 1
+        reads = len(json.loads(expect_path.read_text())["reads"])
+        print(f"{include_path} {expect_path}: {len(program.cycles)} cycles, {reads} reads, "
+              f"t_stop {format_ns(edge_times(program)[-1])}s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+import argparse
+import json
+import os
+import sys
+
+from mobra.readcheck import BITS, HIGH, LOW, CheckError, interpolate, load_data
+
+BEFORE = 0xA5C3
+AFTER = 0x5A3C
+RESET_DONE = 0x9696
+RESET_OLD = 0x0F0F
+RESET_NEW = 0x3CA5
+
+
+def captured(times, columns, t_ns, port, vdd):
+    """The word held by a port's capture flip-flops at t_ns, None in a bit whose level is undecided."""
+    bits = []
+    for bit in range(BITS):
+        v = interpolate(times, columns[f"q{port}_{bit}"], t_ns * 1e-9)
+        bits.append(1 if v > HIGH * vdd else 0 if v < LOW * vdd else None)
+    return bits
+
+
+def wrong_bits(bits, word):
+    return sum(level != (word >> bit & 1) for bit, level in enumerate(bits))
+
+
+class Run:
+    def __init__(self, expect_json, data_file, vdd):
+        if vdd is None or not vdd > 0:
+            raise CheckError(f"supply {vdd!r} V is not a positive voltage")
+        try:
+            with open(expect_json) as handle:
+                expect = json.load(handle)
+        except OSError as error:
+            raise CheckError(f"cannot read {expect_json}: {error.strerror}") from None
+        except json.JSONDecodeError as error:
+            raise CheckError(f"{expect_json}: not valid JSON ({error})") from None
+        try:
+            self.edges = [float(t) for t in expect["edges_ns"]]
+            self.labels = {name: float(t) for name, t in expect["labels"].items()}
+        except (KeyError, TypeError, ValueError, AttributeError):
+            raise CheckError(f"{expect_json}: no edges or labels") from None
+        self.vdd = vdd
+        wanted = [f"q{port}_{bit}" for port in (0, 1) for bit in range(BITS)]
+        self.times, self.columns = load_data(data_file, wanted)
+
+    def edge_index(self, label):
+        if label not in self.labels:
+            raise CheckError(f"the program has no cycle labelled {label}")
+        return min(range(len(self.edges)), key=lambda k: abs(self.edges[k] - self.labels[label]))
+
+    def sample(self, k):
+        """Sample time after edge k, where the capture flip-flops have settled."""
+        if k + 1 >= len(self.edges):
+            raise CheckError(f"edge {k} has no following cycle in the program")
+        t = self.edges[k] + 0.6 * (self.edges[k + 1] - self.edges[k])
+        if not self.times[0] <= t * 1e-9 <= self.times[-1]:
+            raise CheckError(f"sample at {t:g} ns lies outside the data")
+        return t
+
+    def word(self, k, port):
+        return captured(self.times, self.columns, self.sample(k), port, self.vdd)
+
+    def first_good(self, label, word):
+        """Rising edges from the labelled edge to the one that captures word on both ports."""
+        start = self.edge_index(label)
+        for count in range(1, len(self.edges) - start - 1):
+            if all(wrong_bits(self.word(start + count, port), word) == 0 for port in (0, 1)):
+                return count
+        raise CheckError(f"no capture of {word:04x} on both ports after {label}")
+
+
+def figures(run):
+    found = [
+        ("first_good_read_cycles", run.first_good("wake", AFTER)),
+        ("first_good_read_cycles_cancel_p1", run.first_good("cancel_p1", BEFORE)),
+        ("first_good_read_cycles_cancel_p2", run.first_good("cancel_p2", AFTER)),
+    ]
+
+    # rd must keep A5C3 from its capture until the first read after wake is captured
+    first = run.edge_index("before_park") + 2
+    last = run.edge_index("wake") + found[0][1]
+    lost = sum(wrong_bits(run.word(k, port), BEFORE) for k in range(first, last) for port in (0, 1))
+    found.append(("rd_lost_bits", lost))
+
+    # the write in flight completes, the one launched with reset lands whole or not at all
+    k = run.edge_index("after_reset")
+    done, launched = run.word(k, 0), run.word(k, 1)
+    found.append(("reset_bits_bad", wrong_bits(done, RESET_DONE)
+                  + min(wrong_bits(launched, RESET_OLD), wrong_bits(launched, RESET_NEW))))
+    return found
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m mobra.wake",
+                                     description="Cycles to the first good read after wake, from captured read data.")
+    parser.add_argument("--expect", required=True, help="wake program, JSON from mobra.stimulus")
+    parser.add_argument("--data", required=True, help="ngspice wrdata file with q0_* and q1_* columns")
+    parser.add_argument("--vdd", type=float, default=None, help="supply in volts (default: SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+
+    vdd = args.vdd
+    if vdd is None:
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            print("error: no supply given, use --vdd or set SIGNOFF_VDD", file=sys.stderr)
+            return 2
+    try:
+        found = figures(Run(args.expect, args.data, vdd))
+    except CheckError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found:
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
