@@ -26,17 +26,21 @@ def inverse_checker(entry: int) -> int:
     return inverse(checker(entry))
 
 
-def step(period_ns: float = PERIOD_NS, write=None, reads=(None, None), group="", case="", label="",
-         high_ns=None, **values) -> Cycle:
-    """One cycle; write is (entry, word), reads holds the entry of each port or None."""
-    values["we"] = 0 if write is None else 1
+def access(values: dict, write, reads, enable="{}") -> dict:
+    """Sets the enables, address and data of one cycle; write is (entry, word), reads the entry of each port or None."""
+    values[enable.format("we")] = 0 if write is None else 1
     if write is not None:
         values["wa"], values["wd"] = write
     for port, entry in enumerate(reads):
-        values[f"re{port}"] = 0 if entry is None else 1
+        values[enable.format(f"re{port}")] = 0 if entry is None else 1
         if entry is not None:
             values[f"ra{port}"] = entry
-    return Cycle(period_ns, values, high_ns=high_ns, group=group, case=case, label=label)
+    return values
+
+
+def step(period_ns: float = PERIOD_NS, write=None, reads=(None, None), group="", case="", label="",
+         high_ns=None, **values) -> Cycle:
+    return Cycle(period_ns, access(values, write, reads), high_ns=high_ns, group=group, case=case, label=label)
 
 
 def idle(count: int, period_ns: float = PERIOD_NS, group="", **values) -> list[Cycle]:
@@ -165,14 +169,7 @@ WAKE_SIGNALS = {
 
 def pipeline(write=None, reads=(None, None), label="", **values) -> Cycle:
     """One cycle of the pipeline in front of the sequencer, which gates its enables."""
-    values["we_in"] = 0 if write is None else 1
-    if write is not None:
-        values["wa"], values["wd"] = write
-    for port, entry in enumerate(reads):
-        values[f"re{port}_in"] = 0 if entry is None else 1
-        if entry is not None:
-            values[f"ra{port}"] = entry
-    return Cycle(PERIOD_NS, values, label=label)
+    return Cycle(PERIOD_NS, access(values, write, reads, "{}_in"), label=label)
 
 
 def wake() -> Program:

@@ -178,28 +178,34 @@ def check(expect_json, data_file, vdd) -> Results:
     return results
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m mobra.readcheck",
-                                     description="Check captured read data of a simulation against the expected words.")
-    parser.add_argument("--expect", required=True, help="expected reads, JSON from mobra.stimulus")
+def arguments(argv, module, description, expect):
+    """The command line shared by the checks of captured data: (expectation file, data file, supply), or None."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m mobra.{module}", description=description)
+    parser.add_argument("--expect", required=True, help=expect)
     parser.add_argument("--data", required=True, help="ngspice wrdata file with q0_* and q1_* columns")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: SIGNOFF_VDD)")
     args = parser.parse_args(argv)
+    if args.vdd is not None:
+        return args.expect, args.data, args.vdd
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        print("error: no supply given, use --vdd or set SIGNOFF_VDD", file=sys.stderr)
+        return None
+    try:
+        return args.expect, args.data, float(text)
+    except ValueError:
+        print(f"error: SIGNOFF_VDD={text!r} is not a number", file=sys.stderr)
+        return None
 
-    vdd = args.vdd
-    if vdd is None:
-        text = os.environ.get("SIGNOFF_VDD")
-        if not text:
-            print("error: no supply given, use --vdd or set SIGNOFF_VDD", file=sys.stderr)
-            return 2
-        try:
-            vdd = float(text)
-        except ValueError:
-            print(f"error: SIGNOFF_VDD={text!r} is not a number", file=sys.stderr)
-            return 2
+
+def main(argv=None) -> int:
+    given = arguments(argv, "readcheck", "Check captured read data of a simulation against the expected words.",
+                      "expected reads, JSON from mobra.stimulus")
+    if given is None:
+        return 2
 
     try:
-        results = check(args.expect, args.data, vdd)
+        results = check(*given)
     except CheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

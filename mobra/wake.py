@@ -1,9 +1,7 @@
-import argparse
 import json
-import os
 import sys
 
-from mobra.readcheck import BITS, HIGH, LOW, CheckError, interpolate, load_data
+from mobra.readcheck import BITS, HIGH, LOW, CheckError, interpolate, load_data, arguments
 
 BEFORE = 0xA5C3
 AFTER = 0x5A3C
@@ -48,7 +46,15 @@ class Run:
     def edge_index(self, label):
         if label not in self.labels:
             raise CheckError(f"the program has no cycle labelled {label}")
-        return min(range(len(self.edges)), key=lambda k: abs(self.edges[k] - self.labels[label]))
+        k = min(range(len(self.edges)), key=lambda k: abs(self.edges[k] - self.labels[label]))
+        if abs(self.edges[k] - self.labels[label]) > 1e-6:
+            raise CheckError(f"label {label} lies on no edge")
+        return k
+
+    def next_label(self, k):
+        """Edge index of the first labelled cycle after edge k, or the last cycle."""
+        later = [self.edge_index(label) for label in self.labels if self.edge_index(label) > k]
+        return min(later, default=len(self.edges) - 2)
 
     def sample(self, k):
         """Sample time after edge k, where the capture flip-flops have settled."""
@@ -62,13 +68,13 @@ class Run:
     def word(self, k, port):
         return captured(self.times, self.columns, self.sample(k), port, self.vdd)
 
-    def first_good(self, label, word):
-        """Rising edges from the labelled edge to the one that captures word on both ports."""
+    def first_good(self, label, word, ports=(0, 1)):
+        """Rising edges from the labelled edge to the one that captures word on the ports, before the next label."""
         start = self.edge_index(label)
-        for count in range(1, len(self.edges) - start - 1):
-            if all(wrong_bits(self.word(start + count, port), word) == 0 for port in (0, 1)):
+        for count in range(1, self.next_label(start) - start + 1):
+            if all(wrong_bits(self.word(start + count, port), word) == 0 for port in ports):
                 return count
-        raise CheckError(f"no capture of {word:04x} on both ports after {label}")
+        raise CheckError(f"no capture of {word:04x} on port {ports} after {label}")
 
 
 def figures(run):
@@ -80,8 +86,10 @@ def figures(run):
 
     # rd must keep A5C3 from its capture until the first read after wake is captured
     first = run.edge_index("before_park") + 2
-    last = run.edge_index("wake") + found[0][1]
-    lost = sum(wrong_bits(run.word(k, port), BEFORE) for k in range(first, last) for port in (0, 1))
+    lost = 0
+    for port in (0, 1):
+        last = run.edge_index("wake") + run.first_good("wake", AFTER, (port,))
+        lost += sum(wrong_bits(run.word(k, port), BEFORE) for k in range(first, last))
     found.append(("rd_lost_bits", lost))
 
     # the write in flight completes, the one launched with reset lands whole or not at all
@@ -93,22 +101,12 @@ def figures(run):
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m mobra.wake",
-                                     description="Cycles to the first good read after wake, from captured read data.")
-    parser.add_argument("--expect", required=True, help="wake program, JSON from mobra.stimulus")
-    parser.add_argument("--data", required=True, help="ngspice wrdata file with q0_* and q1_* columns")
-    parser.add_argument("--vdd", type=float, default=None, help="supply in volts (default: SIGNOFF_VDD)")
-    args = parser.parse_args(argv)
-
-    vdd = args.vdd
-    if vdd is None:
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError):
-            print("error: no supply given, use --vdd or set SIGNOFF_VDD", file=sys.stderr)
-            return 2
+    given = arguments(argv, "wake", "Cycles to the first good read after wake, from captured read data.",
+                      "wake program, JSON from mobra.stimulus")
+    if given is None:
+        return 2
     try:
-        found = figures(Run(args.expect, args.data, vdd))
+        found = figures(Run(*given))
     except CheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

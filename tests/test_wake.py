@@ -1,0 +1,324 @@
+import json
+
+import pytest
+
+from mobra import programs, stimulus
+from mobra.wake import main
+
+VDD = 1.8
+PERIOD = 10.0
+EDGES = [3.0 + PERIOD * k for k in range(41)]
+LABELS = {"before_park": 2, "wake": 10, "cancel_p1": 20, "cancel_p2": 28, "after_reset": 36}
+NAMES = ["first_good_read_cycles", "first_good_read_cycles_cancel_p1", "first_good_read_cycles_cancel_p2",
+         "rd_lost_bits", "reset_bits_bad"]
+COLUMNS = [f"q{port}_{bit}" for port in (0, 1) for bit in range(16)]
+STEP = 0.1
+
+
+def levels(word, volts=None):
+    values = [VDD if word >> bit & 1 else 0.0 for bit in range(16)]
+    for bit, value in (volts or {}).items():
+        values[bit] = value
+    return values
+
+
+class Capture:
+    """Piecewise-constant capture outputs of both ports, changing at chosen times."""
+
+    def __init__(self, edges=EDGES):
+        self.edges = edges
+        self.changes = {}
+
+    def hold(self, port, k, word, offset=0.0, volts=None):
+        self.changes.setdefault(round(self.edges[k] + offset, 6), {})[port] = levels(word, volts)
+        return self
+
+    def both(self, k, word):
+        return self.hold(0, k, word).hold(1, k, word)
+
+    def drop(self, port, k):
+        del self.changes[round(self.edges[k], 6)][port]
+        return self
+
+    def write(self, path, wrap="v({})", extra=False):
+        state = {0: levels(0), 1: levels(0)}
+        rows = [(0.0, dict(state))]
+        for t in sorted(self.changes):
+            rows.append((t, dict(state)))
+            state.update(self.changes[t])
+            rows.append((t + STEP, dict(state)))
+        rows.append((self.edges[-1] + 1.0, dict(state)))
+        header = ["time"] + [wrap.format(name) for name in COLUMNS] + (["v(clk)"] if extra else [])
+        lines = [" ".join(header)]
+        for t, values in rows:
+            fields = [t * 1e-9] + values[0] + values[1] + ([VDD] if extra else [])
+            lines.append(" ".join(f"{value:.9e}" for value in fields))
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+
+def nominal(edges=EDGES):
+    capture = Capture(edges).both(4, 0xA5C3).both(12, 0x5A3C).both(22, 0xA5C3).both(30, 0x5A3C)
+    capture.both(33, 0x0000).hold(0, 36, 0x9696).hold(1, 36, 0x0F0F).both(37, 0x0000)
+    return capture
+
+
+def write_expect(tmp_path, edges=EDGES, labels=LABELS, drop=()):
+    expect = {"reads": [], "t_stop_ns": edges[-1],
+              "labels": {name: edges[k] for name, k in labels.items()},
+              "edges_ns": edges}
+    for key in drop:
+        del expect[key]
+    path = tmp_path / "wake.json"
+    path.write_text(json.dumps(expect))
+    return path
+
+
+def arguments(expect, data, vdd=VDD):
+    return ["--expect", str(expect), "--data", str(data)] + ([] if vdd is None else ["--vdd", str(vdd)])
+
+
+def figures(tmp_path, capsys, capture, edges=EDGES, **options):
+    data = capture.write(tmp_path / "capture.txt", **options)
+    code = main(arguments(write_expect(tmp_path, edges), data))
+    out = capsys.readouterr()
+    assert code == 0, out.err
+    lines = out.out.splitlines()
+    found = dict(line.split(" = ") for line in lines)
+    assert list(found) == NAMES
+    return {name: int(value) for name, value in found.items()}
+
+
+def failure(capsys, argv):
+    code = main(argv)
+    out = capsys.readouterr()
+    assert code != 0
+    assert "first_good_read_cycles =" not in out.out
+    assert out.err.startswith("error:")
+    return code, out.err
+
+
+@pytest.mark.parametrize("wrap, extra", [("v({})", False), ("{}", False), ("V({})", True)])
+def test_nominal(tmp_path, capsys, wrap, extra):
+    assert figures(tmp_path, capsys, nominal(), wrap=wrap, extra=extra) == dict(zip(NAMES, [2, 2, 2, 0, 0]))
+
+
+def test_output_lines(tmp_path, capsys):
+    data = nominal().write(tmp_path / "capture.txt")
+    assert main(arguments(write_expect(tmp_path), data)) == 0
+    assert capsys.readouterr().out == ("first_good_read_cycles = 2\n"
+                                       "first_good_read_cycles_cancel_p1 = 2\n"
+                                       "first_good_read_cycles_cancel_p2 = 2\n"
+                                       "rd_lost_bits = 0\n"
+                                       "reset_bits_bad = 0\n")
+
+
+def test_supply_from_environment(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    data = nominal().write(tmp_path / "capture.txt")
+    assert main(arguments(write_expect(tmp_path), data, vdd=None)) == 0
+    assert "first_good_read_cycles = 2\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("port0, port1, expected", [
+    (12, 12, 2),
+    (13, 12, 3),
+    (12, 13, 3),
+    (13, 13, 3),
+    (11, 11, 1),
+    (14, 12, 4),
+])
+def test_first_good_after_wake(tmp_path, capsys, port0, port1, expected):
+    capture = nominal().drop(0, 12).drop(1, 12).hold(0, port0, 0x5A3C).hold(1, port1, 0x5A3C)
+    found = figures(tmp_path, capsys, capture)
+    assert found["first_good_read_cycles"] == expected
+    assert found["first_good_read_cycles_cancel_p1"] == 2
+    assert found["first_good_read_cycles_cancel_p2"] == 2
+    if port0 == port1:
+        assert found["rd_lost_bits"] == 0
+
+
+@pytest.mark.parametrize("offset, expected", [(5.5, 2), (6.5, 3)])
+def test_sample_at_six_tenths(tmp_path, capsys, offset, expected):
+    capture = nominal().drop(0, 12).drop(1, 12).hold(0, 12, 0x5A3C, offset).hold(1, 12, 0x5A3C, offset)
+    found = figures(tmp_path, capsys, capture)
+    assert found["first_good_read_cycles"] == expected
+    assert found["rd_lost_bits"] == 0
+
+
+@pytest.mark.parametrize("offset, expected", [(11.0, 2), (13.0, 3)])
+def test_sample_uses_following_period(tmp_path, capsys, offset, expected):
+    edges = EDGES[:13] + [EDGES[12] + 2 * PERIOD + PERIOD * j for j in range(28)]
+    capture = nominal(edges).drop(0, 12).drop(1, 12).hold(0, 12, 0x5A3C, offset).hold(1, 12, 0x5A3C, offset)
+    assert figures(tmp_path, capsys, capture, edges)["first_good_read_cycles"] == expected
+
+
+@pytest.mark.parametrize("label, port0, port1, word, expected", [
+    ("cancel_p1", 23, 22, 0xA5C3, 3),
+    ("cancel_p1", 22, 23, 0xA5C3, 3),
+    ("cancel_p2", 31, 30, 0x5A3C, 3),
+    ("cancel_p2", 30, 31, 0x5A3C, 3),
+    ("cancel_p2", 32, 32, 0x5A3C, 4),
+])
+def test_first_good_after_cancel(tmp_path, capsys, label, port0, port1, word, expected):
+    start = LABELS[label] + 2
+    capture = nominal().drop(0, start).drop(1, start).hold(0, port0, word).hold(1, port1, word)
+    found = figures(tmp_path, capsys, capture)
+    assert found[f"first_good_read_cycles_{label}"] == expected
+    assert found["first_good_read_cycles"] == 2
+
+
+def test_labelled_edge_not_counted(tmp_path, capsys):
+    capture = nominal().drop(0, 30).drop(1, 30).both(27, 0x5A3C)
+    found = figures(tmp_path, capsys, capture)
+    assert found["first_good_read_cycles_cancel_p2"] == 1
+    assert found["first_good_read_cycles_cancel_p1"] == 2
+
+
+def test_cancel_words(tmp_path, capsys):
+    capture = nominal().both(22, 0x5A3C).both(24, 0xA5C3).both(30, 0xA5C3).both(31, 0x5A3C)
+    found = figures(tmp_path, capsys, capture)
+    assert found["first_good_read_cycles_cancel_p1"] == 4
+    assert found["first_good_read_cycles_cancel_p2"] == 3
+
+
+@pytest.mark.parametrize("k, port, bit", [(4, 0, 0), (8, 1, 7), (11, 1, 15), (9, 0, 12)])
+def test_single_lost_bit(tmp_path, capsys, k, port, bit):
+    capture = nominal().hold(port, k, 0xA5C3 ^ 1 << bit)
+    if k + 1 < 12:
+        capture.hold(port, k + 1, 0xA5C3)
+    found = figures(tmp_path, capsys, capture)
+    assert found["rd_lost_bits"] == 1
+    assert found["first_good_read_cycles"] == 2
+
+
+def test_undecided_bit_is_lost(tmp_path, capsys):
+    capture = nominal().hold(0, 8, 0xA5C3, volts={3: 0.5 * VDD}).hold(0, 9, 0xA5C3)
+    assert figures(tmp_path, capsys, capture)["rd_lost_bits"] == 1
+
+
+def test_lost_bits_add_up(tmp_path, capsys):
+    capture = nominal().hold(0, 5, 0xA5C3 ^ 0x0011).hold(0, 6, 0xA5C3)
+    capture.hold(1, 7, 0xA5C3, volts={2: 0.5 * VDD, 9: 0.5 * VDD, 14: 0.5 * VDD}).hold(1, 10, 0xA5C3)
+    assert figures(tmp_path, capsys, capture)["rd_lost_bits"] == 2 + 3 * 3
+
+
+def test_lost_bits_window_follows_late_wake(tmp_path, capsys):
+    capture = nominal().drop(0, 12).drop(1, 12).both(13, 0x5A3C).hold(1, 12, 0xA5C3 ^ 0x8000)
+    found = figures(tmp_path, capsys, capture)
+    assert found["first_good_read_cycles"] == 3
+    assert found["rd_lost_bits"] == 1
+
+
+@pytest.mark.parametrize("port0, port1, bad", [
+    (0x9696, 0x0F0F, 0),
+    (0x9696, 0x3CA5, 0),
+    (0x9696 ^ 0x0040, 0x0F0F, 1),
+    (0x9696, 0x0F05, 2),
+    (0x9696, 0x3CAF, 2),
+    (0x9696, 0x0FA5, 4),
+    (0x0F0F, 0x9696, 16),
+])
+def test_reset_bits(tmp_path, capsys, port0, port1, bad):
+    capture = nominal().hold(0, 36, port0).hold(1, 36, port1)
+    assert figures(tmp_path, capsys, capture)["reset_bits_bad"] == bad
+
+
+def test_reset_undecided_bit(tmp_path, capsys):
+    capture = nominal().hold(1, 36, 0x3CA5, volts={5: 0.5 * VDD})
+    assert figures(tmp_path, capsys, capture)["reset_bits_bad"] == 1
+
+
+@pytest.mark.parametrize("k", [35, 37])
+def test_reset_sampled_at_its_edge(tmp_path, capsys, k):
+    capture = nominal().hold(0, 36, 0x0000).hold(1, 36, 0x0000).hold(0, k, 0x9696).hold(1, k, 0x0F0F)
+    capture.both(k + 1, 0x0000)
+    assert figures(tmp_path, capsys, capture)["reset_bits_bad"] == 8 + 8
+
+
+def test_missing_data_file(tmp_path, capsys):
+    failure(capsys, arguments(write_expect(tmp_path), tmp_path / "absent.txt"))
+
+
+def test_missing_json(tmp_path, capsys):
+    data = nominal().write(tmp_path / "capture.txt")
+    failure(capsys, arguments(tmp_path / "absent.json", data))
+
+
+@pytest.mark.parametrize("key", ["edges_ns", "labels"])
+def test_json_without_key(tmp_path, capsys, key):
+    data = nominal().write(tmp_path / "capture.txt")
+    failure(capsys, arguments(write_expect(tmp_path, drop=[key]), data))
+
+
+def test_json_garbled(tmp_path, capsys):
+    data = nominal().write(tmp_path / "capture.txt")
+    expect = tmp_path / "wake.json"
+    expect.write_text("{\"edges_ns\": [")
+    failure(capsys, arguments(expect, data))
+
+
+@pytest.mark.parametrize("label", list(LABELS))
+def test_missing_label(tmp_path, capsys, label):
+    data = nominal().write(tmp_path / "capture.txt")
+    labels = {name: k for name, k in LABELS.items() if name != label}
+    _, error = failure(capsys, arguments(write_expect(tmp_path, labels=labels), data))
+    assert label in error
+
+
+def test_missing_column(tmp_path, capsys):
+    data = nominal().write(tmp_path / "capture.txt")
+    data.write_text(data.read_text().replace("v(q1_5)", "v(q1_x)", 1))
+    _, error = failure(capsys, arguments(write_expect(tmp_path), data))
+    assert "q1_5" in error
+
+
+@pytest.mark.parametrize("port, k, word, volts, label", [
+    (0, 30, 0x5A3C ^ 0x0100, None, "cancel_p2"),
+    (1, 22, 0xA5C3, {15: 0.5 * VDD}, "cancel_p1"),
+])
+def test_word_never_correct(tmp_path, capsys, port, k, word, volts, label):
+    data = nominal().hold(port, k, word, volts=volts).write(tmp_path / "capture.txt")
+    _, error = failure(capsys, arguments(write_expect(tmp_path), data))
+    assert label in error
+
+
+def test_wrong_supply_never_correct(tmp_path, capsys):
+    data = nominal().write(tmp_path / "capture.txt")
+    failure(capsys, arguments(write_expect(tmp_path), data, vdd=3.3))
+
+
+def test_data_too_short(tmp_path, capsys):
+    data = nominal().write(tmp_path / "capture.txt")
+    lines = data.read_text().splitlines()
+    data.write_text("\n".join(line for line in lines if not line[0].isdigit() or float(line.split()[0]) < 3.5e-7) + "\n")
+    failure(capsys, arguments(write_expect(tmp_path), data))
+
+
+def test_no_supply(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    data = nominal().write(tmp_path / "capture.txt")
+    code, _ = failure(capsys, arguments(write_expect(tmp_path), data, vdd=None))
+    assert code == 2
+
+
+@pytest.mark.parametrize("text", ["", "high", "0", "-1.8"])
+def test_bad_supply(tmp_path, capsys, monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_VDD", text)
+    data = nominal().write(tmp_path / "capture.txt")
+    failure(capsys, arguments(write_expect(tmp_path), data, vdd=None))
+
+
+def test_zero_supply_option(tmp_path, capsys):
+    data = nominal().write(tmp_path / "capture.txt")
+    code, _ = failure(capsys, arguments(write_expect(tmp_path), data, vdd=0))
+    assert code == 1
+
+
+def test_wake_program_labels(tmp_path):
+    _, path = stimulus.write(programs.wake(), "wake", tmp_path)
+    expect = json.loads(path.read_text())
+    edges = expect["edges_ns"]
+    index = {name: edges.index(expect["labels"][name]) for name in LABELS}
+    assert index["before_park"] + 2 < index["wake"] < index["cancel_p1"] < index["cancel_p2"] < index["after_reset"]
+    assert index["after_reset"] + 1 < len(edges)
