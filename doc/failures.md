@@ -27,3 +27,22 @@ A whole-macro deck holds about 3 GB in ngspice. The read-access rows with 30 mis
 runs at once and the kernel stopped them. Read access and droop now run on the critical slice
 (bench/common/slice_rig.inc): bit 0 of the macro with every latch, decoder and clock buffer, and the gate
 loads of the other fifteen slices as estimated capacitors.
+
+## Output latch not reset at ff_hot (droop bench)
+
+At ff_hot the robust-mode droop read of a stored 0 returned 1. The output latch still held 1 from power-up,
+and its reset pulse, five minimum inverters wide, came out of its two buffer stages only 0.2 ns long and
+reached 0.7 V instead of ground, so the reset PMOS lost to the long-L feedback NMOS. The same run showed the
+read word line rising while the precharge gate was only at two thirds of the supply.
+
+Fix: the reset pulse is taken seven stages down the delay line and its last buffer is wider (3 um NMOS,
+8 um PMOS). The evaluate clock has two more inverters before the word-line gates, and precharge and the read
+latches wait for stages nine and ten of a longer delay line, so both edges of the word lines stay inside the
+precharge-off window.
+
+## Every deck with measures simulated twice
+
+The first whole checkerboard run took about 28 minutes for its transient and then started the same
+transient again. In batch mode ngspice runs the deck's analysis once more after a control block that has
+already run it, wherever the deck holds measures. The control block that writes the captured read data now
+ends with quit.
