@@ -1,7 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/mobra.toml
-JOBS ?= 6
+# A whole-macro ngspice run holds about 4 GB, so at most five run at once.
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 5 ] && echo 5 || echo $$n)
 
 PROGRAMS := pattern checkerboard read_access power leakage wake droop
 STIMULUS := $(PROGRAMS:%=build/stim/%.inc)

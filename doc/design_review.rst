@@ -33,7 +33,7 @@ covers the case in this project. Figures come from the runs named in the README.
        address through the read latches and fires a second word line.
      - breaks function
      - hold is a macro pin gating clk in the first stage of mobra_clkgen. The read latches close one NOR3
-       after the clk pin and have a two-inverter hold delay on their inputs.
+       after the clk pin and have a two-stage hold delay at L 0.35 on their inputs.
      - race_read_latch_hold_ps in the checkerboard, every corner; inputs launched by dfxtp_1 in every bench
    * - R4
      - Read latches reopening before the word lines close, so a runt word-line pulse sets a latch that
@@ -59,7 +59,8 @@ covers the case in this project. Figures come from the runs named in the README.
    * - R7
      - Write latches transparent through park, so toggling write inputs cost 20 to 30 uA.
      - costs standby current
-     - The write-latch clock is a NAND3 of the clock, the delayed clock and not hold.
+     - The write-latch clock is a NAND3 of the clock, the delayed clock and not hold. The first stage of
+       every input latch's hold delay is a NOR with park, so toggling inputs switch nothing inside.
      - leakage bench (i_parked_toggling_ua)
    * - R8
      - The wake row passing with no real read, because every output latch read FFFF in park.

@@ -1,6 +1,6 @@
 .include mobra_gates.sp
 
-.subckt mobra_clkgen clk hold sleep robust en0_l en1_l evl evm pch_b wph rlat rlat_b wlat wlat_b rst0_b rst1_b en0 en1 sleep_buf robust_n vdd vss
+.subckt mobra_clkgen clk hold sleep robust en0_l en1_l evl evm pch_b wph rlat rlat_b wlat wlat_b park rst0_b rst1_b en0 en1 sleep_buf robust_n vdd vss
 
 * HOLD GATING
 Xgate clk hold clk_low vdd vss mobra_nor2 wn=1.0 wp=4.0 $ first stage, so the pipeline's clock and the macro's differ by one gate; wide series PMOS for a sharp fall of the low phase
@@ -41,7 +41,8 @@ Xrlat_nor clk hold delay10 rlat vdd vss mobra_nor3 wn=1.5 wp=3.0 $ wide NMOS for
 Xrlat_inv rlat rlat_b vdd vss mobra_inv wn=1.5 wp=3.0 $ ten latch gates
 
 * WRITE LATCH CLOCK
-Xhold_inv hold hold_b vdd vss mobra_inv wn=0.42 wp=0.42 $ minimum, static while parked
+Xhold_inv hold hold_b vdd vss mobra_inv wn=0.42 wp=0.84 $ static while parked
+Xpark_inv hold_b park vdd vss mobra_inv wn=1.0 wp=2.0 $ 31 latch input gates and 40 fF of wire
 Xwlat_nand ck delay6 hold_b wlat_b vdd vss mobra_nand3 wn=2.0 wp=1.5 $ opens after the write word lines fall, stays shut while hold is high
 Xwlat_inv wlat_b wlat vdd vss mobra_inv wn=1.5 wp=3.0 $ 21 latch gates
 

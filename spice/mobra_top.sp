@@ -1,42 +1,42 @@
 .subckt mobra_top clk ra0_0 ra0_1 ra0_2 ra0_3 re0 ra1_0 ra1_1 ra1_2 ra1_3 re1 wa_0 wa_1 wa_2 wa_3 we wd_0 wd_1 wd_2 wd_3 wd_4 wd_5 wd_6 wd_7 wd_8 wd_9 wd_10 wd_11 wd_12 wd_13 wd_14 wd_15 robust hold sleep rd0_0 rd0_1 rd0_2 rd0_3 rd0_4 rd0_5 rd0_6 rd0_7 rd0_8 rd0_9 rd0_10 rd0_11 rd0_12 rd0_13 rd0_14 rd0_15 rd1_0 rd1_1 rd1_2 rd1_3 rd1_4 rd1_5 rd1_6 rd1_7 rd1_8 rd1_9 rd1_10 rd1_11 rd1_12 rd1_13 rd1_14 rd1_15 vdd vss
 
 * READ INPUT LATCHES
-Xlat_ra0_0 ra0_0 rlat rlat_b ra0_q0 ra0_b0 vdd vss mobra_latch
-Xlat_ra0_1 ra0_1 rlat rlat_b ra0_q1 ra0_b1 vdd vss mobra_latch
-Xlat_ra0_2 ra0_2 rlat rlat_b ra0_q2 ra0_b2 vdd vss mobra_latch
-Xlat_ra0_3 ra0_3 rlat rlat_b ra0_q3 ra0_b3 vdd vss mobra_latch
-Xlat_re0 re0 rlat rlat_b re0_l re0_lb vdd vss mobra_latch
-Xlat_ra1_0 ra1_0 rlat rlat_b ra1_q0 ra1_b0 vdd vss mobra_latch
-Xlat_ra1_1 ra1_1 rlat rlat_b ra1_q1 ra1_b1 vdd vss mobra_latch
-Xlat_ra1_2 ra1_2 rlat rlat_b ra1_q2 ra1_b2 vdd vss mobra_latch
-Xlat_ra1_3 ra1_3 rlat rlat_b ra1_q3 ra1_b3 vdd vss mobra_latch
-Xlat_re1 re1 rlat rlat_b re1_l re1_lb vdd vss mobra_latch
+Xlat_ra0_0 ra0_0 rlat rlat_b park ra0_q0 ra0_b0 vdd vss mobra_latch
+Xlat_ra0_1 ra0_1 rlat rlat_b park ra0_q1 ra0_b1 vdd vss mobra_latch
+Xlat_ra0_2 ra0_2 rlat rlat_b park ra0_q2 ra0_b2 vdd vss mobra_latch
+Xlat_ra0_3 ra0_3 rlat rlat_b park ra0_q3 ra0_b3 vdd vss mobra_latch
+Xlat_re0 re0 rlat rlat_b park re0_l re0_lb vdd vss mobra_latch
+Xlat_ra1_0 ra1_0 rlat rlat_b park ra1_q0 ra1_b0 vdd vss mobra_latch
+Xlat_ra1_1 ra1_1 rlat rlat_b park ra1_q1 ra1_b1 vdd vss mobra_latch
+Xlat_ra1_2 ra1_2 rlat rlat_b park ra1_q2 ra1_b2 vdd vss mobra_latch
+Xlat_ra1_3 ra1_3 rlat rlat_b park ra1_q3 ra1_b3 vdd vss mobra_latch
+Xlat_re1 re1 rlat rlat_b park re1_l re1_lb vdd vss mobra_latch
 
 * WRITE INPUT LATCHES
-Xlat_wa0 wa_0 wlat wlat_b wa_q0 wa_b0 vdd vss mobra_latch
-Xlat_wa1 wa_1 wlat wlat_b wa_q1 wa_b1 vdd vss mobra_latch
-Xlat_wa2 wa_2 wlat wlat_b wa_q2 wa_b2 vdd vss mobra_latch
-Xlat_wa3 wa_3 wlat wlat_b wa_q3 wa_b3 vdd vss mobra_latch
-Xlat_we we wlat wlat_b we_l we_lb vdd vss mobra_latch
-Xlat_wd0 wd_0 wlat wlat_b wd_l0 wd_lb0 vdd vss mobra_latch
-Xlat_wd1 wd_1 wlat wlat_b wd_l1 wd_lb1 vdd vss mobra_latch
-Xlat_wd2 wd_2 wlat wlat_b wd_l2 wd_lb2 vdd vss mobra_latch
-Xlat_wd3 wd_3 wlat wlat_b wd_l3 wd_lb3 vdd vss mobra_latch
-Xlat_wd4 wd_4 wlat wlat_b wd_l4 wd_lb4 vdd vss mobra_latch
-Xlat_wd5 wd_5 wlat wlat_b wd_l5 wd_lb5 vdd vss mobra_latch
-Xlat_wd6 wd_6 wlat wlat_b wd_l6 wd_lb6 vdd vss mobra_latch
-Xlat_wd7 wd_7 wlat wlat_b wd_l7 wd_lb7 vdd vss mobra_latch
-Xlat_wd8 wd_8 wlat wlat_b wd_l8 wd_lb8 vdd vss mobra_latch
-Xlat_wd9 wd_9 wlat wlat_b wd_l9 wd_lb9 vdd vss mobra_latch
-Xlat_wd10 wd_10 wlat wlat_b wd_l10 wd_lb10 vdd vss mobra_latch
-Xlat_wd11 wd_11 wlat wlat_b wd_l11 wd_lb11 vdd vss mobra_latch
-Xlat_wd12 wd_12 wlat wlat_b wd_l12 wd_lb12 vdd vss mobra_latch
-Xlat_wd13 wd_13 wlat wlat_b wd_l13 wd_lb13 vdd vss mobra_latch
-Xlat_wd14 wd_14 wlat wlat_b wd_l14 wd_lb14 vdd vss mobra_latch
-Xlat_wd15 wd_15 wlat wlat_b wd_l15 wd_lb15 vdd vss mobra_latch
+Xlat_wa0 wa_0 wlat wlat_b park wa_q0 wa_b0 vdd vss mobra_latch
+Xlat_wa1 wa_1 wlat wlat_b park wa_q1 wa_b1 vdd vss mobra_latch
+Xlat_wa2 wa_2 wlat wlat_b park wa_q2 wa_b2 vdd vss mobra_latch
+Xlat_wa3 wa_3 wlat wlat_b park wa_q3 wa_b3 vdd vss mobra_latch
+Xlat_we we wlat wlat_b park we_l we_lb vdd vss mobra_latch
+Xlat_wd0 wd_0 wlat wlat_b park wd_l0 wd_lb0 vdd vss mobra_latch
+Xlat_wd1 wd_1 wlat wlat_b park wd_l1 wd_lb1 vdd vss mobra_latch
+Xlat_wd2 wd_2 wlat wlat_b park wd_l2 wd_lb2 vdd vss mobra_latch
+Xlat_wd3 wd_3 wlat wlat_b park wd_l3 wd_lb3 vdd vss mobra_latch
+Xlat_wd4 wd_4 wlat wlat_b park wd_l4 wd_lb4 vdd vss mobra_latch
+Xlat_wd5 wd_5 wlat wlat_b park wd_l5 wd_lb5 vdd vss mobra_latch
+Xlat_wd6 wd_6 wlat wlat_b park wd_l6 wd_lb6 vdd vss mobra_latch
+Xlat_wd7 wd_7 wlat wlat_b park wd_l7 wd_lb7 vdd vss mobra_latch
+Xlat_wd8 wd_8 wlat wlat_b park wd_l8 wd_lb8 vdd vss mobra_latch
+Xlat_wd9 wd_9 wlat wlat_b park wd_l9 wd_lb9 vdd vss mobra_latch
+Xlat_wd10 wd_10 wlat wlat_b park wd_l10 wd_lb10 vdd vss mobra_latch
+Xlat_wd11 wd_11 wlat wlat_b park wd_l11 wd_lb11 vdd vss mobra_latch
+Xlat_wd12 wd_12 wlat wlat_b park wd_l12 wd_lb12 vdd vss mobra_latch
+Xlat_wd13 wd_13 wlat wlat_b park wd_l13 wd_lb13 vdd vss mobra_latch
+Xlat_wd14 wd_14 wlat wlat_b park wd_l14 wd_lb14 vdd vss mobra_latch
+Xlat_wd15 wd_15 wlat wlat_b park wd_l15 wd_lb15 vdd vss mobra_latch
 
 * CLOCKS
-Xclkgen clk hold sleep robust re0_l re1_l evl evm pch_b wph rlat rlat_b wlat wlat_b rst0_b rst1_b en0 en1 sleep_buf robust_n vdd vss mobra_clkgen
+Xclkgen clk hold sleep robust re0_l re1_l evl evm pch_b wph rlat rlat_b wlat wlat_b park rst0_b rst1_b en0 en1 sleep_buf robust_n vdd vss mobra_clkgen
 
 * DECODERS
 Xdec_read0 ra0_q0 ra0_b0 ra0_q1 ra0_b1 ra0_q2 ra0_b2 ra0_q3 ra0_b3 re0_l evl rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 vdd vss mobra_decoder
@@ -124,4 +124,5 @@ Cwire_rlat rlat vss 20f $ to ten latches
 Cwire_rlat_b rlat_b vss 20f $ to ten latches
 Cwire_wlat wlat vss 30f $ to 21 latches
 Cwire_wlat_b wlat_b vss 30f $ to 21 latches
+Cwire_park park vss 40f $ to 31 latches
 .ends mobra_top

@@ -5,25 +5,25 @@
 .subckt mobra_slice_rig clk ra0_0 ra0_1 ra0_2 ra0_3 re0 ra1_0 ra1_1 ra1_2 ra1_3 re1 wa_0 wa_1 wa_2 wa_3 we wd_0 robust hold sleep rd0_0 rd1_0 vdd vss
 
 * INPUT LATCHES
-Xlat_ra0_0 ra0_0 rlat rlat_b ra0_q0 ra0_b0 vdd vss mobra_latch
-Xlat_ra0_1 ra0_1 rlat rlat_b ra0_q1 ra0_b1 vdd vss mobra_latch
-Xlat_ra0_2 ra0_2 rlat rlat_b ra0_q2 ra0_b2 vdd vss mobra_latch
-Xlat_ra0_3 ra0_3 rlat rlat_b ra0_q3 ra0_b3 vdd vss mobra_latch
-Xlat_re0 re0 rlat rlat_b re0_l re0_lb vdd vss mobra_latch
-Xlat_ra1_0 ra1_0 rlat rlat_b ra1_q0 ra1_b0 vdd vss mobra_latch
-Xlat_ra1_1 ra1_1 rlat rlat_b ra1_q1 ra1_b1 vdd vss mobra_latch
-Xlat_ra1_2 ra1_2 rlat rlat_b ra1_q2 ra1_b2 vdd vss mobra_latch
-Xlat_ra1_3 ra1_3 rlat rlat_b ra1_q3 ra1_b3 vdd vss mobra_latch
-Xlat_re1 re1 rlat rlat_b re1_l re1_lb vdd vss mobra_latch
-Xlat_wa0 wa_0 wlat wlat_b wa_q0 wa_b0 vdd vss mobra_latch
-Xlat_wa1 wa_1 wlat wlat_b wa_q1 wa_b1 vdd vss mobra_latch
-Xlat_wa2 wa_2 wlat wlat_b wa_q2 wa_b2 vdd vss mobra_latch
-Xlat_wa3 wa_3 wlat wlat_b wa_q3 wa_b3 vdd vss mobra_latch
-Xlat_we we wlat wlat_b we_l we_lb vdd vss mobra_latch
-Xlat_wd0 wd_0 wlat wlat_b wd_l0 wd_lb0 vdd vss mobra_latch
+Xlat_ra0_0 ra0_0 rlat rlat_b park ra0_q0 ra0_b0 vdd vss mobra_latch
+Xlat_ra0_1 ra0_1 rlat rlat_b park ra0_q1 ra0_b1 vdd vss mobra_latch
+Xlat_ra0_2 ra0_2 rlat rlat_b park ra0_q2 ra0_b2 vdd vss mobra_latch
+Xlat_ra0_3 ra0_3 rlat rlat_b park ra0_q3 ra0_b3 vdd vss mobra_latch
+Xlat_re0 re0 rlat rlat_b park re0_l re0_lb vdd vss mobra_latch
+Xlat_ra1_0 ra1_0 rlat rlat_b park ra1_q0 ra1_b0 vdd vss mobra_latch
+Xlat_ra1_1 ra1_1 rlat rlat_b park ra1_q1 ra1_b1 vdd vss mobra_latch
+Xlat_ra1_2 ra1_2 rlat rlat_b park ra1_q2 ra1_b2 vdd vss mobra_latch
+Xlat_ra1_3 ra1_3 rlat rlat_b park ra1_q3 ra1_b3 vdd vss mobra_latch
+Xlat_re1 re1 rlat rlat_b park re1_l re1_lb vdd vss mobra_latch
+Xlat_wa0 wa_0 wlat wlat_b park wa_q0 wa_b0 vdd vss mobra_latch
+Xlat_wa1 wa_1 wlat wlat_b park wa_q1 wa_b1 vdd vss mobra_latch
+Xlat_wa2 wa_2 wlat wlat_b park wa_q2 wa_b2 vdd vss mobra_latch
+Xlat_wa3 wa_3 wlat wlat_b park wa_q3 wa_b3 vdd vss mobra_latch
+Xlat_we we wlat wlat_b park we_l we_lb vdd vss mobra_latch
+Xlat_wd0 wd_0 wlat wlat_b park wd_l0 wd_lb0 vdd vss mobra_latch
 
 * CLOCKS AND DECODERS
-Xclkgen clk hold sleep robust re0_l re1_l evl evm pch_b wph rlat rlat_b wlat wlat_b rst0_b rst1_b en0 en1 sleep_buf robust_n vdd vss mobra_clkgen
+Xclkgen clk hold sleep robust re0_l re1_l evl evm pch_b wph rlat rlat_b wlat wlat_b park rst0_b rst1_b en0 en1 sleep_buf robust_n vdd vss mobra_clkgen
 Xdec_read0 ra0_q0 ra0_b0 ra0_q1 ra0_b1 ra0_q2 ra0_b2 ra0_q3 ra0_b3 re0_l evl rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 vdd vss mobra_decoder
 Xdec_read1 ra1_q0 ra1_b0 ra1_q1 ra1_b1 ra1_q2 ra1_b2 ra1_q3 ra1_b3 re1_l evl rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 vdd vss mobra_decoder
 Xdec_write wa_q0 wa_b0 wa_q1 wa_b1 wa_q2 wa_b2 wa_q3 wa_b3 we_l wph wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd vss mobra_decoder
@@ -94,4 +94,5 @@ Cload_rlat rlat vss 20f
 Cload_rlat_b rlat_b vss 20f
 Cload_wlat wlat vss 49f
 Cload_wlat_b wlat_b vss 49f
+Cload_park park vss 59f
 .ends mobra_slice_rig

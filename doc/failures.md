@@ -46,3 +46,10 @@ The first whole checkerboard run took about 28 minutes for its transient and the
 transient again. In batch mode ngspice runs the deck's analysis once more after a control block that has
 already run it, wherever the deck holds measures. The control block that writes the captured read data now
 ends with quit.
+
+## Write inputs toggling in park reached the macro again (leakage bench)
+
+With wa and wd toggling at 150 MHz in park, the macro drew 18.6 uA at ff_hot against 0.19 uA parked and
+still. The write latches were closed, as planned, but the two hold-delay inverters added in front of every
+latch switched with their inputs. The first hold-delay stage is now a NOR with park (hold, buffered in
+mobra_clkgen), so it stays low while the macro is parked.
