@@ -43,7 +43,48 @@ A run that ends SIGNOFF OPEN has every failing item on signoff/pending.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run, `.ci/run` on a clean clone of commit 26c6c08 (`signoff run
+signoff/mobra.toml -j 5`, verdict SIGNOFF OPEN), on the schematic with estimated wire loads. No column is
+drawn yet, so no figure is from an extracted layout. The worst corner is named for each figure.
+
+| Figure | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| Fast-mode read access | 3.0 ns or less | 1.62 ns | ss, -40 C | read_access, critical slice |
+| Robust-mode read access | 4.5 ns or less | 1.61 ns | ss, -40 C | read_access, critical slice |
+| Robust droop over 20 ns | 150 mV or less | 6.2 mV | ff_hot | droop, critical slice |
+| Robust droop, 20 mismatch samples | 150 mV or less | 6.7 mV | ff_hot, sample 14 | droop, critical slice |
+| Fast-mode droop over 3.3 ns | none | 1.1 mV | ff_hot | droop, critical slice |
+| Pattern bits correct | 128 or more | 128 | tt | pattern, whole macro |
+| Checkerboard bits correct, fast, 150 MHz | 1024 or more | 1024 | every corner | checkerboard, whole macro |
+| Checkerboard bits correct, robust, 100 MHz | 1024 or more | 1024 | every corner | checkerboard, whole macro |
+| Same-edge write and read, zero among ones | 0 bits wrong | 0 | every corner | checkerboard, whole macro |
+| First good read after wake | 2 cycles or less | 2 | every corner | wake, whole macro and sequencer |
+| First good read, park withdrawn at P1 or P2 | 2 cycles or less | 2 | every corner | wake, whole macro and sequencer |
+| Parked leakage, sequencer excluded | 5 uA or less | 0.19 uA | ff_hot | leakage, whole macro |
+| Parked leakage, wa and wd toggling at 150 MHz | none | 0.28 uA | ff_hot | leakage, whole macro |
+| Precharged-idle over parked leakage (stretch) | 5 or more | 335 | ff_hot | leakage, whole macro |
+| Power, two reads and one write each cycle | 3 mW or less | 1.62 mW | tt, 150 MHz | power, whole macro |
+| Read delay sigma over mean, 30 samples (stretch) | 0.0667 or less | 0.0054 | tt | read_access, critical slice |
+
+The races are printed in picoseconds and held to be positive by rows of our own. Their worst margins in the
+same run were: precharge off before the word line rises 105 ps, word line low before precharge 122 ps, word
+line low before the read latches open 106 ps, read-latch hold against dfxtp_1 236 ps (all at ff_hot), write
+word line low before new write data 3194 ps (fs_hot) and sleep off before precharge at wake 4156 ps at ss.
+
+At ss and -40 C the settled fast read splits into 672 ps from the clk pin to the evaluate clock, 302 ps to the
+word line, 161 ps of bit line, 190 ps through the merge and 291 ps into the loaded rd pin.
+
+The model, the sequencer's own bench and flow, the drawn column, the planted faults, the datasheet and the
+leakage split by block and device type are not built yet. Their rows stand in signoff/pending.
+
+## Simulation time
+
+Each whole-macro ngspice run holds about 4 GB and spends about 2 minutes reading the kit's model cards for its
+6,300 devices. In the run above, with five simulations sharing 8 cores, the checkerboard deck took 31.7 minutes
+at tt and 31.7 minutes at ss, each on one core. The plan's budget for that deck is 10 minutes of one core, so
+it is missed by a factor of three. The whole `.ci/run` took 78 minutes on 8 cores against an aim of 30 minutes.
+Read access and droop run on a critical slice (bench/common/slice_rig.inc) so that their 30 and 20 mismatch
+samples take about 2 minutes each.
 
 ## Layout of the repository
 

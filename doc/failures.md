@@ -53,3 +53,11 @@ With wa and wd toggling at 150 MHz in park, the macro drew 18.6 uA at ff_hot aga
 still. The write latches were closed, as planned, but the two hold-delay inverters added in front of every
 latch switched with their inputs. The first hold-delay stage is now a NOR with park (hold, buffered in
 mobra_clkgen), so it stays low while the macro is parked.
+
+## Checkerboard and CI time over budget
+
+The checkerboard deck needs about 32 minutes of one core at tt and at ss, against the plan's 10 minutes, and
+the whole CI run about 78 minutes on 8 cores against 30. The kit's combined models give every transistor its
+own set of binned model cards, so a whole-macro run reads for about 2 minutes and holds 4 GB, and five runs at
+once fill the machine's memory. The deck already uses the KLU solver and a 100 ps print step. Not fixed yet;
+the numbers are recorded in the README.
