@@ -20,7 +20,8 @@ build/stim/%.inc: mobra/stimulus.py mobra/programs.py
 
 # MAIN JOB
 pattern: all
-	$(SIGNOFF) sim $(CONFIG) pattern --corner tt
+	$(SIGNOFF) sim $(CONFIG) pattern --corner tt --out build/signoff/pattern
+	cat build/signoff/pattern/spec/pattern/tt/post.log
 
 # TESTS
 test: all

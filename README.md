@@ -31,7 +31,7 @@ discharges every local bit line, so the low-threshold stacks have no voltage acr
 
 | Command | What it does |
 |---|---|
-| `make pattern` | Builds the stimulus and the sequencer netlist, then simulates the short pattern at typical and prints every word written and read with the bits counted. |
+| `make pattern` | Builds the stimulus and the sequencer netlist, then simulates the short pattern at typical and prints each read with the word written to that entry, the word read and the bits counted. |
 | `make test` | Runs the Python tests, then `signoff run signoff/mobra.toml` over every bench and corner. |
 
 Both commands build what they need. `.ci/run` installs pytest (and make and rsync if they are missing), runs
