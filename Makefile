@@ -5,7 +5,7 @@ CONFIG := signoff/mobra.toml
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 5 ] && echo 5 || echo $$n)
 
 PROGRAMS := pattern checkerboard read_access power leakage wake droop
-STIMULUS := $(PROGRAMS:%=build/stim/%.inc)
+STIMULUS := $(PROGRAMS:%=build/stim/%.inc) build/stim/leakage_probes.inc
 
 .PHONY: all stimulus pattern test clean
 all: stimulus sequencer
@@ -17,6 +17,10 @@ stimulus: $(STIMULUS)
 
 build/stim/%.inc: mobra/stimulus.py mobra/programs.py
 	$(PYTHON) -m mobra.stimulus $* --out build/stim
+
+# The leakage bench prints every device of the macro, as its subcircuits hold them.
+build/stim/leakage_probes.inc: mobra/leakage.py $(wildcard spice/*.sp)
+	$(PYTHON) -m mobra.leakage probes --out $@
 
 # MAIN JOB
 pattern: all

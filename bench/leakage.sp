@@ -1,4 +1,4 @@
-MOBRA leakage, precharged idle, parked, and parked with the write inputs toggling
+MOBRA leakage, precharged idle, parked with the write inputs toggling, and parked
 .include common/macro.inc
 .include common/clock.inc
 .include common/address.inc
@@ -10,11 +10,14 @@ MOBRA leakage, precharged idle, parked, and parked with the write inputs togglin
 * Each window starts 100 ns into its interval, once the internal nodes have settled.
 .save i(vmacro)
 .meas tran idle_current avg i(vmacro) from={t_idle+100n} to={t_idle+190n}
-.meas tran parked_current avg i(vmacro) from={t_parked+100n} to={t_parked+190n}
 .meas tran toggling_current avg i(vmacro) from={t_toggle+6.667n} to={t_toggle+126.673n}
+.meas tran parked_current avg i(vmacro) from={t_parked+100n} to={t_parked+190n}
 .meas tran i_idle_ua param='-idle_current*1e6'
 .meas tran i_parked_ua param='-parked_current*1e6'
 .meas tran i_parked_toggling_ua param='-toggling_current*1e6'
 .meas tran idle_to_parked_ratio param='idle_current/parked_current'
 
-.tran 100p {t_stop}
+* The transient ends in the parked window, where the split by block and by device type is taken
+* (python3 -m mobra.leakage, which also writes the control block that prints every device).
+.tran 100p {t_parked+190n}
+.include ../build/stim/leakage_probes.inc

@@ -21,7 +21,8 @@ covers the case in this project. Figures come from the runs named in the README.
      - breaks parked_leakage
      - hvt pull-ups at L 1.0 in the cell, standard-threshold precharge and keepers at L 0.5 and 1.0, hvt
        PMOS in every logic gate, no floating word line or cell supply. No block sits behind a sleep header.
-     - leakage bench at ff_hot (i_parked_ua). The split by block and device type is not built yet.
+     - leakage bench at ff_hot: i_parked_ua, and its split by block (block_*_ua) and by device type
+       (type_*_ua), charged to each device by the power it takes in the settled parked state
    * - R2
      - Clock pin to word line at ss, -40 C, too slow with a NOR4 final gate and an unbudgeted 125 C.
      - costs margin

@@ -132,17 +132,19 @@ def leakage() -> Program:
     cycles.append(step(LONG_PERIOD_NS, high_ns=3.333, label="idle"))
     cycles += idle(2)
 
-    # park, clock stopped high
+    # park
     cycles.append(step(label="hold", hold=1))
     cycles.append(step(sleep=1))
-    cycles.append(step(LONG_PERIOD_NS, high_ns=199.9, label="parked"))
 
     # write inputs toggling while parked
     for i in range(20):
         cycles.append(step(label="toggle" if i == 0 else "",
                            wa=0b0101 if i % 2 == 0 else 0b1010,
                            wd=0x5555 if i % 2 == 0 else 0xAAAA))
-    cycles += idle(2)
+
+    # parked, clock stopped high; last, so that the transient ends in the settled parked state that the
+    # bench splits by device
+    cycles.append(step(LONG_PERIOD_NS, high_ns=199.9, label="parked"))
     return Program(dict(SIGNALS), cycles)
 
 

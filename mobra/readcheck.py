@@ -63,15 +63,18 @@ def column_name(text: str) -> str:
     return name
 
 
-def load_expect(path) -> list[dict]:
+def load_json(path):
     try:
         with open(path) as handle:
-            expect = json.load(handle)
+            return json.load(handle)
     except OSError as error:
         raise CheckError(f"cannot read {path}: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise CheckError(f"{path}: not valid JSON ({error})") from None
 
+
+def load_expect(path) -> list[dict]:
+    expect = load_json(path)
     reads = expect.get("reads") if isinstance(expect, dict) else None
     if not isinstance(reads, list):
         raise CheckError(f"{path}: no list of reads")
@@ -198,23 +201,29 @@ def arguments(argv, module, description, expect):
         return None
 
 
-def main(argv=None) -> int:
-    given = arguments(argv, "readcheck", "Check captured read data of a simulation against the expected words.",
-                      "expected reads, JSON from mobra.stimulus")
+def command(argv, module, description, expect, lines) -> int:
+    """Runs a check of captured data: lines(expectation, data, supply) gives what it prints."""
+    given = arguments(argv, module, description, expect)
     if given is None:
         return 2
-
     try:
-        results = check(*given)
+        printed = lines(*given)
     except CheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-
-    for result in results.reads:
-        print(result.text())
-    for name, value in results.figures():
-        print(f"{name} = {value}")
+    for line in printed:
+        print(line)
     return 0
+
+
+def report(expect, data, vdd) -> list[str]:
+    results = check(expect, data, vdd)
+    return [result.text() for result in results.reads] + [f"{name} = {value}" for name, value in results.figures()]
+
+
+def main(argv=None) -> int:
+    return command(argv, "readcheck", "Check captured read data of a simulation against the expected words.",
+                   "expected reads, JSON from mobra.stimulus", report)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
-import json
 import sys
 
-from mobra.readcheck import BITS, HIGH, LOW, CheckError, interpolate, load_data, arguments
+from mobra.readcheck import BITS, HIGH, LOW, CheckError, command, interpolate, load_data, load_json
 
 BEFORE = 0xA5C3
 AFTER = 0x5A3C
@@ -27,13 +26,7 @@ class Run:
     def __init__(self, expect_json, data_file, vdd):
         if vdd is None or not vdd > 0:
             raise CheckError(f"supply {vdd!r} V is not a positive voltage")
-        try:
-            with open(expect_json) as handle:
-                expect = json.load(handle)
-        except OSError as error:
-            raise CheckError(f"cannot read {expect_json}: {error.strerror}") from None
-        except json.JSONDecodeError as error:
-            raise CheckError(f"{expect_json}: not valid JSON ({error})") from None
+        expect = load_json(expect_json)
         try:
             self.edges = [float(t) for t in expect["edges_ns"]]
             self.labels = {name: float(t) for name, t in expect["labels"].items()}
@@ -101,18 +94,9 @@ def figures(run):
 
 
 def main(argv=None) -> int:
-    given = arguments(argv, "wake", "Cycles to the first good read after wake, from captured read data.",
-                      "wake program, JSON from mobra.stimulus")
-    if given is None:
-        return 2
-    try:
-        found = figures(Run(*given))
-    except CheckError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in found:
-        print(f"{name} = {value}")
-    return 0
+    return command(argv, "wake", "Cycles to the first good read after wake, from captured read data.",
+                   "wake program, JSON from mobra.stimulus",
+                   lambda *given: [f"{name} = {value}" for name, value in figures(Run(*given))])
 
 
 if __name__ == "__main__":

@@ -237,6 +237,9 @@ def test_leakage_program():
     assert level(params["t_idle"] + 100.0) == "0"
     assert level(params["t_parked"] + 100.0) == "{vdd}"
 
+    # the transient ends in the settled parked state, where the bench splits the current by device
+    assert program.cycles[-1].label == "parked"
+    assert params["t_parked_end"] == pytest.approx(params["t_stop"])
     toggle = next(k for k, cycle in enumerate(program.cycles) if cycle.label == "toggle")
     pairs = [(cycle.values["wa"], cycle.values["wd"]) for cycle in program.cycles[toggle:toggle + 20]]
     assert pairs == [(0b0101, 0x5555), (0b1010, 0xAAAA)] * 10
