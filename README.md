@@ -43,7 +43,7 @@ A run that ends SIGNOFF OPEN has every failing item on signoff/pending.
 
 ## Results
 
-All figures below come from one run, `.ci/run` on a clean clone of commit 26c6c08 (`signoff run
+All figures below come from one run, `.ci/run` on a clean clone of commit a633243 (`signoff run
 signoff/mobra.toml -j 5`, verdict SIGNOFF OPEN), on the schematic with estimated wire loads. No column is
 drawn yet, so no figure is from an extracted layout. The worst corner is named for each figure.
 
@@ -60,29 +60,50 @@ drawn yet, so no figure is from an extracted layout. The worst corner is named f
 | Same-edge write and read, zero among ones | 0 bits wrong | 0 | every corner | checkerboard, whole macro |
 | First good read after wake | 2 cycles or less | 2 | every corner | wake, whole macro and sequencer |
 | First good read, park withdrawn at P1 or P2 | 2 cycles or less | 2 | every corner | wake, whole macro and sequencer |
-| Parked leakage, sequencer excluded | 5 uA or less | 0.19 uA | ff_hot | leakage, whole macro |
-| Parked leakage, wa and wd toggling at 150 MHz | none | 0.28 uA | ff_hot | leakage, whole macro |
-| Precharged-idle over parked leakage (stretch) | 5 or more | 335 | ff_hot | leakage, whole macro |
+| Parked leakage, sequencer excluded | 5 uA or less | 0.18 uA | ff_hot | leakage, whole macro |
+| Parked leakage, wa and wd toggling at 150 MHz | none | 0.23 uA | ff_hot | leakage, whole macro |
+| Precharged-idle over parked leakage (stretch) | 5 or more | 352 | ff_hot | leakage, whole macro |
 | Power, two reads and one write each cycle | 3 mW or less | 1.62 mW | tt, 150 MHz | power, whole macro |
 | Read delay sigma over mean, 30 samples (stretch) | 0.0667 or less | 0.0054 | tt | read_access, critical slice |
 
 The races are printed in picoseconds and held to be positive by rows of our own. Their worst margins in the
 same run were: precharge off before the word line rises 105 ps, word line low before precharge 122 ps, word
 line low before the read latches open 106 ps, read-latch hold against dfxtp_1 236 ps (all at ff_hot), write
-word line low before new write data 3194 ps (fs_hot) and sleep off before precharge at wake 4156 ps at ss.
+word line low before new write data 3194 ps and sleep off before precharge at wake 3537 ps (both at fs_hot).
 
 At ss and -40 C the settled fast read splits into 672 ps from the clk pin to the evaluate clock, 302 ps to the
 word line, 161 ps of bit line, 190 ps through the merge and 291 ps into the loaded rd pin.
 
-The model, the sequencer's own bench and flow, the drawn column, the planted faults, the datasheet and the
-leakage split by block and device type are not built yet. Their rows stand in signoff/pending.
+The leakage bench splits the parked current at ff_hot by block and by device type. Each device is charged
+with the power it takes in the settled parked state, over VDD, so a leakage path's current falls on the off
+device that sets it. The shares add up to 0.178 uA of the measured 0.180 uA; the 0.9% left is charged to no
+device (python3 -m mobra.leakage, which fails when more than 2% is left). The plan's budget is by off PMOS width:
+
+| Block | Plan's budget | Parked share |
+|---|---|---|
+| 256 cells (mobra_cell) | 1.0 uA | 0.031 uA |
+| 64 bit-line heads (mobra_lbl) | 1.2 uA | 0.0025 uA |
+| decoders and word-line drivers (mobra_decoder) | 1.0 uA | 0.050 uA |
+| 32 output latches and drivers (mobra_merge) | 0.8 uA | 0.024 uA |
+| blocks behind a sleep header | 0.5 uA | none built |
+| clock, hold, sleep and strength buffers (mobra_clkgen) | 0.3 uA | 0.017 uA |
+| 31 input latches (mobra_latch) | not budgeted | 0.043 uA |
+| 16 write drivers (mobra_wdrv) | not budgeted | 0.011 uA |
+
+By device type: pfet_01v8_hvt 0.108 uA, nfet_01v8 0.068 uA, pfet_01v8 0.0025 uA, nfet_01v8_lvt 4 pA and
+pfet_01v8_lvt under 1 pA. In park every local bit line is at 0 V, so the low-threshold read stacks and merge
+pull-ups have no voltage across them.
+
+The model, the sequencer's own bench and flow, the drawn column, the planted faults and the datasheet are not
+built yet. Their rows stand in signoff/pending.
 
 ## Simulation time
 
 Each whole-macro ngspice run holds about 4 GB and spends about 2 minutes reading the kit's model cards for its
-6,300 devices. In the run above, with five simulations sharing 8 cores, the checkerboard deck took 31.7 minutes
-at tt and 31.7 minutes at ss, each on one core. The plan's budget for that deck is 10 minutes of one core, so
-it is missed by a factor of three. The whole `.ci/run` took 78 minutes on 8 cores against an aim of 30 minutes.
+6,300 devices. In the run above, with five one-threaded simulations sharing 8 cores, the checkerboard deck ran
+26.5 minutes at tt and 25.6 minutes at ss (from the times of its run folder's files). The plan's budget for that
+deck is 10 minutes of one core, so it is missed by a factor of about 2.6. The whole `.ci/run` took 61 minutes on
+8 cores against an aim of 30. Both misses stand in signoff/pending.
 Read access and droop run on a critical slice (bench/common/slice_rig.inc) so that their 30 and 20 mismatch
 samples take about 2 minutes each.
 

@@ -56,8 +56,15 @@ mobra_clkgen), so it stays low while the macro is parked.
 
 ## Checkerboard and CI time over budget
 
-The checkerboard deck needs about 32 minutes of one core at tt and at ss, against the plan's 10 minutes, and
-the whole CI run about 78 minutes on 8 cores against 30. The kit's combined models give every transistor its
+The checkerboard deck needed about 32 minutes of one core at tt and at ss, against the plan's 10 minutes, and
+the whole CI run about 78 minutes on 8 cores against 30; in the latest recorded run, 26 minutes and 61 minutes. The kit's combined models give every transistor its
 own set of binned model cards, so a whole-macro run reads for about 2 minutes and holds 4 GB, and five runs at
 once fill the machine's memory. The deck already uses the KLU solver and a 100 ps print step. Not fixed yet;
 the numbers are recorded in the README.
+
+## Leakage split against a supply current of the wrong sign (leakage bench)
+
+The first split compared the devices' shares with the macro's supply current at the transient's last point,
+and read +3.4 uA there against -0.18 uA averaged over the parked window. ngspice shortens the last step to land
+on the stop time, and over so short a step the capacitor currents are noise of some microamperes. The split
+now takes the bench's measured average over the settled window, and the shares come within 1% of it.
