@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification and the
 plan. They worked concrete cases through it and reported the faults below, each with its failing
 case. A second reading of the plan added C1 to C4. The last column names the bench or test that
-covers the case in this project. Figures come from the runs named in the README.
+covers the case in this project. Figures come from the runs named with the results in the project overview.
 
 .. list-table::
    :header-rows: 1
