@@ -28,6 +28,7 @@ shortens the last step to land on the stop time, and the capacitor currents of s
 noise of some microamperes.
 """
 import argparse
+import math
 import os
 import re
 import sys
@@ -143,9 +144,12 @@ def read_measure(path, name: str) -> float:
     if len(found) != 1:
         raise LeakageError(f"{path}: {len(found)} values of {name}, not one")
     try:
-        return float(found[0])
+        value = float(found[0])
     except ValueError:
         raise LeakageError(f"{path}: {name} = {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise LeakageError(f"{path}: {name} = {found[0]!r} is not a finite number")
+    return value
 
 
 def read_values(path) -> dict[str, dict[str, float]]:
@@ -163,10 +167,15 @@ def read_values(path) -> dict[str, dict[str, float]]:
             number_value = float(value)
         except ValueError:
             raise LeakageError(f"{path}:{number}: {value!r} is not a number") from None
+        if not math.isfinite(number_value):
+            raise LeakageError(f"{path}:{number}: {value!r} is not a finite number")
         vector = VECTOR.match(name.lower())
         if not vector:
             raise LeakageError(f"{path}:{number}: {name!r} is not a device parameter")
-        values[vector.group(1)][vector.group(2)] = number_value
+        device, parameter = vector.groups()
+        if parameter in values[device]:
+            raise LeakageError(f"{path}:{number}: a second value of {name}")
+        values[device][parameter] = number_value
     if not values:
         raise LeakageError(f"{path}: no device values")
     return values

@@ -104,6 +104,9 @@ def test_device_that_the_sources_do_not_hold_fails(found, tmp_path):
     ("@m.xd.xgate.xp.msky130_fd_pr__pfet_01v8_hvt[id] 1.0e-09", "cannot read"),
     ("@m.xd.xgate.xp.msky130_fd_pr__pfet_01v8_hvt[id] = nan-ish", "not a number"),
     ("v(y) = 1.8", "not a device parameter"),
+    ("@m.xd.xother.msky130_fd_pr__nfet_01v8[id] = nan", "not a finite number"),
+    ("@m.xd.xother.msky130_fd_pr__nfet_01v8[id] = inf", "not a finite number"),
+    ("@m.xd.xgate.xp.msky130_fd_pr__pfet_01v8_hvt[id] = 2.0e-09", "second value"),
 ])
 def test_garbled_line_fails(tmp_path, line, message):
     with pytest.raises(leakage.LeakageError, match=message):
@@ -123,6 +126,7 @@ def test_measure_is_read_from_the_log(tmp_path):
     ("", "0 values of parked_current"),
     ("parked_current = -1e-9\nparked_current = -2e-9\n", "2 values of parked_current"),
     ("parked_current = failed\n", "not a number"),
+    ("parked_current = nan\n", "not a finite number"),
 ])
 def test_missing_or_garbled_measure_fails(tmp_path, text, message):
     with pytest.raises(leakage.LeakageError, match=message):
