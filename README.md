@@ -44,8 +44,9 @@ A run that ends SIGNOFF OPEN has every failing item on signoff/pending.
 ## Results
 
 All figures below come from `.ci/run` on a clean clone of commit a633243 (`signoff run
-signoff/mobra.toml -j 5`, verdict SIGNOFF OPEN), on the schematic with estimated wire loads. A second run on
-commit debfb6d, which changed only documents and a comment, gave the same figures. No column is drawn yet, so
+signoff/mobra.toml -j 5`, verdict SIGNOFF OPEN), on the schematic with estimated wire loads. Later runs on
+commit debfb6d, which changed only documents and a comment, and on commit a71c684, which made the leakage
+split refuse non-finite and repeated values, gave the same figures. No column is drawn yet, so
 no figure is from an extracted layout. The worst corner is named for each figure.
 
 | Figure | Limit | Result | Where | Source |
@@ -102,9 +103,10 @@ built yet. Their rows stand in signoff/pending.
 
 Each whole-macro ngspice run holds about 4 GB and spends about 2 minutes reading the kit's model cards for its
 6,300 devices. With five one-threaded simulations sharing 8 cores, the checkerboard deck ran 26.5 minutes at
-tt and 25.6 minutes at ss in the run on a633243, and 29.1 and 28.3 minutes in the run on debfb6d (from the
-times of its run folder's files). The plan's budget for that deck is 10 minutes of one core, so it is missed by
-a factor of about 2.6 to 2.9. The whole `.ci/run` took 61 and 75 minutes on 8 cores against an aim of 30. Both
+tt and 25.6 minutes at ss in the run on a633243, 29.1 and 28.3 minutes on debfb6d, and 30.6 and 29.8 minutes
+on a71c684 (from the times of its run folder's files). The plan's budget for that deck is 10 minutes of one
+core, so it is missed by a factor of about 2.6 to 3.1. The whole `.ci/run` took 61, 75 and 74 minutes on 8
+cores against an aim of 30. Both
 misses stand in signoff/pending.
 Read access and droop run on a critical slice (bench/common/slice_rig.inc) so that their 30 and 20 mismatch
 samples take about 2 minutes each.

@@ -57,7 +57,7 @@ mobra_clkgen), so it stays low while the macro is parked.
 ## Checkerboard and CI time over budget
 
 The checkerboard deck needed about 32 minutes of one core at tt and at ss, against the plan's 10 minutes, and
-the whole CI run about 78 minutes on 8 cores against 30; in the two latest recorded runs, 26 to 29 minutes and
+the whole CI run about 78 minutes on 8 cores against 30; in the three latest recorded runs, 26 to 31 minutes and
 61 to 75 minutes. The kit's combined models give every transistor its own set of binned model cards, so a
 whole-macro run reads for about 2 minutes and holds 4 GB, and five runs at once fill the machine's memory. The
 deck already uses the KLU solver and a 100 ps print step. Not fixed yet; the times are recorded with the
