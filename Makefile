@@ -16,7 +16,7 @@ include scripts/sequencer.mk
 stimulus: $(STIMULUS)
 
 build/stim/%.inc: mobra/stimulus.py mobra/programs.py
-	$(PYTHON) -m mobra.stimulus $* --out build/stim
+	$(PYTHON) -m mobra.programs $* --out build/stim
 
 # The leakage bench prints every device of the macro, as its subcircuits hold them.
 build/stim/leakage_probes.inc: mobra/leakage.py $(wildcard spice/*.sp)

@@ -1,8 +1,6 @@
 MOBRA checkerboard, fast mode at 150 MHz then robust mode at 100 MHz
 .include common/macro.inc
 .include common/clock.inc
-.include common/address.inc
-.include common/controls.inc
 .include common/outputs.inc
 .include ../build/stim/checkerboard.inc
 .include common/capture.inc
@@ -22,4 +20,4 @@ MOBRA checkerboard, fast mode at 150 MHz then robust mode at 100 MHz
 .meas tran read_latch_hold trig v(xdut.rlat) val={0.5*vdd} fall=1 td={t_race-1n} targ v(xdut.xlat_ra0_1.d_2) val={0.5*vdd} rise=1 td={t_race-1n}
 .meas tran race_read_latch_hold_ps param='read_latch_hold*1e12'
 
-.tran 100p {t_stop}
+.tran 100p {t_stop} 0 1n

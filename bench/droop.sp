@@ -14,4 +14,5 @@ MOBRA droop of a local bit line holding a 0, critical slice
 .meas tran droop_read_robust find v(rd0_0) at={t_droop_robust+19.9n}
 .meas tran droop_read_fast find v(rd0_0) at={t_droop_fast+3.2n}
 
-.tran 100p {t_stop}
+.tran 100p {t_stop} 0 1n
+.include common/run.inc

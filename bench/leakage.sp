@@ -1,8 +1,6 @@
 MOBRA leakage, precharged idle, parked with the write inputs toggling, and parked
 .include common/macro.inc
 .include common/clock.inc
-.include common/address.inc
-.include common/controls.inc
 .include common/outputs.inc
 .include ../build/stim/leakage.inc
 
@@ -19,5 +17,5 @@ MOBRA leakage, precharged idle, parked with the write inputs toggling, and parke
 
 * The transient ends in the parked window, where the split by block and by device type is taken
 * (python3 -m mobra.leakage, which also writes the control block that prints every device).
-.tran 100p {t_parked+190n}
+.tran 100p {t_parked+190n} 0 1n
 .include ../build/stim/leakage_probes.inc

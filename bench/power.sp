@@ -1,8 +1,6 @@
 MOBRA power at 150 MHz, two reads and one write every cycle
 .include common/macro.inc
 .include common/clock.inc
-.include common/address.inc
-.include common/controls.inc
 .include common/outputs.inc
 .include ../build/stim/power.inc
 .include common/capture.inc
@@ -12,4 +10,4 @@ MOBRA power at 150 MHz, two reads and one write every cycle
 .meas tran supply_current avg i(vmacro) from={t_power_start} to={t_power_stop}
 .meas tran power_mw param='-supply_current*vdd*1e3'
 
-.tran 100p {t_stop}
+.tran 100p {t_stop} 0 1n

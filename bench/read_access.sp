@@ -35,4 +35,5 @@ MOBRA read access on the critical slice, clock pin to loaded rd output
 .meas tran stage_merge_ps param='merge*1e12'
 .meas tran stage_output_ps param='output*1e12'
 
-.tran 100p {t_stop}
+.tran 100p {t_stop} 0 1n
+.include common/run.inc

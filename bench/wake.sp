@@ -1,7 +1,6 @@
 MOBRA wake, macro with its synthesised sequencer
 .include common/macro.inc
 .include common/clock.inc
-.include common/address.inc
 .include common/sequenced.inc
 .include common/outputs.inc
 .include ../build/stim/wake.inc
@@ -12,4 +11,4 @@ MOBRA wake, macro with its synthesised sequencer
 .meas tran sleep_off trig v(xdut.sleep_buf) val={0.1*vdd} fall=1 td={t_wake-1n} targ v(xdut.pch_b) val={0.9*vdd} fall=1 td={t_wake-1n}
 .meas tran race_sleep_ps param='sleep_off*1e12'
 
-.tran 100p {t_stop}
+.tran 100p {t_stop} 0 1n

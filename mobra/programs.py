@@ -1,4 +1,8 @@
-from mobra.stimulus import Cycle, Program
+import argparse
+import json
+import sys
+
+from mobra.stimulus import Cycle, Program, edge_times, format_ns, write
 
 SIGNALS = {
     "ra0": 4, "re0": 1,
@@ -7,6 +11,9 @@ SIGNALS = {
     "robust": 1,
     "hold": 1, "sleep": 1,
 }
+
+# The read addresses and enables come from dfxtp_1, since the read-latch hold race is against them.
+FLOPS = frozenset({"ra0", "re0", "ra1", "re1"})
 
 PERIOD_NS = 6.667        # 150 MHz
 ROBUST_PERIOD_NS = 10.0  # 100 MHz
@@ -36,6 +43,15 @@ def access(values: dict, write, reads, enable="{}") -> dict:
         if entry is not None:
             values[f"ra{port}"] = entry
     return values
+
+
+def on_slice(program: Program) -> Program:
+    """The program as the critical slice sees it: only bit 0 of the write data has a pin."""
+    for cycle in program.cycles:
+        if "wd" in cycle.values:
+            cycle.values["wd"] &= 1
+    program.signals["wd"] = 1
+    return program
 
 
 def step(period_ns: float = PERIOD_NS, write=None, reads=(None, None), group="", case="", label="",
@@ -79,7 +95,7 @@ def pattern() -> Program:
     for reads in ((0, 5), (5, 0), (15, 10), (10, 15)):
         cycles.append(step(reads=reads))
     cycles += idle(2)
-    return Program(dict(SIGNALS), cycles)
+    return Program(dict(SIGNALS), cycles, FLOPS)
 
 
 def checkerboard() -> Program:
@@ -103,7 +119,7 @@ def checkerboard() -> Program:
     cycles += fill_pass(inverse_checker, ROBUST_PERIOD_NS, "robust")
     cycles += same_edge(ROBUST_PERIOD_NS, "robust")
     cycles += idle(2, ROBUST_PERIOD_NS, group="robust")
-    return Program(dict(SIGNALS), cycles)
+    return Program(dict(SIGNALS), cycles, FLOPS)
 
 
 def power() -> Program:
@@ -119,7 +135,7 @@ def power() -> Program:
 
     cycles += idle(2)
     cycles[-2].label = "power_stop"
-    return Program(dict(SIGNALS), cycles)
+    return Program(dict(SIGNALS), cycles, FLOPS)
 
 
 def leakage() -> Program:
@@ -145,7 +161,7 @@ def leakage() -> Program:
     # parked, clock stopped high; last, so that the transient ends in the settled parked state that the
     # bench splits by device
     cycles.append(step(LONG_PERIOD_NS, high_ns=199.9, label="parked"))
-    return Program(dict(SIGNALS), cycles)
+    return Program(dict(SIGNALS), cycles, FLOPS)
 
 
 def read_access() -> Program:
@@ -160,13 +176,14 @@ def read_access() -> Program:
         cycles.append(step(period_ns, (9, 0xFFFF), (9, 9), group=group, label=f"{group}_zero"))
         cycles.append(step(period_ns, group=group, label=f"{group}_written"))
         cycles += idle(2, period_ns, group=group)
-    return Program(dict(SIGNALS), cycles)
+    return on_slice(Program(dict(SIGNALS), cycles, FLOPS))
 
 
 WAKE_SIGNALS = {
     "ra0": 4, "ra1": 4, "wa": 4, "wd": 16, "robust": 1,
     "re0_in": 1, "re1_in": 1, "we_in": 1, "park": 1, "rst_n": 1,
 }
+WAKE_FLOPS = frozenset({"ra0", "ra1", "re0_in", "re1_in"})
 
 
 def pipeline(write=None, reads=(None, None), label="", **values) -> Cycle:
@@ -217,7 +234,7 @@ def wake() -> Program:
     cycles += [pipeline(reads=(6, 7)) for _ in range(7)]
     cycles.append(pipeline(reads=(6, 7), label="after_reset"))
     cycles += [pipeline(reads=(6, 7)) for _ in range(2)]
-    return Program(dict(WAKE_SIGNALS), cycles)
+    return Program(dict(WAKE_SIGNALS), cycles, WAKE_FLOPS)
 
 
 def droop() -> Program:
@@ -234,7 +251,7 @@ def droop() -> Program:
         else:
             cycles.append(step(evaluate_ns + PERIOD_NS / 2, high_ns=evaluate_ns, group=group, label=f"droop_{group}"))
         cycles += idle(2, group=group)
-    return Program(dict(SIGNALS), cycles)
+    return on_slice(Program(dict(SIGNALS), cycles, FLOPS))
 
 
 PROGRAMS = {
@@ -246,3 +263,31 @@ PROGRAMS = {
     "wake": wake,
     "droop": droop,
 }
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m mobra.programs",
+                                     description="Write ngspice input sources and expected reads of test programs.")
+    parser.add_argument("names", nargs="+", metavar="NAME", help=f"one of: {', '.join(PROGRAMS)}")
+    parser.add_argument("--out", default="build/stim", help="output folder (default build/stim)")
+    args = parser.parse_args(argv)
+
+    unknown = [name for name in args.names if name not in PROGRAMS]
+    if unknown:
+        parser.error(f"unknown program {', '.join(unknown)}")
+
+    for name in args.names:
+        program = PROGRAMS[name]()
+        try:
+            include_path, expect_path = write(program, name, args.out)
+        except ValueError as error:
+            print(f"error: {name}: {error}", file=sys.stderr)
+            return 1
+        reads = len(json.loads(expect_path.read_text())["reads"])
+        print(f"{include_path} {expect_path}: {len(program.cycles)} cycles, {reads} reads, "
+              f"t_stop {format_ns(edge_times(program)[-1])}s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -91,6 +91,30 @@ def load_expect(path) -> list[dict]:
     return reads
 
 
+def header_names(path) -> list[str]:
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error.strerror}") from None
+    if not header:
+        raise CheckError(f"{path}: empty file")
+    return [column_name(text) for text in header]
+
+
+def bit_source(names, port: int, bit: int) -> tuple[str, str]:
+    """The column that holds a read bit, and the time key at which to sample it.
+
+    A bit with a capture flip-flop is read from the flop's output after it has settled; a bit whose rd pin
+    is loaded by a kit input alone is read from the pin at the capture edge."""
+    flop, pin = f"q{port}_{bit}", f"rd{port}_{bit}"
+    if flop in names:
+        return flop, "sample_ns"
+    if pin in names:
+        return pin, "capture_ns"
+    raise CheckError(f"no column for port {port} bit {bit} (neither {flop} nor {pin})")
+
+
 def load_data(path, wanted: list[str]) -> tuple[list[float], dict[str, list[float]]]:
     """Time scale in seconds and the wanted columns of an ngspice wrdata file."""
     try:
@@ -149,22 +173,27 @@ def check(expect_json, data_file, vdd) -> Results:
     if vdd is None or not vdd > 0:
         raise CheckError(f"supply {vdd!r} V is not a positive voltage")
     reads = load_expect(expect_json)
-    wanted = sorted({f"q{read['port']}_{bit}" for read in reads for bit in range(BITS)})
-    times, columns = load_data(data_file, wanted)
+    names = header_names(data_file)
+    sources = {(port, bit): bit_source(names, port, bit) for port in {read["port"] for read in reads}
+               for bit in range(BITS)}
+    times, columns = load_data(data_file, sorted({column for column, _ in sources.values()}))
 
     for read in reads:
-        t = read["sample_ns"] * 1e-9
-        if not times[0] <= t <= times[-1]:
-            raise CheckError(f"sample at {read['sample_ns']} ns lies outside the data, "
-                             f"{times[0] * 1e9:g} to {times[-1] * 1e9:g} ns")
+        for key in {key for (port, _), (_, key) in sources.items() if port == read["port"]}:
+            if not isinstance(read.get(key), (int, float)):
+                raise CheckError(f"{expect_json}: read {read!r} has no {key}")
+            t = read[key] * 1e-9
+            if not times[0] <= t <= times[-1]:
+                raise CheckError(f"sample at {read[key]} ns lies outside the data, "
+                                 f"{times[0] * 1e9:g} to {times[-1] * 1e9:g} ns")
 
     results = Results()
     for read in reads:
-        t = read["sample_ns"] * 1e-9
         bits = []
         wrong = 0
         for bit in range(BITS):
-            v = interpolate(times, columns[f"q{read['port']}_{bit}"], t)
+            column, key = sources[(read["port"], bit)]
+            v = interpolate(times, columns[column], read[key] * 1e-9)
             level = 1 if v > HIGH * vdd else 0 if v < LOW * vdd else None
             bits.append(level)
             if level != read["word"] >> bit & 1:
@@ -185,7 +214,7 @@ def arguments(argv, module, description, expect):
     """The command line shared by the checks of captured data: (expectation file, data file, supply), or None."""
     parser = argparse.ArgumentParser(prog=f"python3 -m mobra.{module}", description=description)
     parser.add_argument("--expect", required=True, help=expect)
-    parser.add_argument("--data", required=True, help="ngspice wrdata file with q0_* and q1_* columns")
+    parser.add_argument("--data", required=True, help="ngspice wrdata file with a q* or rd* column for every bit")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     if args.vdd is not None:
@@ -223,7 +252,7 @@ def report(expect, data, vdd) -> list[str]:
 
 def main(argv=None) -> int:
     return command(argv, "readcheck", "Check captured read data of a simulation against the expected words.",
-                   "expected reads, JSON from mobra.stimulus", report)
+                   "expected reads, JSON from mobra.programs", report)
 
 
 if __name__ == "__main__":

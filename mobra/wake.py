@@ -95,7 +95,7 @@ def figures(run):
 
 def main(argv=None) -> int:
     return command(argv, "wake", "Cycles to the first good read after wake, from captured read data.",
-                   "wake program, JSON from mobra.stimulus",
+                   "wake program, JSON from mobra.programs",
                    lambda *given: [f"{name} = {value}" for name, value in figures(Run(*given))])
 
 

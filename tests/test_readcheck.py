@@ -67,6 +67,42 @@ def figures(stdout: str) -> dict[str, int]:
 
 # COUNTING
 
+def pin_files(tmp_path, capture_ns=20.0, settle_ns=0.3, word=0x0001):
+    """Port 0 bit 0 through a capture flop, bits 1 to 15 at the rd pins; the pins change settle_ns after the capture edge."""
+    entry = {**read(0, word, capture_ns + 6.0), "capture_ns": capture_ns}
+    header = ["time", "v(q0_0)"] + [f"v(rd0_{bit})" for bit in range(1, 16)]
+    pins = [1.8 if word >> bit & 1 else 0.0 for bit in range(1, 16)]
+    after = [1.8 - level for level in pins]
+    rows = [[0.0, 0.0] + pins,
+            [(capture_ns + settle_ns) * 1e-9, 0.0] + pins,
+            [(capture_ns + settle_ns + 0.1) * 1e-9, 0.0] + after,
+            [(capture_ns + 4.0) * 1e-9, 1.8 * (word & 1)] + after,
+            [(capture_ns + 10.0) * 1e-9, 1.8 * (word & 1)] + after]
+    return write_expect(tmp_path, [entry]), write_rows(tmp_path, header, rows)
+
+
+@pytest.mark.parametrize("word", [0x0001, 0xFFFE, 0xA5C3])
+def test_pins_are_read_at_the_capture_edge(tmp_path, word):
+    expect, data = pin_files(tmp_path, word=word)
+    results = check(expect, data, 1.8)
+    assert results.groups[""] == [16, 0]
+
+
+def test_pin_changing_before_the_capture_edge_is_wrong(tmp_path):
+    expect, data = pin_files(tmp_path, settle_ns=-0.5, word=0x0001)
+    results = check(expect, data, 1.8)
+    assert results.groups[""] == [1, 15]
+
+
+def test_pin_read_needs_a_capture_time(tmp_path):
+    expect, data = pin_files(tmp_path)
+    entry = json.loads(expect.read_text())["reads"][0]
+    del entry["capture_ns"]
+    write_expect(tmp_path, [entry])
+    with pytest.raises(CheckError, match="has no capture_ns"):
+        check(expect, data, 1.8)
+
+
 def test_correct_reads_count_every_bit(tmp_path):
     reads = spaced_reads([0xA5C3, 0x5A3C, 0x0000, 0xFFFF])
     results = check(write_expect(tmp_path, reads), write_levels(tmp_path, reads, 1.8), 1.8)
@@ -235,7 +271,7 @@ def nan_value(tmp_path, expect, data):
 @pytest.mark.parametrize("fault, message", [
     (missing_data, "cannot read"),
     (missing_expect, "cannot read"),
-    (missing_column, "no column for q0_5"),
+    (missing_column, "no column for port 0 bit 5 (neither q0_5 nor rd0_5)"),
     (garbled_row, "garbled row"),
     (short_row, "32 fields, header has 33"),
     (sample_outside, "lies outside the data"),
