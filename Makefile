@@ -1,13 +1,14 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/mobra.toml
-# A whole-macro ngspice run holds about 4 GB, so at most five run at once.
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 5 ] && echo 5 || echo $$n)
+# One signoff job a core, and no more than the memory holds: a whole-macro ngspice run takes about 4 GB,
+# so each job is given 4.5 GB of what the kernel counts as available.
+JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / 4718592); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
 PROGRAMS := pattern checkerboard read_access power leakage wake droop
 STIMULUS := $(PROGRAMS:%=build/stim/%.inc) build/stim/leakage_probes.inc
 
-.PHONY: all stimulus pattern test clean
+.PHONY: all stimulus pattern test clean crossings
 all: stimulus sequencer
 
 include scripts/sequencer.mk
@@ -34,3 +35,8 @@ test: all
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Outside CI: each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.md.
+crossings: all
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)

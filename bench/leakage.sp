@@ -8,7 +8,7 @@ MOBRA leakage, precharged idle, parked with the write inputs toggling, and parke
 * Each window starts 100 ns into its interval, once the internal nodes have settled.
 .save i(vmacro)
 .meas tran idle_current avg i(vmacro) from={t_idle+100n} to={t_idle+190n}
-.meas tran toggling_current avg i(vmacro) from={t_toggle+6.667n} to={t_toggle+126.673n}
+.meas tran toggling_current avg i(vmacro) from={t_toggle_from} to={t_toggle_to}
 .meas tran parked_current avg i(vmacro) from={t_parked+100n} to={t_parked+190n}
 .meas tran i_idle_ua param='-idle_current*1e6'
 .meas tran i_parked_ua param='-parked_current*1e6'

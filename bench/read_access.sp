@@ -23,10 +23,10 @@ MOBRA read access on the critical slice, clock pin to loaded rd output
 .meas tran t_access_robust_ns param='max(max(max(max(max(robust_settled_0_0,robust_settled_1_0),robust_zero_0_0),robust_zero_1_0),robust_written_0_0),robust_written_1_0)*1e9'
 
 * STAGES OF THE SETTLED FAST READ, PORT 0 BIT 0
-.save v(xdut.evl) v(xdut.rwl0_15) v(xdut.xslice.lbl0_lo) v(xdut.xslice.keep0)
+.save v(xdut.evl) v(xdut.rwl0_9) v(xdut.xslice.lbl0_lo) v(xdut.xslice.keep0)
 .meas tran clock trig v(clk) val={0.5*vdd} rise=1 td={t_fast_settled-1n} targ v(xdut.evl) val={0.5*vdd} rise=1 td={t_fast_settled-1n}
-.meas tran word_line trig v(xdut.evl) val={0.5*vdd} rise=1 td={t_fast_settled-1n} targ v(xdut.rwl0_15) val={0.5*vdd} rise=1 td={t_fast_settled-1n}
-.meas tran bit_line trig v(xdut.rwl0_15) val={0.5*vdd} rise=1 td={t_fast_settled-1n} targ v(xdut.xslice.lbl0_lo) val={0.5*vdd} fall=1 td={t_fast_settled}
+.meas tran word_line trig v(xdut.evl) val={0.5*vdd} rise=1 td={t_fast_settled-1n} targ v(xdut.rwl0_9) val={0.5*vdd} rise=1 td={t_fast_settled-1n}
+.meas tran bit_line trig v(xdut.rwl0_9) val={0.5*vdd} rise=1 td={t_fast_settled-1n} targ v(xdut.xslice.lbl0_lo) val={0.5*vdd} fall=1 td={t_fast_settled}
 .meas tran merge trig v(xdut.xslice.lbl0_lo) val={0.5*vdd} fall=1 td={t_fast_settled} targ v(xdut.xslice.keep0) val={0.5*vdd} rise=1 td={t_fast_settled}
 .meas tran output trig v(xdut.xslice.keep0) val={0.5*vdd} rise=1 td={t_fast_settled} targ v(rd0_0) val={0.5*vdd} rise=1 td={t_fast_settled}
 .meas tran stage_clock_ps param='clock*1e12'
@@ -34,6 +34,25 @@ MOBRA read access on the critical slice, clock pin to loaded rd output
 .meas tran stage_bit_line_ps param='bit_line*1e12'
 .meas tran stage_merge_ps param='merge*1e12'
 .meas tran stage_output_ps param='output*1e12'
+
+* RACES OF AN ORDINARY CYCLE
+* Measured as the checkerboard measures them on the macro, at the edge where the settled read of
+* entry 9 evaluates and the flip-flops launch the read of entry 6.
+.save v(xdut.pch_b) v(xdut.rlat) v(xdut.xlat_ra0_1.d_2)
+.meas tran precharge_off trig v(xdut.pch_b) val={0.9*vdd} rise=1 td={t_fast_settled-1n} targ v(xdut.rwl0_9) val={0.1*vdd} rise=1 td={t_fast_settled-1n}
+.meas tran race_precharge_off_ps param='precharge_off*1e12'
+.meas tran precharge_on trig v(xdut.rwl0_9) val={0.1*vdd} fall=1 td={t_fast_settled} targ v(xdut.pch_b) val={0.9*vdd} fall=1 td={t_fast_settled}
+.meas tran race_precharge_on_ps param='precharge_on*1e12'
+.meas tran read_latch_open trig v(xdut.rwl0_9) val={0.1*vdd} fall=1 td={t_fast_settled} targ v(xdut.rlat) val={0.1*vdd} rise=1 td={t_fast_settled}
+.meas tran race_read_latch_open_ps param='read_latch_open*1e12'
+.meas tran read_latch_hold trig v(xdut.rlat) val={0.5*vdd} fall=1 td={t_fast_settled-1n} targ v(xdut.xlat_ra0_1.d_2) val={0.5*vdd} rise=1 td={t_fast_settled-1n}
+.meas tran race_read_latch_hold_ps param='read_latch_hold*1e12'
+
+* OPERATING POINT
+* The operating point of the slice fails in every run and ngspice falls back to a transient one, which
+* took over 20 minutes in some mismatch samples. A guess of the precharged local bit lines lets it settle
+* in seconds.
+.nodeset v(xdut.xslice.lbl0_hi)={vdd} v(xdut.xslice.lbl0_lo)={vdd} v(xdut.xslice.lbl1_hi)={vdd} v(xdut.xslice.lbl1_lo)={vdd}
 
 .tran 100p {t_stop} 0 1n
 .include common/run.inc

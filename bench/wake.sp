@@ -1,10 +1,9 @@
-MOBRA wake, macro with its synthesised sequencer
-.include common/macro.inc
+MOBRA wake, critical slice with its synthesised sequencer
+.include common/slice.inc
 .include common/clock.inc
 .include common/sequenced.inc
-.include common/outputs.inc
 .include ../build/stim/wake.inc
-.include common/capture.inc
+.include common/slice_capture.inc
 
 * SLEEP AGAINST PRECHARGE AT WAKE
 .save v(xdut.sleep_buf) v(xdut.pch_b)

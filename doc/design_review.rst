@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the specification and the
 plan. They worked concrete cases through it and reported the faults below, each with its failing
-case. A second reading of the plan added C1 to C4. The last column names the bench or test that
+case. A second reading of the plan added C1 to C4, and a review of the first landing and of the plan of the
+later work added V1 to V11. The last column names the bench or test that
 covers the case in this project. Figures come from the runs named with the results in the project overview.
 
 .. list-table::
@@ -81,16 +82,86 @@ covers the case in this project. Figures come from the runs named with the resul
      - Cell pull-up sized to finish the write within the low phase. The checkerboard reads an entry on
        both ports in the cycle that writes it, with both data changes, and read_access times a 1 written
        by the same edge.
-     - checkerboard (bits_bad_same_edge_fast, bits_bad_same_edge_robust), read_access
+     - wake bench on the critical slice (bits_bad_same_edge_fast, bits_bad_same_edge_robust), read_access
    * - C3
      - The fast-mode keeper is never tested with worst data, so a stored 0 among ones can read as 1.
      - breaks function
      - The checkerboard writes 0000 to entry 0 and FFFF to the other 15, then reads entry 0 on both ports
        in fast mode at every corner.
-     - checkerboard (bits_bad_zero_among_ones_fast)
+     - wake bench on the critical slice (bits_bad_zero_among_ones_fast)
    * - C4
      - Withdrawing park during entry delays the first read to three or four cycles.
      - breaks wake_first_read
      - park low cancels entry. At P1 the sequencer returns to active with hold low; at P2 it drops hold,
        keeps sleep low and raises ready at that edge.
      - wake bench, counted from the first edge that sees park low (first_good_read_cycles_cancel_p1 and _p2)
+   * - V1
+     - The cost of a run: a clean-clone CI run took 102 minutes on 8 cores and about 500 CPU-minutes of
+       ngspice, against a CI machine of 2 cores that stops at 120 minutes.
+     - blocks every later landing
+     - Inputs that no race measures are driven through buf_1 and rd pins past bit 0 are loaded by buf_2,
+       so the whole-macro decks lose about 1,300 flip-flop devices. A 1 ns step bound, fewer idle cycles,
+       the same-edge, zero-among-ones and wake cases on the critical slice, droop on a column rig.
+     - .ci/run prints its CPU and wall minutes and the cost of every ngspice run by bench
+       (python3 -m mobra.runtimes); the simulation-time table in the project overview
+   * - V2
+     - read_access, droop and the races are judged on rigs whose other slices are capacitors, and nothing
+       compared a rig with the whole macro.
+     - a locked row measured on an unchecked rig
+     - The checkerboard prints the whole macro's fast-mode read access, clk pin to the last rd bit, at
+       every corner, held by a row of our own to 3.0 ns.
+     - checkerboard (t_access_fast_ns, row checkerboard_access_fast); the slice and the whole macro are
+       compared in the project overview
+   * - V3
+     - The races had no mismatch run, and read-latch hold is fastest at ff, -40 C, 1.98 V, which no corner
+       has.
+     - can break function unseen
+     - read_access prints the four races of ordinary cycles and rows of our own hold each positive in
+       every one of its 30 mismatch samples at tt. The ff cold crossing is run.
+     - read_access race rows with 30 samples; doc/crossings.md (ff_cold_high)
+   * - V4
+     - No crossing run of slow and hot, fast and hot at low supply, fast and cold at high supply, sf and fs
+       at the other temperature, or passives against transistors.
+     - corners not closed
+     - make crossings runs the shortest bench of each block at each crossing, outside CI. The netlists
+       hold no kit resistor or capacitor, so the passive crossings need no run.
+     - doc/crossings.md, written by scripts/crossings.py
+   * - V5
+     - Run times were read from file times, because a control block ending with quit prints no totals.
+     - a figure not from its run
+     - Every control block runs rusage before quit. .ci/run prints the CPU minutes of all that it runs.
+     - .ci/run output; python3 -m mobra.runtimes fails on a log without rusage
+   * - V6
+     - mobra/programs.py and mobra/stimulus.py imported each other.
+     - style
+     - The command line lives in mobra/programs.py (python3 -m mobra.programs), above the stimulus writer.
+     - the import graph
+   * - V7
+     - Once the column is extracted, the leakage probes written from spice/*.sp name devices that the
+       extracted netlist lacks.
+     - breaks a met row
+     - Not built yet: comes with the drawn column.
+     - not built yet
+   * - V8
+     - The locked sample counts and five checkerboard corners set a floor near 200 CPU-minutes at the old
+       cost a run.
+     - a target that cannot be met
+     - A budget by bench (checkerboard 15 CPU-minutes a corner, read_access 1.2 a run, droop 0.8 a run),
+       met by the levers of V1.
+     - the simulation-time table in the project overview
+   * - V9
+     - The budget covered one configuration and a sum of logs, which misses command benches and fault
+       copies.
+     - CI times out when the last parts land
+     - .ci/run measures the CPU of everything it runs, children included.
+     - .ci/run output
+   * - V10
+     - The model refits from the same corner, so a circuit fault moves model and transistors together.
+     - a required fault that proves nothing
+     - Not built yet: comes with the model.
+     - not built yet
+   * - V11
+     - Once the column is extracted, a patch to the cell or bit-line head reaches no simulated netlist.
+     - circuit faults go uncaught
+     - Not built yet: comes with the drawn column and the planted faults.
+     - not built yet

@@ -99,25 +99,34 @@ def pattern() -> Program:
 
 
 def checkerboard() -> Program:
+    words = [(entry, checker(entry)) for entry in range(ENTRIES)]
+    words += [(entry, inverse_checker(entry)) for entry in range(ENTRIES)]
+
     # fast mode
-    cycles = start("fast")
-    cycles += fill_pass(checker, PERIOD_NS, "fast")
+    # Cycle j writes words[j] and reads the entry of words[j - 1], so the last read of the checkerboard
+    # shares a cycle with the first write of the inverse. No idle cycle leads the first write, because
+    # whatever the operating point leaves in the latches lands only in entries that are written again
+    # before they are read.
+    cycles = [step(write=words[0], group="fast", **dict.fromkeys(SIGNALS, 0))]
+    for j in range(1, len(words)):
+        cycles.append(step(write=words[j], reads=(words[j - 1][0],) * 2, group="fast"))
+    cycles.append(step(reads=(words[-1][0],) * 2, group="fast"))
 
     # The edge at which the read of entry 5 evaluates and the write of entry 6 ends.
-    cycles[2 + 7].label = "race"
-    cycles += fill_pass(inverse_checker, PERIOD_NS, "fast")
-    cycles += same_edge(PERIOD_NS, "fast")
-    cycles.append(step(write=(0, 0x0000), group="fast", case="zero_among_ones"))
-    for entry in range(1, ENTRIES):
-        cycles.append(step(write=(entry, 0xFFFF), group="fast", case="zero_among_ones"))
-    cycles.append(step(reads=(0, 0), group="fast", case="zero_among_ones"))
-    cycles += idle(2, group="fast")
+    cycles[7].label = "race"
+    cycles[ENTRIES].label = "write_inverse"
+
+    # mode change
+    # The robust pin moves just after the edge that launches it, so no read evaluates at that edge. The
+    # cycle ahead of it carries the first write of the robust pass at the fast period, which makes it
+    # the second write of entry 0 in fast mode that flips every bit.
+    cycles.append(step(write=words[0], group="robust", label="write_checker"))
 
     # robust mode
-    cycles += idle(2, ROBUST_PERIOD_NS, group="robust", robust=1)
-    cycles += fill_pass(checker, ROBUST_PERIOD_NS, "robust")
-    cycles += fill_pass(inverse_checker, ROBUST_PERIOD_NS, "robust")
-    cycles += same_edge(ROBUST_PERIOD_NS, "robust")
+    cycles.append(step(ROBUST_PERIOD_NS, words[1], (words[0][0],) * 2, group="robust", robust=1))
+    for j in range(2, len(words)):
+        cycles.append(step(ROBUST_PERIOD_NS, words[j], (words[j - 1][0],) * 2, group="robust"))
+    cycles.append(step(ROBUST_PERIOD_NS, reads=(words[-1][0],) * 2, group="robust"))
     cycles += idle(2, ROBUST_PERIOD_NS, group="robust")
     return Program(dict(SIGNALS), cycles, FLOPS)
 
@@ -152,9 +161,9 @@ def leakage() -> Program:
     cycles.append(step(label="hold", hold=1))
     cycles.append(step(sleep=1))
 
-    # write inputs toggling while parked
-    for i in range(20):
-        cycles.append(step(label="toggle" if i == 0 else "",
+    # write inputs toggling while parked, averaged over six cycles after the first
+    for i in range(8):
+        cycles.append(step(label={1: "toggle_from", 7: "toggle_to"}.get(i, ""),
                            wa=0b0101 if i % 2 == 0 else 0b1010,
                            wd=0x5555 if i % 2 == 0 else 0xAAAA))
 
@@ -165,17 +174,28 @@ def leakage() -> Program:
 
 
 def read_access() -> Program:
-    cycles = start()
-    for period_ns, group, mode in ((PERIOD_NS, "fast", 0), (ROBUST_PERIOD_NS, "robust", 1)):
-        cycles += idle(2, period_ns, group=group, robust=mode)
-        cycles.append(step(period_ns, (0, 0x0000), group=group))
-        cycles.append(step(period_ns, (15, 0xFFFF), group=group))
-        cycles.append(step(period_ns, (9, 0x0000), reads=(0, 0), group=group))
-        cycles.append(step(period_ns, reads=(15, 15), group=group))
-        cycles.append(step(period_ns, reads=(0, 0), group=group, label=f"{group}_settled"))
-        cycles.append(step(period_ns, (9, 0xFFFF), (9, 9), group=group, label=f"{group}_zero"))
-        cycles.append(step(period_ns, group=group, label=f"{group}_written"))
-        cycles += idle(2, period_ns, group=group)
+    # Each label names the edge at which the timed read evaluates. The settled read of entry 9 is
+    # followed by a read of entry 6, so that edge also launches ra0_1 rising for the read-latch hold race.
+    zero, one, written = 6, 9, 15
+
+    # fast mode
+    cycles = [step(write=(zero, 0x0000), group="fast", **dict.fromkeys(SIGNALS, 0))]
+    cycles.append(step(write=(one, 0xFFFF), reads=(zero, zero), group="fast"))
+    cycles.append(step(write=(written, 0x0000), reads=(one, one), group="fast"))
+    cycles.append(step(reads=(zero, zero), group="fast", label="fast_settled"))
+    cycles.append(step(write=(written, 0xFFFF), reads=(written, written), group="fast", label="fast_zero"))
+
+    # The robust pin moves just after the edge that launches it, so no read evaluates at that edge.
+    cycles.append(step(write=(written, 0x0000), group="fast", label="fast_written"))
+
+    # robust mode
+    cycles.append(step(ROBUST_PERIOD_NS, reads=(zero, zero), group="robust", robust=1))
+    cycles.append(step(ROBUST_PERIOD_NS, reads=(one, one), group="robust"))
+    cycles.append(step(ROBUST_PERIOD_NS, reads=(zero, zero), group="robust", label="robust_settled"))
+    cycles.append(step(ROBUST_PERIOD_NS, (written, 0xFFFF), (written, written), group="robust",
+                       label="robust_zero"))
+    cycles += idle(2, ROBUST_PERIOD_NS, group="robust")
+    cycles[-2].label = "robust_written"
     return on_slice(Program(dict(SIGNALS), cycles, FLOPS))
 
 
@@ -186,72 +206,105 @@ WAKE_SIGNALS = {
 WAKE_FLOPS = frozenset({"ra0", "ra1", "re0_in", "re1_in"})
 
 
-def pipeline(write=None, reads=(None, None), label="", **values) -> Cycle:
+def pipeline(write=None, reads=(None, None), label="", period_ns=PERIOD_NS, **values) -> Cycle:
     """One cycle of the pipeline in front of the sequencer, which gates its enables."""
-    return Cycle(PERIOD_NS, access(values, write, reads, "{}_in"), label=label)
+    return Cycle(period_ns, access(values, write, reads, "{}_in"), label=label)
+
+
+def same_edge_pipeline(label, period_ns=PERIOD_NS, **values) -> list[Cycle]:
+    """Entry 3 holds A5C3; each cycle writes it and reads it on both ports, so every bit falls, then rises."""
+    return [
+        pipeline((3, 0x5A3C), (3, 3), label, period_ns, **values),
+        pipeline((3, 0xA5C3), (3, 3), period_ns=period_ns),
+    ]
+
+
+def wake_on_slice(program: Program) -> Program:
+    """on_slice(), with the one bit of write data named as the slice's pin, wd_0."""
+    program = on_slice(program)
+    program.signals = {("wd_0" if name == "wd" else name): width for name, width in program.signals.items()}
+    for cycle in program.cycles:
+        if "wd" in cycle.values:
+            cycle.values["wd_0"] = cycle.values.pop("wd")
+    return program
 
 
 def wake() -> Program:
-    # Reset parks the macro; the first wake is taken from park low after reset.
-    cycles = [pipeline(**dict.fromkeys(WAKE_SIGNALS, 0)), pipeline(park=1)]
-    cycles += [pipeline(rst_n=1) for _ in range(3)]
-    cycles += [pipeline(park=0) for _ in range(3)]
+    # Reset parks the macro, which wakes on its own once rst_n rises, since park is low.
+    cycles = [pipeline(**dict.fromkeys(WAKE_SIGNALS, 0)), pipeline(rst_n=1), pipeline()]
 
-    # A5C3 read on both ports before park
+    # A5C3 read on both ports before park, after a read of 5A3C
     cycles.append(pipeline(write=(3, 0xA5C3)))
     cycles.append(pipeline(write=(12, 0x5A3C)))
-    cycles.append(pipeline(write=(7, 0x0F0F)))
-    cycles.append(pipeline(reads=(3, 3), label="before_park"))
-    cycles += [pipeline() for _ in range(3)]
+    cycles.append(pipeline(write=(7, 0x0F0F), reads=(12, 12)))
+    cycles.append(pipeline(write=(6, 0x9696), reads=(3, 3), label="before_park"))
 
     # Park, then wake with a read of 5A3C held pending until it is taken at the wake edge.
+    # Sleep is high for two cycles before that edge.
     cycles.append(pipeline(park=1, label="park"))
-    cycles += [pipeline() for _ in range(5)]
+    cycles += [pipeline() for _ in range(2)]
     cycles.append(pipeline(reads=(12, 12)))
     cycles.append(pipeline(park=0, reads=(12, 12)))
     cycles.append(pipeline(reads=(12, 12), label="wake"))
-    cycles += [pipeline() for _ in range(4)]
 
-    # park withdrawn at P1, read of A5C3 held pending
+    # Park withdrawn at P1, read of A5C3 held pending. Each request follows the last read of the case
+    # before it, since P0 only gates the enables.
     cycles.append(pipeline(park=1))
     cycles.append(pipeline(park=0, reads=(3, 3)))
     cycles.append(pipeline(reads=(3, 3), label="cancel_p1"))
-    cycles += [pipeline() for _ in range(4)]
 
     # park withdrawn at P2, read of 5A3C held pending
     cycles.append(pipeline(park=1))
     cycles.append(pipeline())
     cycles.append(pipeline(park=0, reads=(12, 12)))
     cycles.append(pipeline(reads=(12, 12), label="cancel_p2"))
-    cycles += [pipeline() for _ in range(4)]
 
-    # Reset launched with a write while another write is in flight, then both entries read
-    # until the end, since the sequencer parks and wakes on its own.
-    cycles.append(pipeline(write=(6, 0x9696)))
-    cycles.append(pipeline(write=(7, 0x3CA5), rst_n=0, label="reset"))
+    # Reset launched with a write while another write is in flight. Both entries are read until the
+    # sequencer has parked and woken on its own, and checked one cycle past the first capture.
+    cycles.append(pipeline(write=(6, 0x6969)))
+    cycles.append(pipeline(write=(7, 0xF0F0), rst_n=0))
     cycles.append(pipeline(rst_n=0))
-    cycles.append(pipeline(rst_n=1, reads=(6, 7)))
-    cycles += [pipeline(reads=(6, 7)) for _ in range(7)]
-    cycles.append(pipeline(reads=(6, 7), label="after_reset"))
-    cycles += [pipeline(reads=(6, 7)) for _ in range(2)]
-    return Program(dict(WAKE_SIGNALS), cycles, WAKE_FLOPS)
+    cycles += [pipeline(reads=(6, 7), rst_n=1) for _ in range(2)]
+
+    # Zero among ones: entry 0 holds 0000 and the others FFFF. The fill takes every free cycle of the
+    # write port from here on, and entry 3 comes last because the same-edge cases use it.
+    fill = iter([(entry, 0x0000 if entry == 0 else 0xFFFF) for entry in range(ENTRIES) if entry != 3] + [(3, 0xFFFF)])
+    cycles.append(pipeline(next(fill), (6, 7)))
+    cycles.append(pipeline(next(fill), (3, 3)))
+    cycles.append(pipeline(next(fill), label="after_reset"))
+
+    # Same-edge write and read, fast mode, then robust mode. The robust pin changes only after the
+    # edge at which the last read of the other mode evaluates.
+    cycles += same_edge_pipeline("same_edge_fast")
+    cycles.append(pipeline(next(fill)))
+    cycles += same_edge_pipeline("same_edge_robust", ROBUST_PERIOD_NS, robust=1)
+    cycles.append(pipeline(next(fill), period_ns=ROBUST_PERIOD_NS))
+    cycles.append(pipeline(next(fill), robust=0))
+    cycles += [pipeline(write) for write in fill]
+    cycles.append(pipeline(reads=(0, 0), label="zero_among_ones"))
+    cycles += [pipeline() for _ in range(2)]
+    return wake_on_slice(Program(dict(WAKE_SIGNALS), cycles, WAKE_FLOPS))
 
 
 def droop() -> Program:
     """Entry 0 reads a just-written 0 while entries 1 to 7 hold 1s and port 1 discharges its line in the same half."""
-    cycles = start()
-    for group, mode, evaluate_ns in (("robust", 1, 20.0), ("fast", 0, None)):
-        cycles += idle(2, group=group, robust=mode)
-        for entry in range(8):
-            cycles.append(step(write=(entry, 0xFFFF), group=group))
-        cycles.append(step(write=(0, 0x0000), group=group))
-        cycles.append(step(reads=(0, 1), group=group))
-        if evaluate_ns is None:
-            cycles.append(step(group=group, label=f"droop_{group}"))
-        else:
-            cycles.append(step(evaluate_ns + PERIOD_NS / 2, high_ns=evaluate_ns, group=group, label=f"droop_{group}"))
-        cycles += idle(2, group=group)
-    return on_slice(Program(dict(SIGNALS), cycles, FLOPS))
+    # The column rig has no input latches, so its pins are the selects of its word-line drivers and the
+    # enables of the clock generator.
+    signals = {"robust": 1, "hold": 1, "sleep": 1, "enable0": 1, "enable1": 1,
+               "sel_rwl0_0": 1, "sel_rwl1_1": 1, "sel_wwl0": 1, "sel_wwl1_7": 1, "wd": 1}
+    cycles = []
+    for group, mode, high_ns in (("robust", 1, 20.0), ("fast", 0, None)):
+        # Entries 0 to 7 take a 1 in one write, with all eight write word lines raised, then entry 0
+        # takes its 0. The read selects rise with the edge that starts the evaluate phase and the
+        # enables a cycle earlier, so that the reset pulses at that edge are whole.
+        cycles.append(Cycle(PERIOD_NS, {"robust": mode, "enable0": 0, "enable1": 0, "sel_rwl0_0": 0, "sel_rwl1_1": 0,
+                                        "sel_wwl0": 1, "sel_wwl1_7": 1, "wd": 1}, group=group))
+        cycles.append(Cycle(PERIOD_NS, {"enable0": 1, "enable1": 1, "sel_wwl1_7": 0, "wd": 0}, group=group))
+        period_ns = PERIOD_NS if high_ns is None else high_ns + PERIOD_NS / 2
+        cycles.append(Cycle(period_ns, {"sel_rwl0_0": 1, "sel_rwl1_1": 1, "sel_wwl0": 0}, high_ns=high_ns,
+                            group=group, label=f"droop_{group}"))
+    cycles[0].values.update(hold=0, sleep=0)
+    return Program(signals, cycles)
 
 
 PROGRAMS = {

@@ -7,6 +7,7 @@ import sys
 from dataclasses import dataclass, field
 
 BITS = 16
+ALL_BITS = tuple(range(BITS))
 HIGH = 0.7  # fractions of vdd
 LOW = 0.3
 
@@ -20,10 +21,15 @@ class ReadResult:
     read: dict
     bits: list  # sampled bit values, None where the level is undecided
     wrong: int
+    positions: tuple = ALL_BITS  # the bit of the word that each sampled value stands for
 
     def text(self) -> str:
-        return (f"read port {self.read['port']} entry {self.read['entry']} cycle {self.read['cycle']}: "
-                f"expected {self.read['word']:04x} got {word_text(self.bits)}")
+        head = f"read port {self.read['port']} entry {self.read['entry']} cycle {self.read['cycle']}: "
+        if tuple(self.positions) == ALL_BITS:
+            return head + f"expected {self.read['word']:04x} got {word_text(self.bits)}"
+        expected = [self.read["word"] >> bit & 1 for bit in self.positions]
+        places = ", ".join(str(bit) for bit in reversed(self.positions))
+        return head + f"expected {bit_text(expected)} got {bit_text(self.bits)} in bit{'s' * (len(self.positions) > 1)} {places}"
 
 
 @dataclass
@@ -52,6 +58,11 @@ def word_text(bits: list) -> str:
         else:
             digits.append(f"{sum(bit << i for i, bit in enumerate(chunk)):x}")
     return "".join(digits)
+
+
+def bit_text(levels: list) -> str:
+    """Sampled levels, most significant first, x where undecided."""
+    return "".join("x" if level is None else str(level) for level in reversed(levels))
 
 
 # INPUT FILES
@@ -169,19 +180,28 @@ def interpolate(times: list[float], values: list[float], t: float) -> float:
 
 # CHECK
 
-def check(expect_json, data_file, vdd) -> Results:
+def check(expect_json, data_file, vdd, bits=ALL_BITS) -> Results:
     if vdd is None or not vdd > 0:
         raise CheckError(f"supply {vdd!r} V is not a positive voltage")
-    reads = load_expect(expect_json)
+    return count(load_expect(expect_json), data_file, vdd, bits, expect_json)
+
+
+def count(reads, data_file, vdd, bits=ALL_BITS, origin="expected reads") -> Results:
+    """Counts the given bits of each read; a bit that the data file lacks is an error."""
+    if vdd is None or not vdd > 0:
+        raise CheckError(f"supply {vdd!r} V is not a positive voltage")
+    bits = tuple(sorted(bits))
+    if not bits or not set(bits) <= set(ALL_BITS) or len(set(bits)) != len(bits):
+        raise CheckError(f"bits {bits!r} are not distinct bits of a {BITS}-bit word")
     names = header_names(data_file)
     sources = {(port, bit): bit_source(names, port, bit) for port in {read["port"] for read in reads}
-               for bit in range(BITS)}
+               for bit in bits}
     times, columns = load_data(data_file, sorted({column for column, _ in sources.values()}))
 
     for read in reads:
         for key in {key for (port, _), (_, key) in sources.items() if port == read["port"]}:
             if not isinstance(read.get(key), (int, float)):
-                raise CheckError(f"{expect_json}: read {read!r} has no {key}")
+                raise CheckError(f"{origin}: read {read!r} has no {key}")
             t = read[key] * 1e-9
             if not times[0] <= t <= times[-1]:
                 raise CheckError(f"sample at {read[key]} ns lies outside the data, "
@@ -189,23 +209,23 @@ def check(expect_json, data_file, vdd) -> Results:
 
     results = Results()
     for read in reads:
-        bits = []
+        levels = []
         wrong = 0
-        for bit in range(BITS):
+        for bit in bits:
             column, key = sources[(read["port"], bit)]
             v = interpolate(times, columns[column], read[key] * 1e-9)
             level = 1 if v > HIGH * vdd else 0 if v < LOW * vdd else None
-            bits.append(level)
+            levels.append(level)
             if level != read["word"] >> bit & 1:
                 wrong += 1
-        results.reads.append(ReadResult(read, bits, wrong))
+        results.reads.append(ReadResult(read, levels, wrong, bits))
 
         # Case reads are counted apart, so that they can never make up for a miss in the main pattern.
         if read["case"]:
             tally = results.cases.setdefault((read["case"], read["group"]), [0, 0])
         else:
             tally = results.groups.setdefault(read["group"], [0, 0])
-        tally[0] += BITS - wrong
+        tally[0] += len(bits) - wrong
         tally[1] += wrong
     return results
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from mobra import programs
-from mobra.stimulus import Cycle, Program, edge_times, expected_reads, render, write
+from mobra.stimulus import Cycle, Program, edge_times, expected_reads, render, resolve, write
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -205,26 +205,82 @@ def test_pattern_reads():
 
 def test_checkerboard_reads():
     reads = expected_reads(programs.checkerboard())
+    assert {read["case"] for read in reads} == {""}
+    checker = [(e, 0x5555 if e % 2 == 0 else 0xAAAA) for e in range(16)]
     for group in ("fast", "robust"):
-        core = [read for read in reads if read["group"] == group and not read["case"]]
+        core = [read for read in reads if read["group"] == group]
         assert len(core) * 16 == 1024
         for port in (0, 1):
             words = [(read["entry"], read["word"]) for read in core if read["port"] == port]
-            checker = [(e, 0x5555 if e % 2 == 0 else 0xAAAA) for e in range(16)]
             assert words == checker + [(e, w ^ 0xFFFF) for e, w in checker]
-        same = [read["word"] for read in reads if read["group"] == group and read["case"] == "same_edge"]
-        assert same == [0xAAAA, 0xAAAA, 0x5555, 0x5555]  # entry 3 is odd
-
-    zero = [read for read in reads if read["case"] == "zero_among_ones"]
-    assert [(read["group"], read["entry"], read["word"]) for read in zero] == [("fast", 0, 0), ("fast", 0, 0)]
 
 
 def test_checkerboard_periods_and_robust_switch():
     program = programs.checkerboard()
+    values = resolve(program)
     switch = next(k for k, cycle in enumerate(program.cycles) if cycle.values.get("robust") == 1)
     assert all(cycle.period_ns == 6.667 for cycle in program.cycles[:switch])
     assert all(cycle.period_ns == 10.0 and cycle.group == "robust" for cycle in program.cycles[switch:])
-    assert len(program.cycles) - switch == 2 + 17 + 17 + 2 + 2
+
+    # 32 writes with the reads one cycle behind, then one cycle whose edge evaluates no read
+    assert switch == 32 + 1 + 1
+    assert values[switch - 1]["re0"] == values[switch - 1]["re1"] == 0
+    assert all(values[k]["re0"] and values[k]["re1"] for k in range(1, switch - 1))
+    assert len(program.cycles) - switch == 31 + 1 + 2
+
+    reads = expected_reads(program)
+    assert max(read["cycle"] for read in reads if read["group"] == "fast") == switch - 2
+    assert min(read["cycle"] for read in reads if read["group"] == "robust") == switch
+
+
+def test_checkerboard_measured_cycles():
+    program = programs.checkerboard()
+    values = resolve(program)
+    index = {cycle.label: k for k, cycle in enumerate(program.cycles) if cycle.label}
+
+    # the race edge evaluates the read of entry 5, ends the write of entry 6 and launches ra0 = 6
+    race = index["race"]
+    assert (values[race - 1]["ra0"], values[race - 1]["wa"], values[race]["ra0"]) == (5, 6, 6)
+    assert values[race - 1]["re0"] == values[race - 1]["we"] == 1
+
+    # the write margin takes two writes of entry 0 at 150 MHz in fast mode, each flipping every bit
+    for label in ("write_inverse", "write_checker"):
+        k = index[label]
+        assert (values[k]["we"], values[k]["wa"], values[k]["robust"]) == (1, 0, 0)
+        assert program.cycles[k].period_ns == programs.PERIOD_NS
+        before = [v["wd"] for v in values[:k] if v["we"] and v["wa"] == 0][-1]
+        assert values[k]["wd"] ^ before == 0xFFFF
+
+
+def test_read_access_cases():
+    program = programs.read_access()
+    values = resolve(program)
+    reads = expected_reads(program)
+    index = {cycle.label: k for k, cycle in enumerate(program.cycles) if cycle.label}
+
+    # each label is the edge at which the read launched one cycle earlier evaluates, on both ports
+    for group in ("fast", "robust"):
+        timed = {case: [read for read in reads if read["cycle"] == index[f"{group}_{case}"] - 1]
+                 for case in ("settled", "zero", "written")}
+        for case, (before, after) in {"settled": (0, 1), "zero": (1, 0), "written": (0, 1)}.items():
+            assert sorted(read["port"] for read in timed[case]) == [0, 1]
+            assert all(read["word"] == after and read["group"] == group for read in timed[case])
+            earlier = [read for read in reads if read["cycle"] == index[f"{group}_{case}"] - 2]
+            assert [read["word"] for read in earlier] == [before, before]
+
+        # the written read is launched with the write of its 1 over a 0
+        k = index[f"{group}_written"] - 1
+        assert (values[k]["we"], values[k]["wa"], values[k]["wd"]) == (1, values[k]["ra0"], 1)
+        assert [v["wd"] for v in values[:k] if v["we"] and v["wa"] == values[k]["wa"]][-1] == 0
+
+    # the races are taken where ra0 bit 1 rises from the settled read to the next one
+    k = index["fast_settled"]
+    assert (values[k - 1]["ra0"] >> 1 & 1, values[k]["ra0"] >> 1 & 1) == (0, 1)
+
+    # the robust pin moves at an edge that evaluates no read
+    switch = next(k for k, cycle in enumerate(program.cycles) if cycle.values.get("robust") == 1)
+    assert values[switch - 1]["re0"] == values[switch - 1]["re1"] == 0
+    assert {read["group"] for read in reads if read["cycle"] < switch} == {"fast"}
 
 
 def test_power_window():
@@ -260,9 +316,13 @@ def test_leakage_program():
     # the transient ends in the settled parked state, where the bench splits the current by device
     assert program.cycles[-1].label == "parked"
     assert params["t_parked_end"] == pytest.approx(params["t_stop"])
-    toggle = next(k for k, cycle in enumerate(program.cycles) if cycle.label == "toggle")
-    pairs = [(cycle.values["wa"], cycle.values["wd"]) for cycle in program.cycles[toggle:toggle + 20]]
-    assert pairs == [(0b0101, 0x5555), (0b1010, 0xAAAA)] * 10
+    toggle = next(k for k, cycle in enumerate(program.cycles) if cycle.label == "toggle_from") - 1
+    pairs = [(cycle.values["wa"], cycle.values["wd"]) for cycle in program.cycles[toggle:toggle + 8]]
+    assert pairs == [(0b0101, 0x5555), (0b1010, 0xAAAA)] * 4
+    assert program.cycles[toggle + 8].label == "parked"
+
+    # the toggling window holds whole pairs of cycles, so it averages both data changes alike
+    assert params["t_toggle_to"] - params["t_toggle_from"] == pytest.approx(6 * programs.PERIOD_NS)
     assert sources["d_hold"][-1] == (params["t_stop"], "{vdd}")
     assert sources["d_sleep"][-1] == (params["t_stop"], "{vdd}")
     assert sources["d_we"][-1][1] == "0"

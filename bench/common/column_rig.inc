@@ -1,0 +1,145 @@
+* COLUMN RIG
+* The upper column of bit 0 with the stages that load it, its own word-line drivers and the clock
+* generator, used where the critical slice is too slow. Gate loads are estimated at 1.5 fF/um of gate
+* width at L 0.15, 3.2 fF/um at L 0.35, 4.4 fF/um at L 0.5 and 8.5 fF/um at L 1.0.
+.include ../../spice/mobra_gates.sp
+.include ../../spice/mobra_cell.sp
+.include ../../spice/mobra_lbl.sp
+.include ../../spice/mobra_column.sp
+.include ../../spice/mobra_merge.sp
+.include ../../spice/mobra_wdrv.sp
+.include ../../spice/mobra_clkgen.sp
+
+.subckt mobra_column_rig clk robust hold sleep enable0 enable1 sel_rwl0_0 sel_rwl1_1 sel_wwl0 sel_wwl1_7 wd rd0 rd1 vdd vss
+
+* CLOCKS
+* No input latch holds the read enables, so the program raises them a cycle ahead of the read and the
+* reset pulses of the output latches come out whole.
+Xclkgen clk hold sleep robust enable0 enable1 evl evm pch_b wph rlat rlat_b wlat wlat_b park rst0_b rst1_b en0 en1 sleep_buf robust_n vdd vss mobra_clkgen
+
+* READ WORD LINES, PORT 0
+* Final NAND3 and driver of mobra_decoder for each line of the column. One pin stands for both
+* predecoded selects; a line the program never raises has both tied low.
+Xrwl0_nand0 evl sel_rwl0_0 sel_rwl0_0 rwl0_b0 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl0_drv0 rwl0_b0 rwl0_0 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl0_nand1 evl vss vss rwl0_b1 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl0_drv1 rwl0_b1 rwl0_1 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl0_nand2 evl vss vss rwl0_b2 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl0_drv2 rwl0_b2 rwl0_2 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl0_nand3 evl vss vss rwl0_b3 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl0_drv3 rwl0_b3 rwl0_3 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl0_nand4 evl vss vss rwl0_b4 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl0_drv4 rwl0_b4 rwl0_4 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl0_nand5 evl vss vss rwl0_b5 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl0_drv5 rwl0_b5 rwl0_5 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl0_nand6 evl vss vss rwl0_b6 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl0_drv6 rwl0_b6 rwl0_6 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl0_nand7 evl vss vss rwl0_b7 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl0_drv7 rwl0_b7 rwl0_7 vdd vss mobra_inv wn=1.0 wp=3.0
+
+* READ WORD LINES, PORT 1
+Xrwl1_nand0 evl vss vss rwl1_b0 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl1_drv0 rwl1_b0 rwl1_0 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl1_nand1 evl sel_rwl1_1 sel_rwl1_1 rwl1_b1 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl1_drv1 rwl1_b1 rwl1_1 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl1_nand2 evl vss vss rwl1_b2 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl1_drv2 rwl1_b2 rwl1_2 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl1_nand3 evl vss vss rwl1_b3 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl1_drv3 rwl1_b3 rwl1_3 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl1_nand4 evl vss vss rwl1_b4 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl1_drv4 rwl1_b4 rwl1_4 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl1_nand5 evl vss vss rwl1_b5 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl1_drv5 rwl1_b5 rwl1_5 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl1_nand6 evl vss vss rwl1_b6 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl1_drv6 rwl1_b6 rwl1_6 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl1_nand7 evl vss vss rwl1_b7 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl1_drv7 rwl1_b7 rwl1_7 vdd vss mobra_inv wn=1.0 wp=3.0
+
+* WRITE WORD LINES
+* Entries 1 to 7 share one select, so that they can be written together.
+Xwwl_nand0 wph sel_wwl0 sel_wwl0 wwl_b0 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_drv0 wwl_b0 wwl0 vdd vss mobra_inv wn=1.0 wp=3.0
+Xwwl_nand1 wph sel_wwl1_7 sel_wwl1_7 wwl_b1 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_drv1 wwl_b1 wwl1 vdd vss mobra_inv wn=1.0 wp=3.0
+Xwwl_nand2 wph sel_wwl1_7 sel_wwl1_7 wwl_b2 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_drv2 wwl_b2 wwl2 vdd vss mobra_inv wn=1.0 wp=3.0
+Xwwl_nand3 wph sel_wwl1_7 sel_wwl1_7 wwl_b3 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_drv3 wwl_b3 wwl3 vdd vss mobra_inv wn=1.0 wp=3.0
+Xwwl_nand4 wph sel_wwl1_7 sel_wwl1_7 wwl_b4 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_drv4 wwl_b4 wwl4 vdd vss mobra_inv wn=1.0 wp=3.0
+Xwwl_nand5 wph sel_wwl1_7 sel_wwl1_7 wwl_b5 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_drv5 wwl_b5 wwl5 vdd vss mobra_inv wn=1.0 wp=3.0
+Xwwl_nand6 wph sel_wwl1_7 sel_wwl1_7 wwl_b6 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_drv6 wwl_b6 wwl6 vdd vss mobra_inv wn=1.0 wp=3.0
+Xwwl_nand7 wph sel_wwl1_7 sel_wwl1_7 wwl_b7 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_drv7 wwl_b7 wwl7 vdd vss mobra_inv wn=1.0 wp=3.0
+
+* UPPER COLUMN, ENTRIES 0 TO 7
+Xcolumn wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 wbl wblb lbl0_hi lbl1_hi pch_b keep0 robust_n sleep_buf vdd vss mobra_column
+
+* LOWER HALF
+* The lower lines are never read, so they get their heads and their load but no cells. Their cells'
+* leakage would only move the merge NAND, whose output stays near 0 V until a line falls far below
+* its threshold.
+Xhead0_lo lbl0_lo pch_b keep0 robust_n sleep_buf vdd vss mobra_lbl
+Xhead1_lo lbl1_lo pch_b keep1 robust_n sleep_buf vdd vss mobra_lbl
+Cload_lbl0_lo lbl0_lo vss 11f $ 6 fF of wire and eight read-stack drains of about 0.6 fF
+Cload_lbl1_lo lbl1_lo vss 11f $ as port 0
+Ccouple_lbl_lo lbl0_lo lbl1_lo 0.2f $ as in mobra_column
+
+* PORT 1 HEAD, MERGES AND WRITE DRIVER
+* As in mobra_bitslice.
+Xhead1_hi lbl1_hi pch_b keep1 robust_n sleep_buf vdd vss mobra_lbl
+Xmerge0 lbl0_hi lbl0_lo evm en0 rst0_b keep0 rd0 vdd vss mobra_merge
+Xmerge1 lbl1_hi lbl1_lo evm en1 rst1_b keep1 rd1 vdd vss mobra_merge
+Xwdrv wd wph wbl wblb vdd vss mobra_wdrv
+Cwire_wbl wbl vss 15f $ 12 fF of wire as in mobra_bitslice, and the lower column's eight access drains
+Cwire_wblb wblb vss 15f $ as the true line
+Cwire_keep0 keep0 vss 3f $ as in mobra_bitslice
+Cwire_keep1 keep1 vss 3f $ as port 0
+
+* WIRE AND THE GATES OF FIFTEEN SLICES
+* Word lines and the lines of the clock generator that reach the same blocks in the critical slice
+* take its loads.
+Cload_rwl0_0 rwl0_0 vss 35f
+Cload_rwl0_1 rwl0_1 vss 35f
+Cload_rwl0_2 rwl0_2 vss 35f
+Cload_rwl0_3 rwl0_3 vss 35f
+Cload_rwl0_4 rwl0_4 vss 35f
+Cload_rwl0_5 rwl0_5 vss 35f
+Cload_rwl0_6 rwl0_6 vss 35f
+Cload_rwl0_7 rwl0_7 vss 35f
+Cload_rwl1_0 rwl1_0 vss 35f
+Cload_rwl1_1 rwl1_1 vss 35f
+Cload_rwl1_2 rwl1_2 vss 35f
+Cload_rwl1_3 rwl1_3 vss 35f
+Cload_rwl1_4 rwl1_4 vss 35f
+Cload_rwl1_5 rwl1_5 vss 35f
+Cload_rwl1_6 rwl1_6 vss 35f
+Cload_rwl1_7 rwl1_7 vss 35f
+Cload_wwl0 wwl0 vss 35f
+Cload_wwl1 wwl1 vss 35f
+Cload_wwl2 wwl2 vss 35f
+Cload_wwl3 wwl3 vss 35f
+Cload_wwl4 wwl4 vss 35f
+Cload_wwl5 wwl5 vss 35f
+Cload_wwl6 wwl6 vss 35f
+Cload_wwl7 wwl7 vss 35f
+Cload_evm evm vss 105f
+Cload_pch_b pch_b vss 324f
+Cload_sleep_buf sleep_buf vss 98f
+Cload_robust_n robust_n vss 136f
+Cload_rst0_b rst0_b vss 74f
+Cload_rst1_b rst1_b vss 74f
+Cload_en0 en0 vss 62f
+Cload_en1 en1 vss 62f
+
+* WIRE AND THE BLOCKS LEFT OUT
+Cload_evl evl vss 110f $ 60 fF of wire and the 16 NAND3 phase inputs of the lower entries
+Cload_wph wph vss 149f $ 60 fF of wire, 8 NAND3 phase inputs of the lower entries and 15 write drivers
+Cload_rlat rlat vss 33f $ 20 fF of wire and ten read latches
+Cload_rlat_b rlat_b vss 39f $ as rlat, on the wider clocked PMOS
+Cload_wlat wlat vss 56f $ 30 fF of wire and 21 write latches
+Cload_wlat_b wlat_b vss 70f $ as wlat, on the wider clocked PMOS
+Cload_park park vss 164f $ 40 fF of wire and 31 hold-delay stages at L 0.35
+.ends mobra_column_rig
