@@ -48,11 +48,10 @@ MOBRA read access on the critical slice, clock pin to loaded rd output
 .meas tran read_latch_hold trig v(xdut.rlat) val={0.5*vdd} fall=1 td={t_fast_settled-1n} targ v(xdut.xlat_ra0_1.d_2) val={0.5*vdd} rise=1 td={t_fast_settled-1n}
 .meas tran race_read_latch_hold_ps param='read_latch_hold*1e12'
 
-* OPERATING POINT
-* The operating point of the slice fails in every run and ngspice falls back to a transient one, which
-* took over 20 minutes in some mismatch samples. A guess of the precharged local bit lines lets it settle
-* in seconds.
-.nodeset v(xdut.xslice.lbl0_hi)={vdd} v(xdut.xslice.lbl0_lo)={vdd} v(xdut.xslice.lbl1_hi)={vdd} v(xdut.xslice.lbl1_lo)={vdd}
-
-.tran 100p {t_stop} 0 1n
+* START FROM ZERO
+* The operating point of the slice fails in every run, and the transient that ngspice then falls back on
+* took over 20 minutes in some mismatch samples. The run therefore starts with every node at 0 V and the
+* sources at their first values (uic). Every entry that is read is written first, and 3 ns of settling
+* lie ahead of the first clock edge.
+.tran 100p {t_stop} 0 1n uic
 .include common/run.inc

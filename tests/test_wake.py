@@ -7,12 +7,15 @@ from mobra.wake import main
 
 VDD = 1.8
 PERIOD = 10.0
-EDGES = [3.0 + PERIOD * k for k in range(41)]
-LABELS = {"before_park": 2, "wake": 10, "cancel_p1": 20, "cancel_p2": 28, "after_reset": 36}
+EDGES = [3.0 + PERIOD * k for k in range(51)]
+LABELS = {"before_park": 2, "wake": 10, "cancel_p1": 20, "cancel_p2": 28, "after_reset": 36,
+          "same_edge_fast": 38, "same_edge_robust": 42, "zero_among_ones": 46}
 NAMES = ["first_good_read_cycles", "first_good_read_cycles_cancel_p1", "first_good_read_cycles_cancel_p2",
-         "rd_lost_bits", "reset_bits_bad"]
-COLUMNS = [f"q{port}_{bit}" for port in (0, 1) for bit in range(16)]
+         "rd_lost_bits", "reset_bits_bad",
+         "bits_bad_same_edge_fast", "bits_bad_same_edge_robust", "bits_bad_zero_among_ones_fast"]
+NOMINAL = dict(zip(NAMES, [2, 2, 2, 0, 0, 0, 0, 0]))
 STEP = 0.1
+PIN_LEAD = 5.0  # an rd pin settles this long before the edge at which its flop would capture it
 
 
 def levels(word, volts=None):
@@ -40,26 +43,34 @@ class Capture:
         del self.changes[round(self.edges[k], 6)][port]
         return self
 
-    def write(self, path, wrap="v({})", extra=False):
-        state = {0: levels(0), 1: levels(0)}
-        rows = [(0.0, dict(state))]
-        for t in sorted(self.changes):
-            rows.append((t, dict(state)))
-            state.update(self.changes[t])
-            rows.append((t + STEP, dict(state)))
-        rows.append((self.edges[-1] + 1.0, dict(state)))
-        header = ["time"] + [wrap.format(name) for name in COLUMNS] + (["v(clk)"] if extra else [])
+    def value(self, port, bit, t):
+        level = 0.0
+        for time in sorted(self.changes):
+            if time < t and port in self.changes[time]:
+                level = self.changes[time][port][bit]
+        return level
+
+    def write(self, path, wrap="v({})", extra=False, bits=range(16), pins=(), pin_lead=PIN_LEAD):
+        """Flop outputs q*, or rd pins for the bits in pins, which show each word pin_lead ns early."""
+        columns = [(f"rd{port}_{bit}", port, bit, pin_lead) if bit in pins else (f"q{port}_{bit}", port, bit, 0.0)
+                   for port in (0, 1) for bit in bits]
+        times = {0.0, self.edges[-1] + 1.0}
+        for change in self.changes:
+            for lead in {lead for *_, lead in columns}:
+                times |= {change - lead, change - lead + STEP}
+        header = ["time"] + [wrap.format(name) for name, *_ in columns] + (["v(clk)"] if extra else [])
         lines = [" ".join(header)]
-        for t, values in rows:
-            fields = [t * 1e-9] + values[0] + values[1] + ([VDD] if extra else [])
-            lines.append(" ".join(f"{value:.9e}" for value in fields))
+        for t in sorted(time for time in times if time >= 0.0):
+            fields = [t * 1e-9] + [self.value(port, bit, t + lead) for _, port, bit, lead in columns]
+            lines.append(" ".join(f"{value:.9e}" for value in fields + ([VDD] if extra else [])))
         path.write_text("\n".join(lines) + "\n")
         return path
 
 
 def nominal(edges=EDGES):
     capture = Capture(edges).both(4, 0xA5C3).both(12, 0x5A3C).both(22, 0xA5C3).both(30, 0x5A3C)
-    capture.both(33, 0x0000).hold(0, 36, 0x9696).hold(1, 36, 0x0F0F).both(37, 0x0000)
+    capture.both(33, 0x0000).hold(0, 36, 0x6969).hold(1, 36, 0x0F0F).both(37, 0xFFFF)
+    capture.both(40, 0x5A3C).both(41, 0xA5C3).both(44, 0x5A3C).both(45, 0xA5C3).both(48, 0x0000)
     return capture
 
 
@@ -78,9 +89,9 @@ def arguments(expect, data, vdd=VDD):
     return ["--expect", str(expect), "--data", str(data)] + ([] if vdd is None else ["--vdd", str(vdd)])
 
 
-def figures(tmp_path, capsys, capture, edges=EDGES, **options):
+def figures(tmp_path, capsys, capture, edges=EDGES, labels=LABELS, **options):
     data = capture.write(tmp_path / "capture.txt", **options)
-    code = main(arguments(write_expect(tmp_path, edges), data))
+    code = main(arguments(write_expect(tmp_path, edges, labels), data))
     out = capsys.readouterr()
     assert code == 0, out.err
     lines = out.out.splitlines()
@@ -100,7 +111,7 @@ def failure(capsys, argv):
 
 @pytest.mark.parametrize("wrap, extra", [("v({})", False), ("{}", False), ("V({})", True)])
 def test_nominal(tmp_path, capsys, wrap, extra):
-    assert figures(tmp_path, capsys, nominal(), wrap=wrap, extra=extra) == dict(zip(NAMES, [2, 2, 2, 0, 0]))
+    assert figures(tmp_path, capsys, nominal(), wrap=wrap, extra=extra) == NOMINAL
 
 
 def test_output_lines(tmp_path, capsys):
@@ -110,7 +121,10 @@ def test_output_lines(tmp_path, capsys):
                                        "first_good_read_cycles_cancel_p1 = 2\n"
                                        "first_good_read_cycles_cancel_p2 = 2\n"
                                        "rd_lost_bits = 0\n"
-                                       "reset_bits_bad = 0\n")
+                                       "reset_bits_bad = 0\n"
+                                       "bits_bad_same_edge_fast = 0\n"
+                                       "bits_bad_same_edge_robust = 0\n"
+                                       "bits_bad_zero_among_ones_fast = 0\n")
 
 
 def test_supply_from_environment(tmp_path, capsys, monkeypatch):
@@ -148,7 +162,7 @@ def test_sample_at_six_tenths(tmp_path, capsys, offset, expected):
 
 @pytest.mark.parametrize("offset, expected", [(11.0, 2), (13.0, 3)])
 def test_sample_uses_following_period(tmp_path, capsys, offset, expected):
-    edges = EDGES[:13] + [EDGES[12] + 2 * PERIOD + PERIOD * j for j in range(28)]
+    edges = EDGES[:13] + [EDGES[12] + 2 * PERIOD + PERIOD * j for j in range(len(EDGES) - 13)]
     capture = nominal(edges).drop(0, 12).drop(1, 12).hold(0, 12, 0x5A3C, offset).hold(1, 12, 0x5A3C, offset)
     assert figures(tmp_path, capsys, capture, edges)["first_good_read_cycles"] == expected
 
@@ -211,13 +225,14 @@ def test_lost_bits_window_follows_late_wake(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("port0, port1, bad", [
-    (0x9696, 0x0F0F, 0),
-    (0x9696, 0x3CA5, 0),
-    (0x9696 ^ 0x0040, 0x0F0F, 1),
-    (0x9696, 0x0F05, 2),
-    (0x9696, 0x3CAF, 2),
-    (0x9696, 0x0FA5, 4),
-    (0x0F0F, 0x9696, 16),
+    (0x6969, 0x0F0F, 0),
+    (0x6969, 0xF0F0, 0),
+    (0x6969 ^ 0x0040, 0x0F0F, 1),
+    (0x6969, 0x0F05, 2),
+    (0x6969, 0xF0FA, 2),
+    (0x6969, 0x0F00, 4),
+    (0x6969, 0x0FF0, 8),
+    (0x0F0F, 0x6969, 16),
 ])
 def test_reset_bits(tmp_path, capsys, port0, port1, bad):
     capture = nominal().hold(0, 36, port0).hold(1, 36, port1)
@@ -225,13 +240,13 @@ def test_reset_bits(tmp_path, capsys, port0, port1, bad):
 
 
 def test_reset_undecided_bit(tmp_path, capsys):
-    capture = nominal().hold(1, 36, 0x3CA5, volts={5: 0.5 * VDD})
+    capture = nominal().hold(1, 36, 0xF0F0, volts={5: 0.5 * VDD})
     assert figures(tmp_path, capsys, capture)["reset_bits_bad"] == 1
 
 
 @pytest.mark.parametrize("k", [35, 37])
 def test_reset_sampled_at_its_edge(tmp_path, capsys, k):
-    capture = nominal().hold(0, 36, 0x0000).hold(1, 36, 0x0000).hold(0, k, 0x9696).hold(1, k, 0x0F0F)
+    capture = nominal().hold(0, 36, 0x0000).hold(1, 36, 0x0000).hold(0, k, 0x6969).hold(1, k, 0x0F0F)
     capture.both(k + 1, 0x0000)
     assert figures(tmp_path, capsys, capture)["reset_bits_bad"] == 8 + 8
 
@@ -291,7 +306,7 @@ def test_wrong_supply_never_correct(tmp_path, capsys):
 def test_data_too_short(tmp_path, capsys):
     data = nominal().write(tmp_path / "capture.txt")
     lines = data.read_text().splitlines()
-    data.write_text("\n".join(line for line in lines if not line[0].isdigit() or float(line.split()[0]) < 3.5e-7) + "\n")
+    data.write_text("\n".join(line for line in lines if not line[0].isdigit() or float(line.split()[0]) < 4.6e-7) + "\n")
     failure(capsys, arguments(write_expect(tmp_path), data))
 
 

@@ -74,27 +74,73 @@ Xwwl_drv6 wwl_b6 wwl6 vdd vss mobra_inv wn=1.0 wp=3.0
 Xwwl_nand7 wph sel_wwl1_7 sel_wwl1_7 wwl_b7 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xwwl_drv7 wwl_b7 wwl7 vdd vss mobra_inv wn=1.0 wp=3.0
 
+* READ WORD LINES, LOWER ENTRIES
+Xrwl0_nand8 evl vss vss rwl0_b8 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl0_drv8 rwl0_b8 rwl0_8 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl0_nand9 evl vss vss rwl0_b9 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl0_drv9 rwl0_b9 rwl0_9 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl0_nand10 evl vss vss rwl0_b10 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl0_drv10 rwl0_b10 rwl0_10 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl0_nand11 evl vss vss rwl0_b11 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl0_drv11 rwl0_b11 rwl0_11 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl0_nand12 evl vss vss rwl0_b12 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl0_drv12 rwl0_b12 rwl0_12 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl0_nand13 evl vss vss rwl0_b13 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl0_drv13 rwl0_b13 rwl0_13 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl0_nand14 evl vss vss rwl0_b14 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl0_drv14 rwl0_b14 rwl0_14 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl0_nand15 evl vss vss rwl0_b15 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl0_drv15 rwl0_b15 rwl0_15 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl1_nand8 evl vss vss rwl1_b8 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl1_drv8 rwl1_b8 rwl1_8 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl1_nand9 evl vss vss rwl1_b9 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl1_drv9 rwl1_b9 rwl1_9 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl1_nand10 evl vss vss rwl1_b10 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl1_drv10 rwl1_b10 rwl1_10 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl1_nand11 evl vss vss rwl1_b11 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl1_drv11 rwl1_b11 rwl1_11 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl1_nand12 evl vss vss rwl1_b12 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl1_drv12 rwl1_b12 rwl1_12 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl1_nand13 evl vss vss rwl1_b13 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl1_drv13 rwl1_b13 rwl1_13 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl1_nand14 evl vss vss rwl1_b14 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl1_drv14 rwl1_b14 rwl1_14 vdd vss mobra_inv wn=1.0 wp=3.0
+Xrwl1_nand15 evl vss vss rwl1_b15 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl1_drv15 rwl1_b15 rwl1_15 vdd vss mobra_inv wn=1.0 wp=3.0
+
+* WRITE WORD LINES, LOWER ENTRIES
+Xwwl_nand8 wph vss vss wwl_b8 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_drv8 wwl_b8 wwl8 vdd vss mobra_inv wn=1.0 wp=3.0
+Xwwl_nand9 wph vss vss wwl_b9 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_drv9 wwl_b9 wwl9 vdd vss mobra_inv wn=1.0 wp=3.0
+Xwwl_nand10 wph vss vss wwl_b10 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_drv10 wwl_b10 wwl10 vdd vss mobra_inv wn=1.0 wp=3.0
+Xwwl_nand11 wph vss vss wwl_b11 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_drv11 wwl_b11 wwl11 vdd vss mobra_inv wn=1.0 wp=3.0
+Xwwl_nand12 wph vss vss wwl_b12 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_drv12 wwl_b12 wwl12 vdd vss mobra_inv wn=1.0 wp=3.0
+Xwwl_nand13 wph vss vss wwl_b13 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_drv13 wwl_b13 wwl13 vdd vss mobra_inv wn=1.0 wp=3.0
+Xwwl_nand14 wph vss vss wwl_b14 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_drv14 wwl_b14 wwl14 vdd vss mobra_inv wn=1.0 wp=3.0
+Xwwl_nand15 wph vss vss wwl_b15 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_drv15 wwl_b15 wwl15 vdd vss mobra_inv wn=1.0 wp=3.0
+
 * UPPER COLUMN, ENTRIES 0 TO 7
 Xcolumn wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 wbl wblb lbl0_hi lbl1_hi pch_b keep0 robust_n sleep_buf vdd vss mobra_column
 
-* LOWER HALF
-* The lower lines are never read, so they get their heads and their load but no cells. Their cells'
-* leakage would only move the merge NAND, whose output stays near 0 V until a line falls far below
-* its threshold.
-Xhead0_lo lbl0_lo pch_b keep0 robust_n sleep_buf vdd vss mobra_lbl
-Xhead1_lo lbl1_lo pch_b keep1 robust_n sleep_buf vdd vss mobra_lbl
-Cload_lbl0_lo lbl0_lo vss 11f $ 6 fF of wire and eight read-stack drains of about 0.6 fF
-Cload_lbl1_lo lbl1_lo vss 11f $ as port 0
-Ccouple_lbl_lo lbl0_lo lbl1_lo 0.2f $ as in mobra_column
+* LOWER COLUMN, ENTRIES 8 TO 15
+Xlower wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 wbl wblb lbl0_lo lbl1_lo pch_b keep0 robust_n sleep_buf vdd vss mobra_column
 
-* PORT 1 HEAD, MERGES AND WRITE DRIVER
+* PORT 1 HEADS, MERGES AND WRITE DRIVER
 * As in mobra_bitslice.
 Xhead1_hi lbl1_hi pch_b keep1 robust_n sleep_buf vdd vss mobra_lbl
+Xhead1_lo lbl1_lo pch_b keep1 robust_n sleep_buf vdd vss mobra_lbl
 Xmerge0 lbl0_hi lbl0_lo evm en0 rst0_b keep0 rd0 vdd vss mobra_merge
 Xmerge1 lbl1_hi lbl1_lo evm en1 rst1_b keep1 rd1 vdd vss mobra_merge
 Xwdrv wd wph wbl wblb vdd vss mobra_wdrv
-Cwire_wbl wbl vss 15f $ 12 fF of wire as in mobra_bitslice, and the lower column's eight access drains
-Cwire_wblb wblb vss 15f $ as the true line
+Cwire_wbl wbl vss 12f $ as in mobra_bitslice
+Cwire_wblb wblb vss 12f $ as the true line
 Cwire_keep0 keep0 vss 3f $ as in mobra_bitslice
 Cwire_keep1 keep1 vss 3f $ as port 0
 
