@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from mobra.readcheck import CheckError, check
+from mobra.readcheck import CheckError, check, count
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = [f"q{port}_{bit}" for port in (0, 1) for bit in range(16)]
@@ -163,6 +163,74 @@ def test_cases_are_counted_apart_from_their_group(tmp_path):
         ("bits_bad_same_edge_fast", 2),
         ("bits_bad_wake", 1),
     ]
+
+
+# A GIVEN SET OF BITS
+
+def one_bit_files(tmp_path, words, volts=None):
+    """Reads of the given words on alternate ports, with bit 0 of each port alone in the data."""
+    reads = spaced_reads(words)
+    full = write_levels(tmp_path, reads, 1.8, volts)
+    rows = load_fields(full)
+    keep = [rows[0].index(name) for name in ("time", "v(q0_0)", "v(q1_0)")]
+    save_fields(full, [[row[i] for i in keep] for row in rows])
+    return write_expect(tmp_path, reads), full
+
+
+@pytest.mark.parametrize("words, volts, bad", [
+    ([0xA5C3, 0x5A3C, 0xFFFE], {}, 0),
+    ([0xA5C3, 0x5A3C, 0xFFFE], {(1, 0): 1.8}, 1),
+    ([0xA5C3, 0x5A3C, 0xFFFE], {(0, 0): 0.9, (2, 0): 0.9}, 2),
+])
+def test_one_bit_is_counted(tmp_path, words, volts, bad):
+    expect, data = one_bit_files(tmp_path, words, volts)
+    results = check(expect, data, 1.8, bits=(0,))
+    assert results.figures() == [("bits_ok", 3 - bad), ("bits_bad", bad)]
+
+
+def test_one_bit_read_text(tmp_path):
+    expect, data = one_bit_files(tmp_path, [0xA5C3, 0x5A3C], {(1, 0): 0.9})
+    results = check(expect, data, 1.8, bits=(0,))
+    assert [result.text() for result in results.reads] == [
+        "read port 0 entry 0 cycle 0: expected 1 got 1 in bit 0",
+        "read port 1 entry 1 cycle 1: expected 0 got x in bit 0",
+    ]
+
+
+def test_one_bit_data_fails_for_sixteen_bits(tmp_path):
+    expect, data = one_bit_files(tmp_path, [0xA5C3])
+    with pytest.raises(CheckError, match="no column for port 0 bit 1"):
+        check(expect, data, 1.8)
+
+
+def test_one_bit_missing_column_fails(tmp_path):
+    expect, data = one_bit_files(tmp_path, [0xA5C3, 0x5A3C])
+    data.write_text(data.read_text().replace("v(q1_0)", "v(q1_1)", 1))
+    with pytest.raises(CheckError, match="no column for port 1 bit 0"):
+        check(expect, data, 1.8, bits=(0,))
+
+
+def test_subset_of_sixteen_bits(tmp_path):
+    reads = spaced_reads([0xA5C3, 0x5A3C])
+    data = write_levels(tmp_path, reads, 1.8, volts={(0, 3): 1.8, (1, 9): 0.0})  # bit 3 of a5c3 is 0, bit 9 of 5a3c is 1
+    assert check(write_expect(tmp_path, reads), data, 1.8, bits=(3, 0)).figures() == [("bits_ok", 3), ("bits_bad", 1)]
+    assert check(write_expect(tmp_path, reads), data, 1.8, bits=(9,)).figures() == [("bits_ok", 1), ("bits_bad", 1)]
+
+
+@pytest.mark.parametrize("bits", [(), (16,), (-1,), (0, 0)])
+def test_bits_outside_the_word_are_refused(tmp_path, bits):
+    expect, data = good_files(tmp_path)
+    with pytest.raises(CheckError, match="not distinct bits"):
+        check(expect, data, 1.8, bits=bits)
+
+
+def test_count_takes_reads_directly(tmp_path):
+    reads = spaced_reads([0x0000, 0xFFFF], group="fast", case="zero_among_ones")
+    data = write_levels(tmp_path, reads, 1.8, volts={(1, 0): 0.0})
+    assert count(reads, data, 1.8, (0,)).figures() == [("bits_bad_zero_among_ones_fast", 1)]
+    assert count(reads, data, 1.8).figures() == [("bits_bad_zero_among_ones_fast", 1)]
+    with pytest.raises(CheckError, match="not a positive voltage"):
+        count(reads, data, 0.0)
 
 
 # INTERPOLATION

@@ -3,7 +3,7 @@ import json
 import pytest
 
 from mobra import programs, stimulus
-from mobra.wake import main
+from mobra.wake import CASES, RESET_DONE, RESET_NEW, RESET_OLD, main
 
 VDD = 1.8
 PERIOD = 10.0
@@ -251,6 +251,111 @@ def test_reset_sampled_at_its_edge(tmp_path, capsys, k):
     assert figures(tmp_path, capsys, capture)["reset_bits_bad"] == 8 + 8
 
 
+# CASES
+NOMINAL_WORDS = {40: 0x5A3C, 41: 0xA5C3, 44: 0x5A3C, 45: 0xA5C3, 48: 0x0000}
+
+
+@pytest.mark.parametrize("port, k, flip, name", [
+    (0, 40, 0x0001, "bits_bad_same_edge_fast"),
+    (1, 41, 0x8000, "bits_bad_same_edge_fast"),
+    (1, 44, 0x0300, "bits_bad_same_edge_robust"),
+    (0, 45, 0x0001, "bits_bad_same_edge_robust"),
+    (1, 48, 0x0010, "bits_bad_zero_among_ones_fast"),
+])
+def test_case_bits(tmp_path, capsys, port, k, flip, name):
+    found = figures(tmp_path, capsys, nominal().hold(port, k, NOMINAL_WORDS[k] ^ flip))
+    assert found == NOMINAL | {name: bin(flip).count("1")}
+
+
+@pytest.mark.parametrize("fast, robust", [(1, 3), (3, 1)])
+def test_cases_counted_apart(tmp_path, capsys, fast, robust):
+    capture = nominal().hold(0, 41, 0xA5C3 ^ (1 << fast) - 1).hold(1, 44, 0x5A3C ^ (1 << robust) - 1)
+    found = figures(tmp_path, capsys, capture)
+    assert found["bits_bad_same_edge_fast"] == fast
+    assert found["bits_bad_same_edge_robust"] == robust
+    assert found["bits_bad_zero_among_ones_fast"] == 0
+
+
+def test_same_edge_read_of_the_old_word(tmp_path, capsys):
+    assert figures(tmp_path, capsys, nominal().both(40, 0xA5C3))["bits_bad_same_edge_fast"] == 32
+
+
+def test_case_read_one_edge_late(tmp_path, capsys):
+    capture = nominal().drop(0, 48).drop(1, 48).both(49, 0x0000)
+    assert figures(tmp_path, capsys, capture)["bits_bad_zero_among_ones_fast"] == 2 * bin(0xA5C3).count("1")
+
+
+def test_case_undecided_bit(tmp_path, capsys):
+    capture = nominal().hold(0, 48, 0x0000, volts={7: 0.5 * VDD})
+    assert figures(tmp_path, capsys, capture)["bits_bad_zero_among_ones_fast"] == 1
+
+
+# ONE BIT
+# The critical slice has bit 0 of each port alone.
+
+def test_one_bit_nominal(tmp_path, capsys):
+    assert figures(tmp_path, capsys, nominal(), bits=[0]) == NOMINAL
+
+
+@pytest.mark.parametrize("bits, bad", [([0], 0), (range(16), 15)])
+def test_one_bit_ignores_the_other_bits(tmp_path, capsys, bits, bad):
+    capture = nominal().hold(1, 40, 0x5A3C ^ 0xFFFE)
+    assert figures(tmp_path, capsys, capture, bits=bits)["bits_bad_same_edge_fast"] == bad
+
+
+@pytest.mark.parametrize("change, name, expected", [
+    (lambda capture: capture.hold(1, 41, 0xA5C2), "bits_bad_same_edge_fast", 1),
+    (lambda capture: capture.hold(0, 44, 0x5A3D), "bits_bad_same_edge_robust", 1),
+    (lambda capture: capture.hold(1, 48, 0x0001), "bits_bad_zero_among_ones_fast", 1),
+    (lambda capture: capture.hold(0, 8, 0xA5C2).hold(0, 9, 0xA5C3), "rd_lost_bits", 1),
+    (lambda capture: capture.hold(0, 36, 0x6968), "reset_bits_bad", 1),
+    (lambda capture: capture.drop(0, 12).drop(1, 12).both(13, 0x5A3C), "first_good_read_cycles", 3),
+    (lambda capture: capture.drop(1, 22).hold(1, 24, 0xA5C3), "first_good_read_cycles_cancel_p1", 4),
+])
+def test_one_bit_wrong(tmp_path, capsys, change, name, expected):
+    found = figures(tmp_path, capsys, change(nominal()), bits=[0])
+    assert found[name] == expected
+
+
+@pytest.mark.parametrize("k, port, name", [
+    (44, 1, "bits_bad_same_edge_robust"),
+    (48, 0, "bits_bad_zero_among_ones_fast"),
+    (36, 1, "reset_bits_bad"),
+])
+def test_one_bit_undecided(tmp_path, capsys, k, port, name):
+    word = {36: 0x0F0F} | NOMINAL_WORDS
+    capture = nominal().hold(port, k, word[k], volts={0: 0.5 * VDD})
+    assert figures(tmp_path, capsys, capture, bits=[0])[name] == 1
+
+
+@pytest.mark.parametrize("bits, renamed, missing", [
+    ([0], "v(q1_0)", "port 1 bit 0"),
+    ([0], "v(q0_0)", "port 0 bit 0"),
+    ([0, 3], None, "port 0 bit 1"),
+])
+def test_one_bit_missing_column(tmp_path, capsys, bits, renamed, missing):
+    data = nominal().write(tmp_path / "capture.txt", bits=bits)
+    if renamed:
+        data.write_text(data.read_text().replace(renamed, "v(other)", 1))
+    _, error = failure(capsys, arguments(write_expect(tmp_path), data))
+    assert missing in error
+
+
+# RD PINS
+# Bits past 0 of the whole macro may be read at their rd pins, at the capture edge.
+
+def test_pins_read_at_the_capture_edge(tmp_path, capsys):
+    assert figures(tmp_path, capsys, nominal(), pins=range(1, 16)) == NOMINAL
+
+
+def test_pins_settling_after_the_capture_edge(tmp_path, capsys):
+    found = figures(tmp_path, capsys, nominal(), pins=range(1, 16), pin_lead=-1.0)
+    assert found["first_good_read_cycles"] == 3
+    assert found["bits_bad_zero_among_ones_fast"] == 2 * bin(0xA5C3 & 0xFFFE).count("1")
+
+
+# MISSING OR BAD INPUT
+
 def test_missing_data_file(tmp_path, capsys):
     failure(capsys, arguments(write_expect(tmp_path), tmp_path / "absent.txt"))
 
@@ -330,10 +435,61 @@ def test_zero_supply_option(tmp_path, capsys):
     assert code == 1
 
 
+# PROGRAM
+
 def test_wake_program_labels(tmp_path):
     _, path = stimulus.write(programs.wake(), "wake", tmp_path)
     expect = json.loads(path.read_text())
     edges = expect["edges_ns"]
     index = {name: edges.index(expect["labels"][name]) for name in LABELS}
     assert index["before_park"] + 2 < index["wake"] < index["cancel_p1"] < index["cancel_p2"] < index["after_reset"]
-    assert index["after_reset"] + 1 < len(edges)
+    assert index["after_reset"] < index["same_edge_fast"] < index["same_edge_robust"] < index["zero_among_ones"]
+    assert index["zero_among_ones"] + 3 < len(edges)
+
+
+def test_wake_program_drives_the_slice():
+    program = programs.wake()
+    assert "wd" not in program.signals and program.signals["wd_0"] == 1
+    assert set(program.signals) - {"wd_0"} == set(programs.WAKE_SIGNALS) - {"wd"}
+
+
+def replay(program):
+    """Bit 0 of every entry before each cycle's write, and each cycle's values."""
+    memory, before = {}, []
+    values = stimulus.resolve(program)
+    for cycle in values:
+        before.append(dict(memory))
+        if cycle["we_in"] and cycle["rst_n"]:
+            memory[cycle["wa"]] = cycle["wd_0"]
+    return values, before
+
+
+def test_wake_program_cases_match_the_check():
+    program = programs.wake()
+    values, before = replay(program)
+    index = {cycle.label: k for k, cycle in enumerate(program.cycles) if cycle.label}
+
+    for label, case, group, entry, words in CASES:
+        for offset, word in enumerate(words):
+            k = index[label] + offset
+            assert (values[k]["re0_in"], values[k]["ra0"], values[k]["re1_in"], values[k]["ra1"]) == (1, entry, 1, entry)
+            if case == "same_edge":
+                assert (values[k]["we_in"], values[k]["wa"], values[k]["wd_0"]) == (1, entry, word & 1)
+                assert before[k][entry] != word & 1
+            else:
+                assert before[k] == {e: int(e != entry) for e in range(16)}
+
+            # the mode holds from the launch to the end of the evaluate phase
+            for j in (k, k + 1):
+                assert values[j]["robust"] == (group == "robust")
+                assert program.cycles[j].period_ns == (10.0 if group == "robust" else 6.667)
+
+
+def test_wake_program_reset_words_tell_apart():
+    program = programs.wake()
+    values, before = replay(program)
+    reset = next(k for k in range(1, len(values)) if values[k - 1]["rst_n"] and not values[k]["rst_n"])
+    assert (values[reset - 1]["wa"], values[reset - 1]["wd_0"]) == (6, RESET_DONE & 1)
+    assert before[reset - 1][6] != RESET_DONE & 1
+    assert (values[reset]["wa"], values[reset]["wd_0"]) == (7, RESET_NEW & 1)
+    assert before[reset][7] == RESET_OLD & 1 != RESET_NEW & 1

@@ -1,7 +1,8 @@
 * COLUMN RIG
-* The upper column of bit 0 with the stages that load it, its own word-line drivers and the clock
-* generator, used where the critical slice is too slow. Gate loads are estimated at 1.5 fF/um of gate
-* width at L 0.15, 3.2 fF/um at L 0.35, 4.4 fF/um at L 0.5 and 8.5 fF/um at L 1.0.
+* Bit 0 of the macro with the final stage of every word-line decoder and the clock generator, but no
+* input latch or predecoder, used where the critical slice is too slow. The other fifteen slices and the
+* input latches are replaced by their gate loads, estimated at 1.5 fF/um of gate width at L 0.15,
+* 3.2 fF/um at L 0.35, 4.4 fF/um at L 0.5 and 8.5 fF/um at L 1.0.
 .include ../../spice/mobra_gates.sp
 .include ../../spice/mobra_cell.sp
 .include ../../spice/mobra_lbl.sp
@@ -17,9 +18,9 @@
 * reset pulses of the output latches come out whole.
 Xclkgen clk hold sleep robust enable0 enable1 evl evm pch_b wph rlat rlat_b wlat wlat_b park rst0_b rst1_b en0 en1 sleep_buf robust_n vdd vss mobra_clkgen
 
-* READ WORD LINES, PORT 0
-* Final NAND3 and driver of mobra_decoder for each line of the column. One pin stands for both
-* predecoded selects; a line the program never raises has both tied low.
+* UPPER READ WORD LINES, PORT 0
+* Final NAND3 and driver of mobra_decoder. One pin stands for both predecoded selects of a line that
+* is raised, and a line that is never raised has both tied low.
 Xrwl0_nand0 evl sel_rwl0_0 sel_rwl0_0 rwl0_b0 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xrwl0_drv0 rwl0_b0 rwl0_0 vdd vss mobra_inv wn=1.0 wp=3.0
 Xrwl0_nand1 evl vss vss rwl0_b1 vdd vss mobra_nand3 wn=1.26 wp=0.84
@@ -37,7 +38,7 @@ Xrwl0_drv6 rwl0_b6 rwl0_6 vdd vss mobra_inv wn=1.0 wp=3.0
 Xrwl0_nand7 evl vss vss rwl0_b7 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xrwl0_drv7 rwl0_b7 rwl0_7 vdd vss mobra_inv wn=1.0 wp=3.0
 
-* READ WORD LINES, PORT 1
+* UPPER READ WORD LINES, PORT 1
 Xrwl1_nand0 evl vss vss rwl1_b0 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xrwl1_drv0 rwl1_b0 rwl1_0 vdd vss mobra_inv wn=1.0 wp=3.0
 Xrwl1_nand1 evl sel_rwl1_1 sel_rwl1_1 rwl1_b1 vdd vss mobra_nand3 wn=1.26 wp=0.84
@@ -55,7 +56,7 @@ Xrwl1_drv6 rwl1_b6 rwl1_6 vdd vss mobra_inv wn=1.0 wp=3.0
 Xrwl1_nand7 evl vss vss rwl1_b7 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xrwl1_drv7 rwl1_b7 rwl1_7 vdd vss mobra_inv wn=1.0 wp=3.0
 
-* WRITE WORD LINES
+* UPPER WRITE WORD LINES
 * Entries 1 to 7 share one select, so that they can be written together.
 Xwwl_nand0 wph sel_wwl0 sel_wwl0 wwl_b0 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xwwl_drv0 wwl_b0 wwl0 vdd vss mobra_inv wn=1.0 wp=3.0
@@ -74,7 +75,7 @@ Xwwl_drv6 wwl_b6 wwl6 vdd vss mobra_inv wn=1.0 wp=3.0
 Xwwl_nand7 wph sel_wwl1_7 sel_wwl1_7 wwl_b7 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xwwl_drv7 wwl_b7 wwl7 vdd vss mobra_inv wn=1.0 wp=3.0
 
-* READ WORD LINES, LOWER ENTRIES
+* LOWER READ WORD LINES
 Xrwl0_nand8 evl vss vss rwl0_b8 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xrwl0_drv8 rwl0_b8 rwl0_8 vdd vss mobra_inv wn=1.0 wp=3.0
 Xrwl0_nand9 evl vss vss rwl0_b9 vdd vss mobra_nand3 wn=1.26 wp=0.84
@@ -108,7 +109,7 @@ Xrwl1_drv14 rwl1_b14 rwl1_14 vdd vss mobra_inv wn=1.0 wp=3.0
 Xrwl1_nand15 evl vss vss rwl1_b15 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xrwl1_drv15 rwl1_b15 rwl1_15 vdd vss mobra_inv wn=1.0 wp=3.0
 
-* WRITE WORD LINES, LOWER ENTRIES
+* LOWER WRITE WORD LINES
 Xwwl_nand8 wph vss vss wwl_b8 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xwwl_drv8 wwl_b8 wwl8 vdd vss mobra_inv wn=1.0 wp=3.0
 Xwwl_nand9 wph vss vss wwl_b9 vdd vss mobra_nand3 wn=1.26 wp=0.84
@@ -145,8 +146,7 @@ Cwire_keep0 keep0 vss 3f $ as in mobra_bitslice
 Cwire_keep1 keep1 vss 3f $ as port 0
 
 * WIRE AND THE GATES OF FIFTEEN SLICES
-* Word lines and the lines of the clock generator that reach the same blocks in the critical slice
-* take its loads.
+* The rig drives the same blocks as the critical slice on these lines, so they take its loads.
 Cload_rwl0_0 rwl0_0 vss 35f
 Cload_rwl0_1 rwl0_1 vss 35f
 Cload_rwl0_2 rwl0_2 vss 35f
@@ -155,6 +155,14 @@ Cload_rwl0_4 rwl0_4 vss 35f
 Cload_rwl0_5 rwl0_5 vss 35f
 Cload_rwl0_6 rwl0_6 vss 35f
 Cload_rwl0_7 rwl0_7 vss 35f
+Cload_rwl0_8 rwl0_8 vss 35f
+Cload_rwl0_9 rwl0_9 vss 35f
+Cload_rwl0_10 rwl0_10 vss 35f
+Cload_rwl0_11 rwl0_11 vss 35f
+Cload_rwl0_12 rwl0_12 vss 35f
+Cload_rwl0_13 rwl0_13 vss 35f
+Cload_rwl0_14 rwl0_14 vss 35f
+Cload_rwl0_15 rwl0_15 vss 35f
 Cload_rwl1_0 rwl1_0 vss 35f
 Cload_rwl1_1 rwl1_1 vss 35f
 Cload_rwl1_2 rwl1_2 vss 35f
@@ -163,6 +171,14 @@ Cload_rwl1_4 rwl1_4 vss 35f
 Cload_rwl1_5 rwl1_5 vss 35f
 Cload_rwl1_6 rwl1_6 vss 35f
 Cload_rwl1_7 rwl1_7 vss 35f
+Cload_rwl1_8 rwl1_8 vss 35f
+Cload_rwl1_9 rwl1_9 vss 35f
+Cload_rwl1_10 rwl1_10 vss 35f
+Cload_rwl1_11 rwl1_11 vss 35f
+Cload_rwl1_12 rwl1_12 vss 35f
+Cload_rwl1_13 rwl1_13 vss 35f
+Cload_rwl1_14 rwl1_14 vss 35f
+Cload_rwl1_15 rwl1_15 vss 35f
 Cload_wwl0 wwl0 vss 35f
 Cload_wwl1 wwl1 vss 35f
 Cload_wwl2 wwl2 vss 35f
@@ -171,8 +187,18 @@ Cload_wwl4 wwl4 vss 35f
 Cload_wwl5 wwl5 vss 35f
 Cload_wwl6 wwl6 vss 35f
 Cload_wwl7 wwl7 vss 35f
+Cload_wwl8 wwl8 vss 35f
+Cload_wwl9 wwl9 vss 35f
+Cload_wwl10 wwl10 vss 35f
+Cload_wwl11 wwl11 vss 35f
+Cload_wwl12 wwl12 vss 35f
+Cload_wwl13 wwl13 vss 35f
+Cload_wwl14 wwl14 vss 35f
+Cload_wwl15 wwl15 vss 35f
+Cload_evl evl vss 60f
 Cload_evm evm vss 105f
 Cload_pch_b pch_b vss 324f
+Cload_wph wph vss 124f
 Cload_sleep_buf sleep_buf vss 98f
 Cload_robust_n robust_n vss 136f
 Cload_rst0_b rst0_b vss 74f
@@ -180,9 +206,7 @@ Cload_rst1_b rst1_b vss 74f
 Cload_en0 en0 vss 62f
 Cload_en1 en1 vss 62f
 
-* WIRE AND THE BLOCKS LEFT OUT
-Cload_evl evl vss 110f $ 60 fF of wire and the 16 NAND3 phase inputs of the lower entries
-Cload_wph wph vss 149f $ 60 fF of wire, 8 NAND3 phase inputs of the lower entries and 15 write drivers
+* WIRE AND THE INPUT LATCHES
 Cload_rlat rlat vss 33f $ 20 fF of wire and ten read latches
 Cload_rlat_b rlat_b vss 39f $ as rlat, on the wider clocked PMOS
 Cload_wlat wlat vss 56f $ 30 fF of wire and 21 write latches

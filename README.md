@@ -32,7 +32,8 @@ discharges every local bit line, so the low-threshold stacks have no voltage acr
 | Command | What it does |
 |---|---|
 | `make pattern` | Builds the stimulus and the sequencer netlist, then simulates the short pattern at typical and prints each read with the word written to that entry, the word read and the bits counted. |
-| `make test` | Runs the Python tests, then `signoff run signoff/mobra.toml` over every bench and corner. |
+| `make test` | Runs the Python tests, then `signoff run signoff/mobra.toml` over every bench and corner, with as many jobs as the cores and the memory allow. |
+| `make crossings` | Outside CI: runs pattern, read_access, droop and wake once at each crossing of the specification's ranges and writes doc/crossings.md. |
 
 Both commands build what they need. `.ci/run` installs pytest (and make and rsync if they are missing), runs
 `make test` with an empty HOME and prints signoff/pending.
@@ -43,73 +44,74 @@ A run that ends SIGNOFF OPEN has every failing item on signoff/pending.
 
 ## Results
 
-All figures below come from `.ci/run` on a clean clone of commit a633243 (`signoff run
-signoff/mobra.toml -j 5`, verdict SIGNOFF OPEN), on the schematic with estimated wire loads. Later runs on
-commit debfb6d, which changed only documents and a comment, and on commit a71c684, which made the leakage
-split refuse non-finite and repeated values, gave the same figures. No column is drawn yet, so
-no figure is from an extracted layout. The worst corner is named for each figure.
+The table below gives the figures of the clean-clone CI run of commit a633243 (`signoff run
+signoff/mobra.toml -j 5`, verdict SIGNOFF OPEN), on the schematic with estimated wire loads, except where a
+row names a later run. No column is drawn yet, so no figure is from an extracted layout. The worst corner is
+named for each figure.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | Fast-mode read access | 3.0 ns or less | 1.62 ns | ss, -40 C | read_access, critical slice |
 | Robust-mode read access | 4.5 ns or less | 1.61 ns | ss, -40 C | read_access, critical slice |
-| Robust droop over 20 ns | 150 mV or less | 6.2 mV | ff_hot | droop, critical slice |
-| Robust droop, 20 mismatch samples | 150 mV or less | 6.7 mV | ff_hot, sample 14 | droop, critical slice |
-| Fast-mode droop over 3.3 ns | none | 1.1 mV | ff_hot | droop, critical slice |
+| Fast-mode read access, whole macro, clk pin to the last rd bit | 3.0 ns or less | 1.56 ns | ss, -40 C | checkerboard, whole macro (run on 915b633, `signoff sim ... checkerboard --corner ss`) |
+| Robust droop over 20 ns | 150 mV or less | 8.0 mV | ff_hot | droop, column rig (run on 915b633, `signoff sim ... droop --corner ff_hot --samples 0`) |
 | Pattern bits correct | 128 or more | 128 | tt | pattern, whole macro |
 | Checkerboard bits correct, fast, 150 MHz | 1024 or more | 1024 | every corner | checkerboard, whole macro |
 | Checkerboard bits correct, robust, 100 MHz | 1024 or more | 1024 | every corner | checkerboard, whole macro |
-| Same-edge write and read, zero among ones | 0 bits wrong | 0 | every corner | checkerboard, whole macro |
-| First good read after wake | 2 cycles or less | 2 | every corner | wake, whole macro and sequencer |
-| First good read, park withdrawn at P1 or P2 | 2 cycles or less | 2 | every corner | wake, whole macro and sequencer |
+| Same-edge write and read, zero among ones | 0 bits wrong | 0 | tt | wake, critical slice and sequencer (run on 915b633) |
+| First good read after wake, park withdrawn at P1 or P2 | 2 cycles or less | 2 | tt | wake, critical slice and sequencer (run on 915b633) |
 | Parked leakage, sequencer excluded | 5 uA or less | 0.18 uA | ff_hot | leakage, whole macro |
-| Parked leakage, wa and wd toggling at 150 MHz | none | 0.23 uA | ff_hot | leakage, whole macro |
-| Precharged-idle over parked leakage (stretch) | 5 or more | 352 | ff_hot | leakage, whole macro |
-| Power, two reads and one write each cycle | 3 mW or less | 1.62 mW | tt, 150 MHz | power, whole macro |
+| Precharged-idle over parked leakage (stretch) | 5 or more | 348 | ff_hot | leakage, whole macro (run on 915b633) |
+| Power, two reads and one write each cycle | 3 mW or less | 1.63 mW | tt, 150 MHz | power, whole macro (run on 4d14754) |
 | Read delay sigma over mean, 30 samples (stretch) | 0.0667 or less | 0.0054 | tt | read_access, critical slice |
 
-The races are printed in picoseconds and held to be positive by rows of our own. Their worst margins in the
-same run were: precharge off before the word line rises 105 ps, word line low before precharge 122 ps, word
-line low before the read latches open 106 ps, read-latch hold against dfxtp_1 236 ps (all at ff_hot), write
-word line low before new write data 3194 ps and sleep off before precharge at wake 3537 ps (both at fs_hot).
+The slice and the whole macro agree on fast-mode read access at ss and -40 C: 1.616 ns on the slice and
+1.618 ns for the whole macro in the pattern deck with rd probes before the inputs were buffered, and 1.56 ns
+for the whole macro's checkerboard after.
 
-At ss and -40 C the settled fast read splits into 672 ps from the clk pin to the evaluate clock, 302 ps to the
-word line, 161 ps of bit line, 190 ps through the merge and 291 ps into the loaded rd pin.
+The clean-clone run of commit 5d4276d (all benches at every corner, with the read-access races in every
+mismatch sample and the write margin) was not finished when this file was written. Its figures are in the
+report that `.ci/run` prints, and are not copied here.
 
-The leakage bench splits the parked current at ff_hot by block and by device type. Each device is charged
-with the power it takes in the settled parked state, over VDD, so a leakage path's current falls on the off
-device that sets it. The shares add up to 0.178 uA of the measured 0.180 uA; the 0.9% left is charged to no
-device (python3 -m mobra.leakage, which fails when more than 2% is left). The plan's budget is by off PMOS width:
+### Levers of the run cost
 
-| Block | Plan's budget | Parked share |
-|---|---|---|
-| 256 cells (mobra_cell) | 1.0 uA | 0.031 uA |
-| 64 bit-line heads (mobra_lbl) | 1.2 uA | 0.0025 uA |
-| decoders and word-line drivers (mobra_decoder) | 1.0 uA | 0.050 uA |
-| 32 output latches and drivers (mobra_merge) | 0.8 uA | 0.024 uA |
-| blocks behind a sleep header | 0.5 uA | none built |
-| clock, hold, sleep and strength buffers (mobra_clkgen) | 0.3 uA | 0.017 uA |
-| 31 input latches (mobra_latch) | not budgeted | 0.043 uA |
-| 16 write drivers (mobra_wdrv) | not budgeted | 0.011 uA |
+Each lever below was measured alone on this machine, before and after, with `signoff sim` at one corner.
 
-By device type: pfet_01v8_hvt 0.108 uA, nfet_01v8 0.068 uA, pfet_01v8 0.0025 uA, nfet_01v8_lvt 4 pA and
-pfet_01v8_lvt under 1 pA. In park every local bit line is at 0 V, so the low-threshold read stacks and merge
-pull-ups have no voltage across them.
+| Figure | Before | After | Run |
+|---|---|---|---|
+| pattern bits correct, tt | 128 | 128 | pattern at tt, 4d14754 |
+| power, tt | 1.62 mW | 1.625 mW | power at tt, 4d14754 |
+| parked leakage, ff_hot | 0.180 uA | 0.182 uA | leakage at ff_hot, 915b633 |
+| parked leakage with wa and wd toggling, ff_hot | 0.23 uA (18 cycles averaged) | 0.25 uA (6 cycles) | leakage at ff_hot, 915b633 |
+| race_read_latch_hold_ps, checkerboard, tt | 332 ps | 318 ps | checkerboard at tt, 6569e71 and 915b633 |
+| race_precharge_off_ps, checkerboard, tt | 144 ps | 155 ps | as above |
+| robust droop, ff_hot | 6.2 mV (critical slice) | 8.0 mV (column rig) | droop at ff_hot, 915b633 |
 
-The model, the sequencer's own bench and flow, the drawn column, the planted faults and the datasheet are not
-built yet. Their rows stand in signoff/pending.
+The read-latch hold race moved by 14 ps because the address flip-flops now drive a macro whose other inputs
+come through buf_1. The droop moved because the column rig has the real decoder word-line drivers and no
+input latches. Every figure stays far inside its limit.
 
 ## Simulation time
 
-Each whole-macro ngspice run holds about 4 GB and spends about 2 minutes reading the kit's model cards for its
-6,300 devices. With five one-threaded simulations sharing 8 cores, the checkerboard deck ran 26.5 minutes at
-tt and 25.6 minutes at ss in the run on a633243, 29.1 and 28.3 minutes on debfb6d, and 30.6 and 29.8 minutes
-on a71c684 (from the times of its run folder's files). The plan's budget for that deck is 10 minutes of one
-core, so it is missed by a factor of about 2.6 to 3.1. The whole `.ci/run` took 61, 75 and 74 minutes on 8
-cores against an aim of 30. Both
-misses stand in signoff/pending.
-Read access and droop run on a critical slice (bench/common/slice_rig.inc) so that their 30 and 20 mismatch
-samples take about 2 minutes each.
+The decks' control blocks end with `rusage all`, and `python3 -m mobra.runtimes build/signoff/mobra` turns the
+logs of a run into the table below. `.ci/run` prints that table and its own CPU and wall minutes (user and
+system time of everything it ran). Each ngspice run is one thread, so its elapsed seconds are its CPU
+seconds. The runs below were made alone on 8 cores, at tt and at ss.
+
+| Bench | Devices | Simulated ns | Time points at tt | CPU s at tt | CPU s at ss | Runs in one CI | Budget a run |
+|---|---|---|---|---|---|---|---|
+| checkerboard | 5,352 | 570 | 9,621 | 835 | 864 | 5 | 900 s |
+| pattern | 5,352 | 83 | 1,518 | 152 | | 1 | 900 s for the three |
+| power | 5,352 | 216 | 4,384 | 410 | | 1 | |
+| leakage | 5,352 | | | 310 (ff_hot) | | 1 | |
+| read_access | 1,542 | 200 | 3,195 | 34 | 36 | 32 | 72 s |
+| wake | slice and sequencer | | | 97 | | 5 | 180 s |
+| droop | column rig | | | 6 (ff_hot) | | 21 | 48 s |
+
+Before these levers one checkerboard run at tt alone took 1,373 s of CPU for 12,957 time points with 6,300
+devices (6569e71). The levers were: kit buffers in place of the flip-flops of inputs that no race measures,
+buf_2 loads on the rd pins past bit 0, a 1 ns step bound, fewer idle cycles, the same-edge,
+zero-among-ones and wake cases on the critical slice, and droop on a column rig.
 
 ## Layout of the repository
 
