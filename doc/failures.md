@@ -71,7 +71,8 @@ run at tt alone fell from 1,373 to 835 s of CPU.
 The operating point of the slice fails in every run, and ngspice falls back to a transient operating point.
 In some mismatch samples that took over 20 minutes, and with a node guess on the local bit lines it still
 failed at sf, 125 C, 1.98 V (timestep too small). read_access now starts from zero with uic: every entry that
-is read is written first, and 3 ns of settling lie ahead of the first clock edge.
+is read is written first, and 3 ns of settling lie ahead of the first clock edge. The crossing run on 5d4276d
+(doc/crossings.md) passed there.
 
 ## Leakage split against a supply current of the wrong sign (leakage bench)
 
