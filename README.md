@@ -65,9 +65,11 @@ named for each figure.
 | Power, two reads and one write each cycle | 3 mW or less | 1.63 mW | tt, 150 MHz | power, whole macro (run on 4d14754) |
 | Read delay sigma over mean, 30 samples (stretch) | 0.0667 or less | 0.0054 | tt | read_access, critical slice |
 
-The slice and the whole macro agree on fast-mode read access at ss and -40 C: 1.616 ns on the slice and
-1.618 ns for the whole macro in the pattern deck with rd probes before the inputs were buffered, and 1.56 ns
-for the whole macro's checkerboard after.
+The slice and the whole macro agree on fast-mode read access at ss and -40 C within 3%: 1.597 ns on the
+slice (read_access on 5d4276d) against 1.562 ns for the whole macro (checkerboard on 915b633), so the slice
+is 2.2% pessimistic. At tt they give 1.059 and 1.029 ns. The read-access races held in every one of the 30
+mismatch samples at tt (worst: precharge off 89.7 ps, precharge on 238.8 ps, latch open 230.6 ps, latch
+hold 308.7 ps), and the write margin was 3050 ps at tt and 2712 ps at ss.
 
 The clean-clone run of commit 5d4276d (all benches at every corner, with the read-access races in every
 mismatch sample and the write margin) was not finished when this file was written. Its figures are in the
