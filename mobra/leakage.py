@@ -120,7 +120,7 @@ def probe_block(found: list[Device], out: str) -> str:
     ]
     for k, device in enumerate(found):
         lines.append("print " + " ".join(f"@{device.vector}[{p}]" for p in PARAMETERS) + (" >> " if k else " > ") + out)
-    lines += ["quit", ".endc", ""]
+    lines += ["rusage all", "quit", ".endc", ""]
     return "\n".join(lines)
 
 

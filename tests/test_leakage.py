@@ -162,7 +162,7 @@ def test_probe_block_prints_every_parameter_of_every_device(found):
         for name in leakage.PARAMETERS:
             assert f"@{device.vector}[{name}]" in line
         assert line.endswith(">> out.txt" if k else " > out.txt")  # the first print starts the file afresh
-    assert lines[-2:] == ["quit", ".endc"]
+    assert lines[-3:] == ["rusage all", "quit", ".endc"]
 
 
 def test_command_prints_the_split(tmp_path, capsys, monkeypatch):

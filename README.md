@@ -71,9 +71,11 @@ is 2.2% pessimistic. At tt they give 1.059 and 1.029 ns. The read-access races h
 mismatch samples at tt (worst: precharge off 89.7 ps, precharge on 238.8 ps, latch open 230.6 ps, latch
 hold 308.7 ps), and the write margin was 3050 ps at tt and 2712 ps at ss.
 
-The clean-clone run of commit 5d4276d (all benches at every corner, with the read-access races in every
-mismatch sample and the write margin) was not finished when this file was written. Its figures are in the
-report that `.ci/run` prints, and are not copied here.
+The clean-clone `.ci/run` of commit 5d4276d ended SIGNOFF OPEN with every failing item on signoff/pending,
+and took 132.4 CPU-minutes (user 130.9, system 1.5) and 27.8 minutes of wall time on 8 cores, against the
+budget of 160 CPU-minutes. It then exited 1, because the leakage bench's generated control block had no
+rusage, so the table of run costs could not be read. That block now ends with rusage; the mended run has
+not been made on a clean clone yet. The figures of that run are in its report and are not copied here.
 
 ### Levers of the run cost
 
