@@ -29,7 +29,8 @@ class ReadResult:
             return head + f"expected {self.read['word']:04x} got {word_text(self.bits)}"
         expected = [self.read["word"] >> bit & 1 for bit in self.positions]
         places = ", ".join(str(bit) for bit in reversed(self.positions))
-        return head + f"expected {bit_text(expected)} got {bit_text(self.bits)} in bit{'s' * (len(self.positions) > 1)} {places}"
+        plural = "s" if len(self.positions) > 1 else ""
+        return head + f"expected {bit_text(expected)} got {bit_text(self.bits)} in bit{plural} {places}"
 
 
 @dataclass

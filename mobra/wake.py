@@ -54,7 +54,7 @@ class Run:
         return min(later, default=len(self.edges) - 2)
 
     def capture_times(self, k):
-        """Times in ns at which the capture of edge k is read: a flop output once it has settled, an rd pin at the edge."""
+        """Times in ns at which the capture of edge k is read: a flop once settled, an rd pin at the edge."""
         if k + 1 >= len(self.edges):
             raise CheckError(f"edge {k} has no following cycle in the program")
         sample = self.edges[k] + 0.6 * (self.edges[k + 1] - self.edges[k])

@@ -76,6 +76,9 @@ and took 132.4 CPU-minutes (user 130.9, system 1.5) and 27.8 minutes of wall tim
 budget of 160 CPU-minutes. It then exited 1, because the leakage bench's generated control block had no
 rusage, so the table of run costs could not be read. That block now ends with rusage; the mended run has
 not been made on a clean clone yet. The figures of that run are in its report and are not copied here.
+In that run, with five runs sharing 8 cores, the checkerboard took 887 s of CPU at tt and 999 s at ss,
+read_access 41 s at tt, wake 151 s at tt and the 21 droop runs 3.0 minutes together (all ngspice runs 129.3
+CPU-minutes). The checkerboard at ss is over its 900 s and stands on signoff/pending.
 
 ### Levers of the run cost
 
