@@ -294,9 +294,10 @@ def droop() -> Program:
                "sel_rwl0_0": 1, "sel_rwl1_1": 1, "sel_wwl0": 1, "sel_wwl1_7": 1, "wd": 1}
     cycles = []
     for group, mode, high_ns in (("robust", 1, 20.0), ("fast", 0, None)):
-        # Entries 0 to 7 take a 1 in one write, with all eight write word lines raised, then entry 0
-        # takes its 0. The read selects rise with the edge that starts the evaluate phase and the
-        # enables a cycle earlier, so that the reset pulses at that edge are whole.
+        # Entries 0 to 7 take 1 in one write with all eight write word lines raised, since eight write
+        # cycles would only add run time, then entry 0 takes 0. The read selects move 0.4 ns after the
+        # edge that starts the evaluate phase, still ahead of evl, and the enables a cycle earlier, so
+        # that the reset pulses at that edge are whole.
         cycles.append(Cycle(PERIOD_NS, {"robust": mode, "enable0": 0, "enable1": 0, "sel_rwl0_0": 0, "sel_rwl1_1": 0,
                                         "sel_wwl0": 1, "sel_wwl1_7": 1, "wd": 1}, group=group))
         cycles.append(Cycle(PERIOD_NS, {"enable0": 1, "enable1": 1, "sel_wwl1_7": 0, "wd": 0}, group=group))

@@ -340,11 +340,37 @@ def test_program_sources_are_monotonic(name):
 
 
 def test_slice_programs_drive_bit_0_of_the_write_data_alone():
-    for name in ("read_access", "droop"):
+    for name in ("read_access",):
         program = programs.PROGRAMS[name]()
         assert program.signals["wd"] == 1
         assert all(cycle.values.get("wd", 0) in (0, 1) for cycle in program.cycles)
     assert programs.PROGRAMS["pattern"]().signals["wd"] == 16
+
+
+def test_droop_program_on_the_column_rig():
+    program = programs.droop()
+    values = resolve(program)
+    assert program.flops == frozenset()
+    assert program.signals["wd"] == 1 and "wa" not in program.signals
+    assert expected_reads(program) == []
+
+    index = {cycle.label: k for k, cycle in enumerate(program.cycles) if cycle.label}
+    assert list(index) == ["droop_robust", "droop_fast"]
+    for label, mode, high_ns in (("droop_robust", 1, 20.0), ("droop_fast", 0, programs.PERIOD_NS / 2)):
+        k = index[label]
+        assert program.cycles[k].high == pytest.approx(high_ns)
+        assert values[k - 2]["robust"] == values[k]["robust"] == mode
+
+        # entries 0 to 7 take 1, then entry 0 alone takes 0, in the two cycles before the evaluate phase
+        writes = [(v["sel_wwl0"], v["sel_wwl1_7"], v["wd"]) for v in values[k - 2:k + 1]]
+        assert writes == [(1, 1, 1), (1, 0, 0), (0, 0, 0)]
+
+        # both ports read in the evaluate phase, their enables up from the cycle before
+        assert values[k]["sel_rwl0_0"] == values[k]["sel_rwl1_1"] == 1
+        assert [(v["enable0"], v["enable1"]) for v in values[k - 2:k + 1]] == [(0, 0), (1, 1), (1, 1)]
+
+    raised = [k for k, v in enumerate(values) if v["sel_rwl0_0"] or v["sel_rwl1_1"]]
+    assert raised == list(index.values())
 
 
 # FILES
