@@ -3,6 +3,10 @@ MOBRA read access on the critical slice, clock pin to loaded rd output
 .include common/clock.inc
 .include ../build/stim/read_access.inc
 
+* WRITE DATA
+* The program's one write-data bit is named wd and the slice's pin wd_0, so a short wire joins them.
+Rwire_wd wd wd_0 1
+
 * ACCESS TIMES
 * Each read is timed from the macro's clk pin to its rd pin at half supply, on both ports: a 1 after
 * a 0, a 0 after a 1 (the reset pulse), and a 1 written by the same edge.

@@ -80,3 +80,11 @@ The first split compared the devices' shares with the macro's supply current at 
 and read +3.4 uA there against -0.18 uA averaged over the parked window. ngspice shortens the last step to land
 on the stop time, and over so short a step the capacitor currents are noise of some microamperes. The split
 now takes the bench's measured average over the settled window, and the shares come within 1% of it.
+
+## Write data of read_access undriven (critical slice)
+
+After the inputs moved to generated drivers, the slice programs narrowed the write data to one bit named wd,
+while the slice's pin is wd_0, so in read_access nothing drove wd_0 and the written words were not the
+program's. A wire in bench/read_access.sp now joins wd to wd_0. At tt and 27 C fast access moved from
+1.0587 to 1.0597 ns (signoff sim read_access --corner tt --at temp=27). The 30 mismatch samples and the ss
+runs have not been made again on the mended deck.
