@@ -23,5 +23,8 @@ Cload_rd1 rd1 0 12f $ as port 0
 .meas tran droop_read_robust find v(rd0) at={t_droop_robust+19.9n}
 .meas tran droop_read_fast find v(rd0) at={t_droop_fast+3.2n}
 
-.tran 100p {t_stop} 0 1n
+* The step is bounded at 20 ps here, not at the 1 ns of the other benches: the just-written middle node of
+* entry 0 dips below 0 V as its word line rises, and at ss a 1 ns bound read 12.5 mV where 20 ps reads
+* 18.5 mV and 10 ps 18.6 mV (doc/failures.md).
+.tran 20p {t_stop} 0 20p
 .include common/run.inc

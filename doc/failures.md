@@ -88,3 +88,12 @@ while the slice's pin is wd_0, so in read_access nothing drove wd_0 and the writ
 program's. A wire in bench/read_access.sp now joins wd to wd_0. At tt and 27 C fast access moved from
 1.0587 to 1.0597 ns (signoff sim read_access --corner tt --at temp=27). The 30 mismatch samples and the ss
 runs have not been made again on the mended deck.
+
+## Droop under-read with a 1 ns step bound (droop bench)
+
+With the 1 ns step bound of the other benches, the column rig read 12.5 mV of robust droop at ss, where a
+20 ps bound reads 18.5 mV and 10 ps 18.6 mV (`signoff sim signoff/mobra.toml droop --corner ss --samples 0`
+on 9e77a90 with the bound changed). The middle node of the read stack of entry 0, just written from 1 to 0,
+dips below 0 V when its word line rises, and a 1 ns bound steps over that dip and the charge it takes from
+the line. The droop deck now bounds its step at 20 ps: 22 s of CPU at ss and 21 s at ff_hot (7.58 mV), against
+about 14 s before.
