@@ -92,7 +92,7 @@ Cload_en0 en0 vss 62f
 Cload_en1 en1 vss 62f
 Cload_rlat rlat vss 20f
 Cload_rlat_b rlat_b vss 20f
-Cload_wlat wlat vss 49f
-Cload_wlat_b wlat_b vss 49f
-Cload_park park vss 59f
+Cload_wlat wlat vss 49f $ 30 fF of wire and 15 write-data latches
+Cload_wlat_b wlat_b vss 58f $ as wlat, on the wider clocked PMOS
+Cload_park park vss 100f $ 40 fF of wire and 15 hold-delay stages at L 0.35
 .ends mobra_slice_rig

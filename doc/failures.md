@@ -97,3 +97,11 @@ on 9e77a90 with the bound changed). The middle node of the read stack of entry 0
 dips below 0 V when its word line rises, and a 1 ns bound steps over that dip and the charge it takes from
 the line. The droop deck now bounds its step at 20 ps: 22 s of CPU at ss and 21 s at ff_hot (7.58 mV), against
 about 14 s before.
+
+## Latch clock and park loads of the critical slice
+
+The critical slice stands in for the 15 write-data latches that it leaves out with capacitors, and two of
+them were short of what those latches present: wlat_b carried 49 fF where the clocked PMOS and NMOS of 15
+latches and the wire come to 58 fF, and park 59 fF where the 15 hold-delay stages at L 0.35 and the wire
+come to 100 fF. Both now carry the full estimate. Neither line is on the read path, and the wake bench runs
+on the mended loads.
