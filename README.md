@@ -44,45 +44,57 @@ A run that ends SIGNOFF OPEN has every failing item on signoff/pending.
 
 ## Results
 
-The table below gives the figures of the clean-clone CI run of commit a633243 (`signoff run
-signoff/mobra.toml -j 5`, verdict SIGNOFF OPEN), on the schematic with estimated wire loads, except where a
-row names a later run. No column is drawn yet, so no figure is from an extracted layout. The worst corner is
-named for each figure.
+The table below gives the figures of the clean-clone CI run of commit 438d1d7 (`signoff run
+signoff/mobra.toml -j 5`, verdict SIGNOFF OPEN), on the schematic with estimated wire loads. No column is
+drawn yet, so no figure is from an extracted layout. The worst corner is named for each figure.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Fast-mode read access | 3.0 ns or less | 1.62 ns | ss, -40 C | read_access, critical slice |
-| Robust-mode read access | 4.5 ns or less | 1.61 ns | ss, -40 C | read_access, critical slice |
-| Fast-mode read access, whole macro, clk pin to the last rd bit | 3.0 ns or less | 1.56 ns | ss, -40 C | checkerboard, whole macro (run on 915b633, `signoff sim ... checkerboard --corner ss`) |
-| Robust droop over 20 ns | 150 mV or less | 8.0 mV | ff_hot | droop, column rig (run on 915b633, `signoff sim ... droop --corner ff_hot --samples 0`) |
+| Fast-mode read access | 3.0 ns or less | 1.60 ns | ss, -40 C | read_access, critical slice |
+| Robust-mode read access | 4.5 ns or less | 1.62 ns | ss, -40 C | read_access, critical slice |
+| Fast-mode read access, whole macro, clk pin to the last rd bit | 3.0 ns or less | 1.56 ns | ss, -40 C | checkerboard, whole macro |
+| Robust droop over 20 ns | 150 mV or less | 7.6 mV | ff_hot | droop, column rig |
+| Robust droop over 20 ns, 20 mismatch samples | 150 mV or less | 7.9 mV | ff_hot, sample 18 | droop, column rig |
 | Pattern bits correct | 128 or more | 128 | tt | pattern, whole macro |
 | Checkerboard bits correct, fast, 150 MHz | 1024 or more | 1024 | every corner | checkerboard, whole macro |
 | Checkerboard bits correct, robust, 100 MHz | 1024 or more | 1024 | every corner | checkerboard, whole macro |
-| Same-edge write and read, zero among ones | 0 bits wrong | 0 | tt | wake, critical slice and sequencer (run on 915b633) |
-| First good read after wake, park withdrawn at P1 or P2 | 2 cycles or less | 2 | tt | wake, critical slice and sequencer (run on 915b633) |
+| Same-edge write and read, zero among ones | 0 bits wrong | 0 | every corner | wake, critical slice and sequencer |
+| First good read after wake, park withdrawn at P1 or P2 | 2 cycles or less | 2 | every corner | wake, critical slice and sequencer |
+| Write margin, slowest bit | 0 ps or more | 2712 ps | ss | checkerboard, whole macro |
 | Parked leakage, sequencer excluded | 5 uA or less | 0.18 uA | ff_hot | leakage, whole macro |
-| Precharged-idle over parked leakage (stretch) | 5 or more | 348 | ff_hot | leakage, whole macro (run on 915b633) |
-| Power, two reads and one write each cycle | 3 mW or less | 1.63 mW | tt, 150 MHz | power, whole macro (run on 4d14754) |
-| Read delay sigma over mean, 30 samples (stretch) | 0.0667 or less | 0.0054 | tt | read_access, critical slice |
+| Precharged-idle over parked leakage (stretch) | 5 or more | 348 | ff_hot | leakage, whole macro |
+| Power, two reads and one write each cycle | 3 mW or less | 1.63 mW | tt, 150 MHz | power, whole macro |
+| Read delay sigma over mean, 30 samples (stretch) | 0.0667 or less | 0.0059 | tt | read_access, critical slice |
 
 The slice and the whole macro agree on fast-mode read access at ss and -40 C within 3%: 1.597 ns on the
-slice (read_access on 5d4276d) against 1.562 ns for the whole macro (checkerboard on 915b633), so the slice
-is 2.2% pessimistic. At tt they give 1.059 and 1.029 ns. The read-access races held in every one of the 30
-mismatch samples at tt (worst: precharge off 89.7 ps, precharge on 238.8 ps, latch open 230.6 ps, latch
-hold 308.7 ps), and the write margin was 3050 ps at tt and 2712 ps at ss.
+slice against 1.562 ns for the whole macro, so the slice is 2.2% pessimistic.
 
-The clean-clone `.ci/run` of commit 5d4276d ended SIGNOFF OPEN with every failing item on signoff/pending,
-and took 132.4 CPU-minutes (user 130.9, system 1.5) and 27.8 minutes of wall time on 8 cores, against the
-budget of 160 CPU-minutes. It then exited 1, because the leakage bench's generated control block had no
-rusage, so the table of run costs could not be read. That block now ends with rusage; the mended run has
-not been made on a clean clone yet. The figures of that run are in its report and are not copied here.
-In that run, with five runs sharing 8 cores, the checkerboard took 887 s of CPU at tt and 999 s at ss,
-read_access 41 s at tt, wake 151 s at tt and the 21 droop runs 3.0 minutes together (all ngspice runs 129.3
-CPU-minutes). The checkerboard at ss is over its 900 s and stands on signoff/pending.
+The races of ordinary cycles held at every corner and in every one of the 30 mismatch samples at tt. The
+table gives the worst corner from the checkerboard (whole macro), the spread of the 30 samples of
+read_access (critical slice), and the ff_hot margin in tt sigmas.
+
+| Race | Worst corner | Worst sample at tt | Sigma at tt | ff_hot in tt sigmas |
+|---|---|---|---|---|
+| precharge off before the word line rises | 115.7 ps, ff_hot | 89.7 ps | 5.0 ps | 23 |
+| word line low before precharge | 122.6 ps, ff_hot | 237.7 ps | 19.7 ps | 6.2 |
+| word line low before the read latches open | 106.8 ps, ff_hot | 228.5 ps | 23.8 ps | 4.5 |
+| read-latch hold against dfxtp_1 | 238.9 ps, ff_hot | 308.7 ps | 6.3 ps | 38 |
+| write word line low before new write data | 3200 ps, fs_hot | | | |
+| sleep off before precharge at wake | 3530 ps, fs_hot | | | |
+
+The read-latch opening race has the least margin in sigmas. Its spread comes from the word-line driver
+and the delay line, which mismatch moves apart, and the sample count (30) covers about two sigmas, so the
+ff_hot margin of 4.5 tt sigmas is the figure to watch once the column is extracted.
+
+The clean-clone `.ci/run` of commit 438d1d7 ended SIGNOFF OPEN with every failing item on signoff/pending
+and exited 0. It took 182.5 CPU-minutes (user 180.8, system 1.7) and 37.1 minutes of wall time on 8 cores,
+against the budget of 160 CPU-minutes, so the run stands on signoff/pending. This machine ran the same
+checkerboard deck 1.3 times slower than the one that ran commit 5d4276d (1135 against 869 CPU-s alone at
+ss), where the whole `.ci/run` took 132.4 CPU-minutes.
 
 ### Levers of the run cost
 
-Each lever below was measured alone on this machine, before and after, with `signoff sim` at one corner.
+Each lever below was measured alone on one machine, before and after, with `signoff sim` at one corner.
 
 | Figure | Before | After | Run |
 |---|---|---|---|
@@ -93,32 +105,42 @@ Each lever below was measured alone on this machine, before and after, with `sig
 | race_read_latch_hold_ps, checkerboard, tt | 332 ps | 318 ps | checkerboard at tt, 6569e71 and 915b633 |
 | race_precharge_off_ps, checkerboard, tt | 144 ps | 155 ps | as above |
 | robust droop, ff_hot | 6.2 mV (critical slice) | 8.0 mV (column rig) | droop at ff_hot, 915b633 |
+| robust droop, column rig, ss | 12.5 mV (1 ns step bound) | 18.5 mV (20 ps) | droop at ss, 9e77a90 and 7f843e8 |
+| robust droop, column rig, ff_hot | 7.9 mV (1 ns step bound) | 7.6 mV (20 ps) | droop at ff_hot, as above |
 
 The read-latch hold race moved by 14 ps because the address flip-flops now drive a macro whose other inputs
 come through buf_1. The droop moved because the column rig has the real decoder word-line drivers and no
-input latches. Every figure stays far inside its limit.
+input latches. The droop deck alone went back to a tight step bound, because the 1 ns bound stepped over
+the dip of a just-written middle node at ss (doc/failures.md). Every figure stays far inside its limit.
 
 ## Simulation time
 
 The decks' control blocks end with `rusage all`, and `python3 -m mobra.runtimes build/signoff/mobra` turns the
 logs of a run into the table below. `.ci/run` prints that table and its own CPU and wall minutes (user and
 system time of everything it ran). Each ngspice run is one thread, so its elapsed seconds are its CPU
-seconds. The runs below were made alone on 8 cores, at tt and at ss.
+seconds. The table is from the clean-clone `.ci/run` of 438d1d7, with five runs sharing 8 cores.
 
-| Bench | Devices | Simulated ns | Time points at tt | CPU s at tt | CPU s at ss | Runs in one CI | Budget a run |
-|---|---|---|---|---|---|---|---|
-| checkerboard | 5,352 | 570 | 9,621 | 835 | 864 | 5 | 900 s |
-| pattern | 5,352 | 83 | 1,518 | 152 | | 1 | 900 s for the three |
-| power | 5,352 | 216 | 4,384 | 410 | | 1 | |
-| leakage | 5,352 | | | 310 (ff_hot) | | 1 | |
-| read_access | 1,542 | 200 | 3,195 | 34 | 36 | 32 | 72 s |
-| wake | slice and sequencer | | | 97 | | 5 | 180 s |
-| droop | column rig | | | 6 (ff_hot) | | 21 | 48 s |
+| Bench | Devices | Simulated ns | Time points at tt | CPU s at tt | CPU s at ss | Runs in one CI | CPU minutes | Budget a run |
+|---|---|---|---|---|---|---|---|---|
+| checkerboard | 5,352 | 570 | 9,621 | 1,125 | 1,224 | 5 | 96.6 | 900 s |
+| pattern | 5,352 | 83 | 1,518 | 312 | | 1 | 5.2 | 900 s for the three |
+| power | 5,352 | 216 | 4,384 | 614 | | 1 | 10.2 | |
+| leakage | 5,352 | 606 | 3,586 (ff_hot) | 488 (ff_hot) | | 1 | 8.1 | |
+| read_access | 1,542 | 103 | 1,807 | 51 | 69 | 32 | 36.0 | 72 s |
+| wake | 1,703 | 333 | 5,844 | 187 | 192 | 5 | 16.3 | 180 s |
+| droop | 802 | 60 | 3,109 (ff_hot) | 36 (ff_hot) | | 21 | 9.1 | 48 s |
+| all ngspice runs | | | | | | 66 | 181.6 | |
 
-Before these levers one checkerboard run at tt alone took 1,373 s of CPU for 12,957 time points with 6,300
-devices (6569e71). The levers were: kit buffers in place of the flip-flops of inputs that no race measures,
-buf_2 loads on the rd pins past bit 0, a 1 ns step bound, fewer idle cycles, the same-edge,
-zero-among-ones and wake cases on the critical slice, and droop on a column rig.
+The checkerboard (every corner) and wake (at ss) are over their budgets. The checkerboard's CPU time is
+mostly transient (1045 of 1135 s alone at ss, with 22% of its time points rejected); netlist expansion and
+parsing take another 111 s. Its two passes already overlap each write with a read, so no cycle is left to
+cut. Both stand on signoff/pending with the whole run.
+
+Before the levers one checkerboard run at tt alone took 1,373 s of CPU for 12,957 time points with 6,300
+devices (6569e71), against 835 s after them on the same machine. The levers were: kit buffers in place of
+the flip-flops of inputs that no race measures, buf_2 loads on the rd pins past bit 0, a 1 ns step bound,
+fewer idle cycles, the same-edge, zero-among-ones and wake cases on the critical slice, and droop on a
+column rig.
 
 ## Layout of the repository
 
