@@ -5,11 +5,12 @@ CONFIG := signoff/mobra.toml
 # so each job is given 4.5 GB of what the kernel counts as available.
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / 4718592); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
+LAYOUT := build/layout/mobra_column.gds
 PROGRAMS := pattern checkerboard read_access power leakage wake droop
 STIMULUS := $(PROGRAMS:%=build/stim/%.inc) build/stim/leakage_probes.inc
 
-.PHONY: all stimulus pattern test clean crossings
-all: stimulus sequencer
+.PHONY: all stimulus layout pattern test clean crossings
+all: stimulus sequencer layout
 
 include scripts/sequencer.mk
 
@@ -19,9 +20,23 @@ stimulus: $(STIMULUS)
 build/stim/%.inc: mobra/stimulus.py mobra/programs.py
 	$(PYTHON) -m mobra.programs $* --out build/stim
 
-# The leakage bench prints every device of the macro, as its subcircuits hold them.
-build/stim/leakage_probes.inc: mobra/leakage.py $(wildcard spice/*.sp)
-	$(PYTHON) -m mobra.leakage probes --out $@
+# The leakage bench prints every device of the macro, as the simulated netlists hold them: the column
+# as extracted from its layout, the other blocks from their subcircuits.
+build/stim/leakage_probes.inc: mobra/leakage.py $(wildcard spice/*.sp) build/extracted/mobra_column.spice
+	$(PYTHON) -m mobra.leakage probes --netlist build/extracted/mobra_column.spice --out $@
+
+build/extracted/mobra_column.spice: $(LAYOUT) spice/mobra_column.sp spice/mobra_cell.sp spice/mobra_lbl.sp
+	$(SIGNOFF) extract $(CONFIG) mobra_column
+
+# LAYOUT
+layout: $(LAYOUT)
+
+build/layout/%.gds: layout/%.py
+	$(PYTHON) $< --out $@
+
+# The committed picture of the column, remade by hand after a layout change.
+doc/mobra_column.png: layout/plot_column.py $(LAYOUT)
+	$(PYTHON) layout/plot_column.py --gds $(LAYOUT) --out $@
 
 # MAIN JOB
 pattern: all
@@ -31,6 +46,7 @@ pattern: all
 # TESTS
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run signoff/column.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 clean:

@@ -25,13 +25,13 @@ MOBRA checkerboard, fast mode at 150 MHz then robust mode at 100 MHz
 * checkerboard. Every slice is the same schematic on one write word line with no wire resistance
 * between slices, so bits differ only in the direction of their write. Bits 0 and 1 take opposite
 * directions in each write, which covers both directions of both bits.
-.save v(xdut.wwl0) v(xdut.xslice0.xupper.xcell0.q) v(xdut.xslice1.xupper.xcell0.q)
+.save v(xdut.wwl0) v(xdut.xslice0.xupper.xcell0_q) v(xdut.xslice1.xupper.xcell0_q)
 .meas tran low_inverse trig v(clk) val={0.5*vdd} fall=1 td={t_write_inverse} targ v(clk) val={0.5*vdd} rise=1 td={t_write_inverse_end-1n}
-.meas tran write_inverse_0 trig v(xdut.wwl0) val={0.5*vdd} rise=1 td={t_write_inverse} targ v(xdut.xslice0.xupper.xcell0.q) val={0.5*vdd} fall=1 td={t_write_inverse}
-.meas tran write_inverse_1 trig v(xdut.wwl0) val={0.5*vdd} rise=1 td={t_write_inverse} targ v(xdut.xslice1.xupper.xcell0.q) val={0.5*vdd} rise=1 td={t_write_inverse}
+.meas tran write_inverse_0 trig v(xdut.wwl0) val={0.5*vdd} rise=1 td={t_write_inverse} targ v(xdut.xslice0.xupper.xcell0_q) val={0.5*vdd} fall=1 td={t_write_inverse}
+.meas tran write_inverse_1 trig v(xdut.wwl0) val={0.5*vdd} rise=1 td={t_write_inverse} targ v(xdut.xslice1.xupper.xcell0_q) val={0.5*vdd} rise=1 td={t_write_inverse}
 .meas tran low_checker trig v(clk) val={0.5*vdd} fall=1 td={t_write_checker} targ v(clk) val={0.5*vdd} rise=1 td={t_write_checker_end-1n}
-.meas tran write_checker_0 trig v(xdut.wwl0) val={0.5*vdd} rise=1 td={t_write_checker} targ v(xdut.xslice0.xupper.xcell0.q) val={0.5*vdd} rise=1 td={t_write_checker}
-.meas tran write_checker_1 trig v(xdut.wwl0) val={0.5*vdd} rise=1 td={t_write_checker} targ v(xdut.xslice1.xupper.xcell0.q) val={0.5*vdd} fall=1 td={t_write_checker}
+.meas tran write_checker_0 trig v(xdut.wwl0) val={0.5*vdd} rise=1 td={t_write_checker} targ v(xdut.xslice0.xupper.xcell0_q) val={0.5*vdd} rise=1 td={t_write_checker}
+.meas tran write_checker_1 trig v(xdut.wwl0) val={0.5*vdd} rise=1 td={t_write_checker} targ v(xdut.xslice1.xupper.xcell0_q) val={0.5*vdd} fall=1 td={t_write_checker}
 .meas tran write_margin_ps param='min(low_inverse-max(write_inverse_0,write_inverse_1),low_checker-max(write_checker_0,write_checker_1))*1e12'
 
 .tran 100p {t_stop} 0 1n

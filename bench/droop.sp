@@ -15,9 +15,9 @@ Cload_rd1 rd1 0 12f $ as port 0
 * DROOP OF THE UPPER PORT 0 LINE
 * Entry 0 was just written from 1 to 0, so its read stack's middle node sits at 0 V when its word line
 * rises; entries 1 to 7 hold 1s and port 1 discharges the neighbouring line of the same half.
-.save v(xdut.lbl0_hi) v(rd0)
-.meas tran robust_low min v(xdut.lbl0_hi) from={t_droop_robust+0.2n} to={t_droop_robust+20n}
-.meas tran fast_low min v(xdut.lbl0_hi) from={t_droop_fast+0.2n} to={t_droop_fast+3.3n}
+.save v(xdut.xslice.lbl0_hi) v(rd0)
+.meas tran robust_low min v(xdut.xslice.lbl0_hi) from={t_droop_robust+0.2n} to={t_droop_robust+20n}
+.meas tran fast_low min v(xdut.xslice.lbl0_hi) from={t_droop_fast+0.2n} to={t_droop_fast+3.3n}
 .meas tran droop_mv param='(vdd-robust_low)*1e3'
 .meas tran droop_fast_mv param='(vdd-fast_low)*1e3'
 .meas tran droop_read_robust find v(rd0) at={t_droop_robust+19.9n}

@@ -140,8 +140,10 @@ covers the case in this project. Figures come from the runs named with the resul
      - Once the column is extracted, the leakage probes written from spice/*.sp name devices that the
        extracted netlist lacks.
      - breaks a met row
-     - Not built yet: comes with the drawn column.
-     - not built yet
+     - The leakage probes are written from the extracted column (signoff extract) with the other blocks
+       from their subcircuits, and the split is checked against the netlist of the run itself
+       (its cells.spice), so a device of one netlist missing in the other fails the run.
+     - leakage bench at ff_hot on the extracted column; tests/test_leakage.py
    * - V8
      - The locked sample counts and five checkerboard corners set a floor near 200 CPU-minutes at the old
        cost a run.
@@ -163,5 +165,8 @@ covers the case in this project. Figures come from the runs named with the resul
    * - V11
      - Once the column is extracted, a patch to the cell or bit-line head reaches no simulated netlist.
      - circuit faults go uncaught
-     - Not built yet: comes with the drawn column and the planted faults.
-     - not built yet
+     - Every bench simulates the column extracted from its layout, and the other blocks from their
+       schematics (the table in the project overview). The planted circuit fault is in the clock generator,
+       which stays schematic in every bench, and the planted layout fault is a patch to the layout script.
+     - faults sleep_from_robust (signoff/mobra.toml, droop_robust) and port1_gate_on_rwl0
+       (signoff/column.toml, lvs)

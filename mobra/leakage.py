@@ -13,11 +13,17 @@ current is
 
     I = P / VDD
 
-and the shares sum to the measured current. An on device in a leakage path has almost no voltage across
-it, so a path's current is charged to the off device that sets it, which is what the budget counts.
+and the shares sum to the measured current. ngspice gives the voltages from the device's drain and
+source terminals, but the channel, GIDL and substrate currents in the model's own frame, which swaps
+drain and source when Vds < 0 (an extracted netlist names either end the drain). There
+
+    P = Id * |Vds| + (Igisl - Ibd) * Vdb + (Igidl + Isub - Ibs) * Vsb
+
+An on device in a leakage path has almost no voltage across it, so a path's current is charged to the off device that sets it, which is what the budget counts.
 
 Two commands:
-    probes   walks the macro's subcircuits from the SPICE sources and writes the control block that
+    probes   walks the macro's subcircuits from the SPICE sources, with each drawn block taken from its
+             extracted netlist (--netlist), and writes the control block that
              prints the currents and voltages of every device at the end of the leakage bench's transient
     report   reads that file, and the bench's measure of the supply current over the settled window from
              its log, and prints the split, each figure in uA; it fails when a device or the measure is
@@ -39,7 +45,7 @@ from pathlib import Path
 KIT_PREFIX = "sky130_fd_pr__"
 PARAMETERS = ("id", "vds", "vbs", "ibd", "ibs", "igidl", "igisl", "isub")
 # The blocks of the architecture's block table that the split names, each with the devices under it.
-BLOCKS = ("mobra_cell", "mobra_lbl", "mobra_merge", "mobra_wdrv", "mobra_decoder", "mobra_latch", "mobra_clkgen")
+BLOCKS = ("mobra_column", "mobra_lbl", "mobra_merge", "mobra_wdrv", "mobra_decoder", "mobra_latch", "mobra_clkgen")
 # The shares must explain the supply current to this fraction: what is left is current through the
 # macro's input pins, and what the window's average differs from the last point.
 BALANCE = 0.02
@@ -58,7 +64,8 @@ class Instance:
 
 
 def subcircuits(paths) -> dict[str, list[Instance]]:
-    """Every subcircuit in the files, with its instances in order."""
+    """Every subcircuit in the files, with its instances in order. A later file's definition of a
+    subcircuit replaces an earlier one's, as an extracted netlist replaces the schematic."""
     found: dict[str, list[Instance]] = {}
     current = None
     for path in paths:
@@ -184,6 +191,8 @@ def read_values(path) -> dict[str, dict[str, float]]:
 def power(p: dict[str, float]) -> float:
     vdb = p["vds"] - p["vbs"]
     vsb = -p["vbs"]
+    if p["vds"] < 0:
+        return -p["id"] * p["vds"] + (p["igisl"] - p["ibd"]) * vdb + (p["igidl"] + p["isub"] - p["ibs"]) * vsb
     return p["id"] * p["vds"] + (p["igidl"] + p["isub"] - p["ibd"]) * vdb + (p["igisl"] - p["ibs"]) * vsb
 
 
@@ -228,6 +237,8 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m mobra.leakage", description=__doc__.split("\n")[0])
     parser.add_argument("command", choices=("probes", "report"))
     parser.add_argument("--spice", default="spice", help="folder of the macro's subcircuits")
+    parser.add_argument("--netlist", action="append", default=[],
+                        help="a netlist whose subcircuits replace the sources' (the extracted column, or the run's cells)")
     parser.add_argument("--top", default="mobra_top")
     parser.add_argument("--instance", default="xdut", help="the bench's instance of the top")
     parser.add_argument("--out", help="probes: the control block to write")
@@ -239,7 +250,11 @@ def main(argv=None) -> int:
     parser.add_argument("--vdd", type=float, help="report: supply in volts (default: SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     try:
-        found = devices(subcircuits(spice_files(args.spice)), args.top.lower(), args.instance.lower())
+        paths = spice_files(args.spice) + [Path(name) for name in args.netlist]
+        for path in paths:
+            if not path.is_file():
+                raise LeakageError(f"no netlist {path}")
+        found = devices(subcircuits(paths), args.top.lower(), args.instance.lower())
         if args.command == "probes":
             if not args.out:
                 parser.error("probes needs --out")

@@ -18,6 +18,7 @@ FLOPS = frozenset({"ra0", "re0", "ra1", "re1"})
 PERIOD_NS = 6.667        # 150 MHz
 ROBUST_PERIOD_NS = 10.0  # 100 MHz
 LONG_PERIOD_NS = 200.0
+PARK_SETTLE_NS = 1300.0  # the extracted macro takes about a microsecond to settle once parked
 ENTRIES = 16
 
 
@@ -169,7 +170,7 @@ def leakage() -> Program:
 
     # parked, clock stopped high; last, so that the transient ends in the settled parked state that the
     # bench splits by device
-    cycles.append(step(LONG_PERIOD_NS, high_ns=199.9, label="parked"))
+    cycles.append(step(PARK_SETTLE_NS + 100.0, high_ns=PARK_SETTLE_NS + 99.9, label="parked"))
     return Program(dict(SIGNALS), cycles, FLOPS)
 
 

@@ -66,7 +66,7 @@ Xen1_2 en1_n en1 vdd vss mobra_inv wn=1.5 wp=3.0 $ as port 0
 
 * SLEEP AND KEEPER STRENGTH
 Xsleep_1 sleep sleep_n vdd vss mobra_inv wn=0.42 wp=0.84 $ light load on the pin
-Xsleep_2 sleep_n sleep_buf vdd vss mobra_inv wn=1.5 wp=3.0 $ 64 sleep gates and 60 fF of wire
+Xsleep_2 sleep_n sleep_buf vdd vss mobra_inv wn=1.5 wp=3.0 $ 64 sleep and 32 clamp gates and 60 fF of wire
 Xrobust_1 robust robust_m vdd vss mobra_inv wn=0.42 wp=0.84 $ light load on the pin
 Xrobust_2 robust_m robust_p vdd vss mobra_inv wn=0.42 wp=0.84 $ restores polarity ahead of the final inverter
 Xrobust_3 robust_p robust_n vdd vss mobra_inv wn=1.5 wp=3.0 $ 64 leg-B switch gates and 60 fF of wire

@@ -61,55 +61,59 @@ Xslice13 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl
 Xslice14 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 wd_l14 wph pch_b sleep_buf robust_n evm en0 en1 rst0_b rst1_b rd0_14 rd1_14 vdd vss mobra_bitslice
 Xslice15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 wd_l15 wph pch_b sleep_buf robust_n evm en0 en1 rst0_b rst1_b rd0_15 rd1_15 vdd vss mobra_bitslice
 
+* ESTIMATED WIRE OF THE WORD LINES
+* The bit slices abut, so a word line's wire lies in the sixteen columns that it crosses and counts here
+* only where the schematic column is simulated.
+Cwire_rwl0_0 rwl0_0 vss {16f*column_wire} $ across sixteen bit slices
+Cwire_rwl0_1 rwl0_1 vss {16f*column_wire}
+Cwire_rwl0_2 rwl0_2 vss {16f*column_wire}
+Cwire_rwl0_3 rwl0_3 vss {16f*column_wire}
+Cwire_rwl0_4 rwl0_4 vss {16f*column_wire}
+Cwire_rwl0_5 rwl0_5 vss {16f*column_wire}
+Cwire_rwl0_6 rwl0_6 vss {16f*column_wire}
+Cwire_rwl0_7 rwl0_7 vss {16f*column_wire}
+Cwire_rwl0_8 rwl0_8 vss {16f*column_wire}
+Cwire_rwl0_9 rwl0_9 vss {16f*column_wire}
+Cwire_rwl0_10 rwl0_10 vss {16f*column_wire}
+Cwire_rwl0_11 rwl0_11 vss {16f*column_wire}
+Cwire_rwl0_12 rwl0_12 vss {16f*column_wire}
+Cwire_rwl0_13 rwl0_13 vss {16f*column_wire}
+Cwire_rwl0_14 rwl0_14 vss {16f*column_wire}
+Cwire_rwl0_15 rwl0_15 vss {16f*column_wire}
+Cwire_rwl1_0 rwl1_0 vss {16f*column_wire}
+Cwire_rwl1_1 rwl1_1 vss {16f*column_wire}
+Cwire_rwl1_2 rwl1_2 vss {16f*column_wire}
+Cwire_rwl1_3 rwl1_3 vss {16f*column_wire}
+Cwire_rwl1_4 rwl1_4 vss {16f*column_wire}
+Cwire_rwl1_5 rwl1_5 vss {16f*column_wire}
+Cwire_rwl1_6 rwl1_6 vss {16f*column_wire}
+Cwire_rwl1_7 rwl1_7 vss {16f*column_wire}
+Cwire_rwl1_8 rwl1_8 vss {16f*column_wire}
+Cwire_rwl1_9 rwl1_9 vss {16f*column_wire}
+Cwire_rwl1_10 rwl1_10 vss {16f*column_wire}
+Cwire_rwl1_11 rwl1_11 vss {16f*column_wire}
+Cwire_rwl1_12 rwl1_12 vss {16f*column_wire}
+Cwire_rwl1_13 rwl1_13 vss {16f*column_wire}
+Cwire_rwl1_14 rwl1_14 vss {16f*column_wire}
+Cwire_rwl1_15 rwl1_15 vss {16f*column_wire}
+Cwire_wwl0 wwl0 vss {16f*column_wire}
+Cwire_wwl1 wwl1 vss {16f*column_wire}
+Cwire_wwl2 wwl2 vss {16f*column_wire}
+Cwire_wwl3 wwl3 vss {16f*column_wire}
+Cwire_wwl4 wwl4 vss {16f*column_wire}
+Cwire_wwl5 wwl5 vss {16f*column_wire}
+Cwire_wwl6 wwl6 vss {16f*column_wire}
+Cwire_wwl7 wwl7 vss {16f*column_wire}
+Cwire_wwl8 wwl8 vss {16f*column_wire}
+Cwire_wwl9 wwl9 vss {16f*column_wire}
+Cwire_wwl10 wwl10 vss {16f*column_wire}
+Cwire_wwl11 wwl11 vss {16f*column_wire}
+Cwire_wwl12 wwl12 vss {16f*column_wire}
+Cwire_wwl13 wwl13 vss {16f*column_wire}
+Cwire_wwl14 wwl14 vss {16f*column_wire}
+Cwire_wwl15 wwl15 vss {16f*column_wire}
+
 * ESTIMATED WIRE
-Cwire_rwl0_0 rwl0_0 vss 16f $ across sixteen bit slices
-Cwire_rwl0_1 rwl0_1 vss 16f
-Cwire_rwl0_2 rwl0_2 vss 16f
-Cwire_rwl0_3 rwl0_3 vss 16f
-Cwire_rwl0_4 rwl0_4 vss 16f
-Cwire_rwl0_5 rwl0_5 vss 16f
-Cwire_rwl0_6 rwl0_6 vss 16f
-Cwire_rwl0_7 rwl0_7 vss 16f
-Cwire_rwl0_8 rwl0_8 vss 16f
-Cwire_rwl0_9 rwl0_9 vss 16f
-Cwire_rwl0_10 rwl0_10 vss 16f
-Cwire_rwl0_11 rwl0_11 vss 16f
-Cwire_rwl0_12 rwl0_12 vss 16f
-Cwire_rwl0_13 rwl0_13 vss 16f
-Cwire_rwl0_14 rwl0_14 vss 16f
-Cwire_rwl0_15 rwl0_15 vss 16f
-Cwire_rwl1_0 rwl1_0 vss 16f
-Cwire_rwl1_1 rwl1_1 vss 16f
-Cwire_rwl1_2 rwl1_2 vss 16f
-Cwire_rwl1_3 rwl1_3 vss 16f
-Cwire_rwl1_4 rwl1_4 vss 16f
-Cwire_rwl1_5 rwl1_5 vss 16f
-Cwire_rwl1_6 rwl1_6 vss 16f
-Cwire_rwl1_7 rwl1_7 vss 16f
-Cwire_rwl1_8 rwl1_8 vss 16f
-Cwire_rwl1_9 rwl1_9 vss 16f
-Cwire_rwl1_10 rwl1_10 vss 16f
-Cwire_rwl1_11 rwl1_11 vss 16f
-Cwire_rwl1_12 rwl1_12 vss 16f
-Cwire_rwl1_13 rwl1_13 vss 16f
-Cwire_rwl1_14 rwl1_14 vss 16f
-Cwire_rwl1_15 rwl1_15 vss 16f
-Cwire_wwl0 wwl0 vss 16f
-Cwire_wwl1 wwl1 vss 16f
-Cwire_wwl2 wwl2 vss 16f
-Cwire_wwl3 wwl3 vss 16f
-Cwire_wwl4 wwl4 vss 16f
-Cwire_wwl5 wwl5 vss 16f
-Cwire_wwl6 wwl6 vss 16f
-Cwire_wwl7 wwl7 vss 16f
-Cwire_wwl8 wwl8 vss 16f
-Cwire_wwl9 wwl9 vss 16f
-Cwire_wwl10 wwl10 vss 16f
-Cwire_wwl11 wwl11 vss 16f
-Cwire_wwl12 wwl12 vss 16f
-Cwire_wwl13 wwl13 vss 16f
-Cwire_wwl14 wwl14 vss 16f
-Cwire_wwl15 wwl15 vss 16f
 Cwire_evl evl vss 60f $ clock spine to the three decoders
 Cwire_evm evm vss 60f $ along the merge row
 Cwire_pch_b pch_b vss 60f $ along both bit-line head rows

@@ -65,6 +65,16 @@ def test_junction_and_gidl_add_power():
     assert leakage.power(p) == pytest.approx(2e-9)
 
 
+def test_reversed_device_takes_its_channel_current_across_the_swapped_ends():
+    # An off nfet_01v8 (W 0.42, L 0.15, ff, 125 C) with its drain at 0 V and its source at 1.98 V, as
+    # ngspice printed it. The source at 1.98 V delivered 7.5756e-11 A.
+    p = dict.fromkeys(leakage.PARAMETERS, 0.0)
+    p.update(id=7.376597e-11, vds=-1.98, vbs=-1.98, ibd=-1.97408e-20, ibs=-1.99e-12)
+    assert leakage.power(p) / 1.98 == pytest.approx(7.5756e-11, rel=1e-3)
+    p.update(igidl=1e-12, igisl=0.0)  # GIDL of the model's drain, which is the source terminal
+    assert leakage.power(p) / 1.98 == pytest.approx(7.6756e-11, rel=1e-3)
+
+
 def test_supply_off_by_a_factor_of_two_fails(found):
     values = leakage.read_values(CASES / "devices.txt")
     with pytest.raises(leakage.LeakageError, match="add up"):
@@ -195,4 +205,26 @@ def test_macro_sources_give_every_block():
     found = leakage.devices(leakage.subcircuits(leakage.spice_files(spice)), "mobra_top", "xdut")
     blocks = {device.block for device in found}
     assert blocks == set(leakage.BLOCKS)
-    assert sum(device.block == "mobra_cell" for device in found) == 256 * 10  # 16 x 16 ten-transistor cells
+    assert sum(device.block == "mobra_column" for device in found) == 32 * (8 * 10 + 5)  # cells and port-0 head
+    assert sum(device.block == "mobra_lbl" for device in found) == 32 * 5  # port-1 heads
+
+
+def test_extracted_netlist_replaces_the_schematic(tmp_path):
+    extracted = tmp_path / "mobra_latch.spice"
+    extracted.write_text(
+        "* mobra_latch, extracted\n"
+        ".subckt mobra_latch d q vdd vss\n"
+        "X0 q d vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.1 pd=1.4 as=0.1 ps=1.4 w=0.84 l=0.15\n"
+        "X1 q d vss vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.4 as=0.1 ps=1.4 w=0.42 l=0.15\n"
+        "Cw0 d q 1.2e-16\n"
+        ".ends mobra_latch\n")
+    found = leakage.devices(leakage.subcircuits([CASES / "blocks.sp", extracted]), "tiny", "xd")
+    latch = sorted(device.vector for device in found if device.block == "mobra_latch")
+    assert latch == ["m.xd.xlat.x0.msky130_fd_pr__pfet_01v8_hvt", "m.xd.xlat.x1.msky130_fd_pr__nfet_01v8"]
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    code = leakage.main(["probes", "--spice", str(CASES), "--top", "tiny", "--instance", "xd",
+                         "--netlist", str(tmp_path / "absent.spice"), "--out", str(tmp_path / "probes.inc")])
+    assert code == 1
+    assert "no netlist" in capsys.readouterr().err

@@ -306,12 +306,13 @@ def test_leakage_program():
     assert expected_reads(program) == []
     params, sources = parse_include(render(program, "leakage"))
     assert params["t_idle_end"] - params["t_idle"] == pytest.approx(200.0)
-    assert params["t_parked_end"] - params["t_parked"] == pytest.approx(200.0)
+    assert params["t_parked_end"] - params["t_parked"] == pytest.approx(1400.0)  # settling and the window
 
     clock = sources["clk_src"]
     level = lambda t: next(value for time, value in reversed(clock) if time <= t)
     assert level(params["t_idle"] + 100.0) == "0"
     assert level(params["t_parked"] + 100.0) == "{vdd}"
+    assert level(params["t_parked"] + 1390.0) == "{vdd}"
 
     # the transient ends in the settled parked state, where the bench splits the current by device
     assert program.cycles[-1].label == "parked"

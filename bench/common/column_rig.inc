@@ -10,6 +10,7 @@
 .include ../../spice/mobra_merge.sp
 .include ../../spice/mobra_wdrv.sp
 .include ../../spice/mobra_clkgen.sp
+.include ../../spice/mobra_bitslice.sp
 
 .subckt mobra_column_rig clk robust hold sleep enable0 enable1 sel_rwl0_0 sel_rwl1_1 sel_wwl0 sel_wwl1_7 wd rd0 rd1 vdd vss
 
@@ -127,23 +128,8 @@ Xwwl_drv14 wwl_b14 wwl14 vdd vss mobra_inv wn=1.0 wp=3.0
 Xwwl_nand15 wph vss vss wwl_b15 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xwwl_drv15 wwl_b15 wwl15 vdd vss mobra_inv wn=1.0 wp=3.0
 
-* UPPER COLUMN, ENTRIES 0 TO 7
-Xcolumn wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 wbl wblb lbl0_hi lbl1_hi pch_b keep0 robust_n sleep_buf vdd vss mobra_column
-
-* LOWER COLUMN, ENTRIES 8 TO 15
-Xlower wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 wbl wblb lbl0_lo lbl1_lo pch_b keep0 robust_n sleep_buf vdd vss mobra_column
-
-* PORT 1 HEADS, MERGES AND WRITE DRIVER
-* As in mobra_bitslice.
-Xhead1_hi lbl1_hi pch_b keep1 robust_n sleep_buf vdd vss mobra_lbl
-Xhead1_lo lbl1_lo pch_b keep1 robust_n sleep_buf vdd vss mobra_lbl
-Xmerge0 lbl0_hi lbl0_lo evm en0 rst0_b keep0 rd0 vdd vss mobra_merge
-Xmerge1 lbl1_hi lbl1_lo evm en1 rst1_b keep1 rd1 vdd vss mobra_merge
-Xwdrv wd wph wbl wblb vdd vss mobra_wdrv
-Cwire_wbl wbl vss 12f $ as in mobra_bitslice
-Cwire_wblb wblb vss 12f $ as the true line
-Cwire_keep0 keep0 vss 3f $ as in mobra_bitslice
-Cwire_keep1 keep1 vss 3f $ as port 0
+* BIT 0
+Xslice wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 wd wph pch_b sleep_buf robust_n evm en0 en1 rst0_b rst1_b rd0 rd1 vdd vss mobra_bitslice
 
 * WIRE AND THE GATES OF FIFTEEN SLICES
 * The rig drives the same blocks as the critical slice on these lines, so they take its loads.
@@ -199,7 +185,7 @@ Cload_evl evl vss 60f
 Cload_evm evm vss 105f
 Cload_pch_b pch_b vss 324f
 Cload_wph wph vss 124f
-Cload_sleep_buf sleep_buf vss 98f
+Cload_sleep_buf sleep_buf vss 117f
 Cload_robust_n robust_n vss 136f
 Cload_rst0_b rst0_b vss 74f
 Cload_rst1_b rst1_b vss 74f

@@ -84,7 +84,7 @@ Cload_evl evl vss 60f
 Cload_evm evm vss 105f
 Cload_pch_b pch_b vss 324f
 Cload_wph wph vss 124f
-Cload_sleep_buf sleep_buf vss 98f
+Cload_sleep_buf sleep_buf vss 117f
 Cload_robust_n robust_n vss 136f
 Cload_rst0_b rst0_b vss 74f
 Cload_rst1_b rst1_b vss 74f

@@ -31,15 +31,15 @@ discharges every local bit line, so the low-threshold stacks have no voltage acr
 
 | Command | What it does |
 |---|---|
-| `make pattern` | Builds the stimulus and the sequencer netlist, then simulates the short pattern at typical and prints each read with the word written to that entry, the word read and the bits counted. |
-| `make test` | Runs the Python tests, then `signoff run signoff/mobra.toml` over every bench and corner, with as many jobs as the cores and the memory allow. |
+| `make pattern` | Builds the stimulus, the sequencer netlist and the column's layout, then simulates the short pattern at typical and prints each read with the word written to that entry, the word read and the bits counted. |
+| `make test` | Runs the Python tests, then `signoff run signoff/column.toml` (the drawn column's DRC, LVS, extraction and droop) and `signoff run signoff/mobra.toml` over every bench and corner, with as many jobs as the cores and the memory allow. |
 | `make crossings` | Outside CI: runs pattern, read_access, droop and wake once at each crossing of the specification's ranges and writes doc/crossings.md. |
 
-Both commands build what they need. `.ci/run` installs pytest (and make and rsync if they are missing), runs
+Both commands build what they need. `.ci/run` installs pytest and klayout (and make and rsync if they are missing), runs
 `make test` with an empty HOME and prints signoff/pending.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice,
-Yosys and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off.
+Yosys, Magic, Netgen and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off.
 A run that ends SIGNOFF OPEN has every failing item on signoff/pending.
 
 ## Results
@@ -113,6 +113,50 @@ come through buf_1. The droop moved because the column rig has the real decoder 
 input latches. The droop deck alone went back to a tight step bound, because the 1 ns bound stepped over
 the dip of a just-written middle node at ss (doc/failures.md). Every figure stays far inside its limit.
 
+## Drawn column
+
+layout/mobra_column.py draws mobra_column (eight mobra_cell entries and the port-0 bit-line head) with
+klayout.db and writes build/layout/mobra_column.gds, which is not committed. doc/mobra_column.png shows
+it (written by layout/plot_column.py, `make doc/mobra_column.png`). The entries are placed by translation, so every read stack of a port has the
+same orientation. The bit lines run on met2 in the order wbl, vdd, lbl0, vss, lbl1, vdd, wblb, so each
+local bit line has a supply track on both sides, and the word lines cross on met1.
+`signoff run signoff/column.toml` checks it with the kit's KLayout deck and Magic's full rules, extracts
+it with Magic, compares it with netgen, and holds the column's own droop row on the column rig.
+
+| Figure | Value | Run |
+|---|---|---|
+| Column outline | 3.22 x 51.38 um (entry 5.76 um, head 5.30 um) | layout/mobra_column.py |
+| mobra_column.area_um2 | 165.44 | signoff run signoff/column.toml |
+| mobra_column.wiring_fF | 82.8 | as above |
+| lbl0, lbl1 wire | 12.7 fF, 11.9 fF (estimate 6 fF) | as above |
+| wbl, wblb wire | 9.0 fF each (estimate 12 fF for two columns and the driver) | as above |
+| lbl0 to lbl1 coupling | 0.002 fF (estimate 0.2 fF) | as above |
+| column_droop_robust, ff_hot | 1.38 mV (150 mV or less) | as above |
+
+We estimate the macro at about 11,000 um2. The 32 columns make an array of 51.5 x 102.8 um
+(5,294 um2). The other 2,018 devices (port-1 heads, merges, write drivers, latches, decoders and the clock
+generator) are not drawn; at the column's 1.95 um2 a device, with half as much again for their wiring,
+they add about 5,900 um2.
+
+### Netlists simulated
+
+Every bench simulates the column extracted from its layout, in all 32 places of the macro, and every other
+block from its schematic.
+
+| Block | Netlist in every bench |
+|---|---|
+| mobra_column (mobra_cell and the port-0 head inside it) | extracted by Magic (capacitance only) |
+| mobra_lbl (port-1 heads), mobra_merge, mobra_wdrv | schematic, spice/ |
+| mobra_latch, mobra_decoder, mobra_clkgen, mobra_gates | schematic, spice/ |
+| mobra_bitslice, mobra_top, the rigs in bench/common/ | schematic levels above, included by the decks |
+| sequencer (wake) | synthesised netlist in kit cells, build/sequencer/ |
+
+The estimated wire of the columns (local and write bit lines and word lines) sits in mobra_bitslice and
+mobra_top, scaled by column_wire, which is 0 so that no wire is counted twice. A run of the schematic
+column (`signoff sim ... --schematic`) needs column_wire set to 1 in spice/mobra_bitslice.sp, and the
+checkerboard's write-margin probes then need the schematic names of the storage nodes (xcell0.q in place
+of xcell0_q).
+
 ## Simulation time
 
 The decks' control blocks end with `rusage all`, and `python3 -m mobra.runtimes build/signoff/mobra` turns the
@@ -149,7 +193,9 @@ column rig.
 | spice/ | one block a file, hand-written subcircuits with the reason for each size |
 | rtl/ | the park and wake sequencer |
 | bench/ | ngspice testbenches and their shared includes in bench/common/ |
+| layout/ | the klayout.db script that draws mobra_column, and the plot of it in doc/ |
 | mobra/ | stimulus programs, their generator and the checks of captured read data |
 | scripts/ | sequencer synthesis and its SPICE netlist writer |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design failures |
+| signoff/ | the sign-off configurations of the macro and the drawn column, the locked limits and the pending list |
+| doc/ | design review table, design failures, crossings and the column's plot |
+| tests/ | pytest cases, their inputs in tests/cases/ and the planted faults in tests/faults/ |

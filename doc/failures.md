@@ -105,3 +105,47 @@ them were short of what those latches present: wlat_b carried 49 fF where the cl
 latches and the wire come to 58 fF, and park 59 fF where the 15 hold-delay stages at L 0.35 and the wire
 come to 100 fF. Both now carry the full estimate. Neither line is on the read path, and the wake bench runs
 on the mended loads.
+
+## Poly-contact implant spacing (drawn column)
+
+The two cross-coupling poly contacts of the cell each had their own npc square, 0.12 um apart against the
+0.27 um minimum spacing (npc.2, KLayout deck). One npc rectangle now covers both contacts.
+
+## Poly contact too close to p+ diffusion (drawn column, Magic only)
+
+Magic's full rules want a poly contact 0.235 um from p+ diffusion, more than the 0.19 um (licon.14) of the
+KLayout deck, and flagged the qb contact under the pull-ups and the keeper, robust and precharge gate
+contacts (licon.9, psdm.5a). The pull-up row and the head devices moved 0.04 to 0.06 um away, and the entry
+grew from 5.72 to 5.76 um.
+
+## Contact pads short of their contacts (drawn column)
+
+The sleep gate's contact pad ended 0.04 um past its contact (licon.8, Magic only), and after the pull-ups
+moved, the qb contact pad stopped 0.03 um short of the pull-up gate that it joins (poly.2). The sleep pad
+now extends 0.08 um, and the qb pad runs up into the gate.
+
+## Local bit-line wire above its estimate (drawn column)
+
+With 0.26 um met2 tracks the local bit line came to 0.29 fF/um, above the 0.2 to 0.25 fF/um that the
+schematic estimate assumed. The tracks are now 0.14 um with 0.26 um landing pads at the vias, which gives
+0.25 fF/um on lbl0 and 0.23 fF/um on lbl1. The line is still about 12 fF against the 6 fF estimated,
+because an entry is 5.76 um high and eight entries and the head make a 51 um line.
+
+## Leakage split on the extracted column
+
+With the extracted column in the macro, the split of parked leakage fell 13% short of the measured supply
+current. Two causes were found.
+
+- Magic names either end of a device its drain, and about a third of the extracted devices have Vds < 0.
+  ngspice prints their channel, GIDL and substrate currents in the model's frame, which swaps drain and
+  source, while the voltages stay those of the terminals. A lone off nfet_01v8 with its drain at 0 V and
+  its source at 1.98 V printed id = +7.38e-11 A with vds = -1.98 V. The split now takes Id times |Vds| and
+  swaps the GIDL terms for such devices, and a column run alone at ff_hot balanced within 1%.
+- The write drivers float both write bit lines whenever clk is high, so in park the lines drifted on
+  leakage (wblb at 2.013 V, 30 mV above the supply, after a write, and still moving 2 mV in 90 ns after
+  1.3 us of park). Their stored charge fed about 10 nA of the devices' leakage, which the supply never
+  delivered. Each write driver now holds both lines low while sleep is high, with a minimum NMOS on each.
+- With the bit lines held, the parked current still fell by 4% across the window 100 ns into park (0.211 to
+  0.204 uA), and the devices at its end summed 3% below the window's average. The window now starts
+  1.3 us into park, where the current is flat (0.1861 to 0.1859 uA) and the split balances within 0.5%,
+  for about 60 s more of CPU.
