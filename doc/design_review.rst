@@ -143,7 +143,7 @@ covers the case in this project. Figures come from the runs named with the resul
      - The leakage probes are written from the extracted column (signoff extract) with the other blocks
        from their subcircuits, and the split is checked against the netlist of the run itself
        (its cells.spice), so a device of one netlist missing in the other fails the run.
-     - leakage bench at ff_hot on the extracted column; tests/test_leakage.py
+     - leakage bench at ff_hot on the extracted column (clean-clone CI run of d2f5133); tests/test_leakage.py
    * - V8
      - The locked sample counts and five checkerboard corners set a floor near 200 CPU-minutes at the old
        cost a run.
@@ -169,4 +169,4 @@ covers the case in this project. Figures come from the runs named with the resul
        schematics (the table in the project overview). The planted circuit fault is in the clock generator,
        which stays schematic in every bench, and the planted layout fault is a patch to the layout script.
      - faults sleep_from_robust (signoff/mobra.toml, droop_robust) and port1_gate_on_rwl0
-       (signoff/column.toml, lvs)
+       (signoff/column.toml, lvs), both caught in the clean-clone CI run of 9b600c8

@@ -44,30 +44,35 @@ A run that ends SIGNOFF OPEN has every failing item on signoff/pending.
 
 ## Results
 
-The table below gives the figures of the clean-clone CI run of commit 438d1d7 (`signoff run
-signoff/mobra.toml -j 5`, verdict SIGNOFF OPEN), on the schematic with estimated wire loads. No column is
-drawn yet, so no figure is from an extracted layout. The worst corner is named for each figure.
+The table below gives the figures of the clean-clone CI run of commit d2f5133 (`signoff run
+signoff/mobra.toml -j 5`). Every bench simulated the column extracted from its layout in all 32 places
+and every other block from its schematic (see Netlists simulated), so each figure is from the extracted
+column. That run's verdict was SIGNOFF FAIL only because the planted clock-generator fault's patch no
+longer applied; every row was met or pending. The worst corner is named for each figure.
 
-| Figure | Limit | Result | Where | Source |
+| Figure | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| Fast-mode read access | 3.0 ns or less | 1.60 ns | ss, -40 C | read_access, critical slice |
-| Robust-mode read access | 4.5 ns or less | 1.62 ns | ss, -40 C | read_access, critical slice |
-| Fast-mode read access, whole macro, clk pin to the last rd bit | 3.0 ns or less | 1.56 ns | ss, -40 C | checkerboard, whole macro |
-| Robust droop over 20 ns | 150 mV or less | 7.6 mV | ff_hot | droop, column rig |
-| Robust droop over 20 ns, 20 mismatch samples | 150 mV or less | 7.9 mV | ff_hot, sample 18 | droop, column rig |
+| Fast-mode read access | 3.0 ns or less | 1.70 ns | ss, -40 C | read_access, critical slice |
+| Robust-mode read access | 4.5 ns or less | 1.70 ns | ss, -40 C | read_access, critical slice |
+| Fast-mode read access, whole macro, clk pin to the last rd bit | 3.0 ns or less | 1.60 ns | ss, -40 C | checkerboard, whole macro |
+| Robust droop over 20 ns | 150 mV or less | 1.5 mV | ff_hot | droop, column rig |
+| Robust droop over 20 ns, 20 mismatch samples | 150 mV or less | 1.5 mV | ff_hot, sample 4 | droop, column rig |
+| Robust droop of the column alone (signoff/column.toml) | 150 mV or less | 1.4 mV | ff_hot | column, column rig |
 | Pattern bits correct | 128 or more | 128 | tt | pattern, whole macro |
 | Checkerboard bits correct, fast, 150 MHz | 1024 or more | 1024 | every corner | checkerboard, whole macro |
 | Checkerboard bits correct, robust, 100 MHz | 1024 or more | 1024 | every corner | checkerboard, whole macro |
 | Same-edge write and read, zero among ones | 0 bits wrong | 0 | every corner | wake, critical slice and sequencer |
 | First good read after wake, park withdrawn at P1 or P2 | 2 cycles or less | 2 | every corner | wake, critical slice and sequencer |
-| Write margin, slowest bit | 0 ps or more | 2712 ps | ss | checkerboard, whole macro |
-| Parked leakage, sequencer excluded | 5 uA or less | 0.18 uA | ff_hot | leakage, whole macro |
-| Precharged-idle over parked leakage (stretch) | 5 or more | 348 | ff_hot | leakage, whole macro |
-| Power, two reads and one write each cycle | 3 mW or less | 1.63 mW | tt, 150 MHz | power, whole macro |
-| Read delay sigma over mean, 30 samples (stretch) | 0.0667 or less | 0.0059 | tt | read_access, critical slice |
+| Write margin, slowest bit | 0 ps or more | 2623 ps | ss | checkerboard, whole macro |
+| Parked leakage, sequencer excluded | 5 uA or less | 0.19 uA | ff_hot | leakage, whole macro |
+| Precharged-idle over parked leakage (stretch) | 5 or more | 340 | ff_hot | leakage, whole macro |
+| Power, two reads and one write each cycle | 3 mW or less | 1.79 mW | tt, 150 MHz | power, whole macro |
+| Read delay sigma over mean, 30 samples (stretch) | 0.0667 or less | 0.0084 | tt | read_access, critical slice |
 
-The slice and the whole macro agree on fast-mode read access at ss and -40 C within 3%: 1.597 ns on the
-slice against 1.562 ns for the whole macro, so the slice is 2.2% pessimistic.
+The slice now reads 6.3% slower than the whole macro at ss and -40 C (1.698 against 1.597 ns), against
+2.2% on the schematic. Its word lines still carry the capacitors that stand for the other fifteen slices'
+gates and the schematic's 16 fF of word-line wire, while in the macro that wire comes from the extracted
+columns. The slice errs on the slow side, and its loads are on signoff/pending to be mended.
 
 The races of ordinary cycles held at every corner and in every one of the 30 mismatch samples at tt. The
 table gives the worst corner from the checkerboard (whole macro), the spread of the 30 samples of
@@ -75,22 +80,50 @@ read_access (critical slice), and the ff_hot margin in tt sigmas.
 
 | Race | Worst corner | Worst sample at tt | Sigma at tt | ff_hot in tt sigmas |
 |---|---|---|---|---|
-| precharge off before the word line rises | 115.7 ps, ff_hot | 89.7 ps | 5.0 ps | 23 |
-| word line low before precharge | 122.6 ps, ff_hot | 237.7 ps | 19.7 ps | 6.2 |
-| word line low before the read latches open | 106.8 ps, ff_hot | 228.5 ps | 23.8 ps | 4.5 |
-| read-latch hold against dfxtp_1 | 238.9 ps, ff_hot | 308.7 ps | 6.3 ps | 38 |
-| write word line low before new write data | 3200 ps, fs_hot | | | |
-| sleep off before precharge at wake | 3530 ps, fs_hot | | | |
+| precharge off before the word line rises | 93.9 ps, ff_hot | 89.2 ps | 5.2 ps | 18 |
+| word line low before precharge | 143.1 ps, ff_hot | 236.2 ps | 21.4 ps | 6.7 |
+| word line low before the read latches open | 135.0 ps, ff_hot | 226.7 ps | 25.8 ps | 5.2 |
+| read-latch hold against dfxtp_1 | 239.0 ps, ff_hot | 299.8 ps | 9.3 ps | 26 |
+| write word line low before new write data | 3240 ps, fs_hot | | | |
+| sleep off before precharge at wake | 3472 ps, fs_hot | | | |
 
-The read-latch opening race has the least margin in sigmas. Its spread comes from the word-line driver
-and the delay line, which mismatch moves apart, and the sample count (30) covers about two sigmas, so the
-ff_hot margin of 4.5 tt sigmas is the figure to watch once the column is extracted.
+The read-latch opening race has the least margin in sigmas. The 30 samples cover about two sigmas, so its
+ff_hot margin of 5.2 tt sigmas is the figure to watch.
 
-The clean-clone `.ci/run` of commit 438d1d7 ended SIGNOFF OPEN with every failing item on signoff/pending
-and exited 0. It took 182.5 CPU-minutes (user 180.8, system 1.7) and 37.1 minutes of wall time on 8 cores,
-against the budget of 160 CPU-minutes, so the run stands on signoff/pending. This machine ran the same
-checkerboard deck 1.3 times slower than the one that ran commit 5d4276d (1135 against 869 CPU-s alone at
-ss), where the whole `.ci/run` took 132.4 CPU-minutes.
+### Schematic and extracted column
+
+The schematic figures are from the clean-clone CI run of 438d1d7 (estimated wire loads), except where a
+run is named, and the extracted ones from that of d2f5133.
+
+| Figure | Schematic | Extracted | Shift |
+|---|---|---|---|
+| read access, fast, slice, tt 27 C | 1.060 ns | 1.120 ns | +5.7% |
+| read access, fast, slice, ss -40 C | 1.597 ns | 1.698 ns | +6.3% |
+| read access, robust, slice, ss -40 C | 1.621 ns | 1.695 ns | +4.6% |
+| read access, fast, whole macro, tt | 1.029 ns | 1.074 ns | +4.4% |
+| read access, fast, whole macro, ss | 1.562 ns | 1.597 ns | +2.3% |
+| robust droop, tt | 12.7 mV | 1.5 mV | -88% |
+| robust droop, ss | 18.5 mV | 1.5 mV | -92% |
+| robust droop, ff_hot | 7.6 mV | 1.5 mV | -80% |
+| write margin, tt | 3050 ps | 3021 ps | -1.0% |
+| write margin, ss | 2712 ps | 2623 ps | -3.3% |
+| precharge-off race, tt | 155.4 ps | 131.6 ps | -15% |
+| power, tt | 1.63 mW | 1.79 mW | +10% |
+
+The tt read-access and droop figures at tt and ss are from single `signoff sim` runs on 438d1d7 and on
+the extracted column (read_access with `--at temp=27`, droop with `--samples 0`).
+
+- Read access grew because each local bit line carries 12.7 fF of drawn wire against the 6 fF estimated
+  (an entry is 5.76 um high). At tt the bit-line stage went from 105.8 to 135.7 ps and the merge, which
+  sees the slower edge, from 145.1 to 176.9 ps. Every figure stays far inside its limit.
+- Droop fell because the supply tracks on both sides of each local bit line leave 0.002 fF between the
+  two ports' lines, against the 0.2 fF that the schematic assumed, so port 1's discharge no longer couples
+  into port 0's line. What is left is the charge shared with the just-written middle node.
+- The precharge-off race lost 24 ps. The word lines now carry the wire extracted in the 16 columns that
+  they cross in place of the 16 fF estimate, so they most likely rise earlier. The word-line edge was not
+  measured on its own in these runs.
+- Power grew with the drawn wire: the column's 82.8 fF against about 24 fF estimated inside it, switched
+  on every read and write.
 
 ### Levers of the run cost
 
@@ -138,6 +171,9 @@ We estimate the macro at about 11,000 um2. The 32 columns make an array of 51.5 
 generator) are not drawn; at the column's 1.95 um2 a device, with half as much again for their wiring,
 they add about 5,900 um2.
 
+The crossings in doc/crossings.md were run on the schematic (5d4276d) and have not been run again on the
+extracted column.
+
 ### Netlists simulated
 
 Every bench simulates the column extracted from its layout, in all 32 places of the macro, and every other
@@ -160,31 +196,37 @@ of xcell0_q).
 ## Simulation time
 
 The decks' control blocks end with `rusage all`, and `python3 -m mobra.runtimes build/signoff/mobra` turns the
-logs of a run into the table below. `.ci/run` prints that table and its own CPU and wall minutes (user and
-system time of everything it ran). Each ngspice run is one thread, so its elapsed seconds are its CPU
-seconds. The table is from the clean-clone `.ci/run` of 438d1d7, with five runs sharing 8 cores.
+logs of a run into the table below. `.ci/run` prints that table for both configurations and its own CPU
+and wall minutes (user and system time of everything it ran). Each ngspice run is one thread, so its
+elapsed seconds are its CPU seconds. The table is from the clean-clone `.ci/run` of d2f5133, with five runs
+sharing 8 cores.
 
 | Bench | Devices | Simulated ns | Time points at tt | CPU s at tt | CPU s at ss | Runs in one CI | CPU minutes | Budget a run |
 |---|---|---|---|---|---|---|---|---|
-| checkerboard | 5,352 | 570 | 9,621 | 1,125 | 1,224 | 5 | 96.6 | 900 s |
-| pattern | 5,352 | 83 | 1,518 | 312 | | 1 | 5.2 | 900 s for the three |
-| power | 5,352 | 216 | 4,384 | 614 | | 1 | 10.2 | |
-| leakage | 5,352 | 606 | 3,586 (ff_hot) | 488 (ff_hot) | | 1 | 8.1 | |
-| read_access | 1,542 | 103 | 1,807 | 51 | 69 | 32 | 36.0 | 72 s |
-| wake | 1,703 | 333 | 5,844 | 187 | 192 | 5 | 16.3 | 180 s |
-| droop | 802 | 60 | 3,109 (ff_hot) | 36 (ff_hot) | | 21 | 9.1 | 48 s |
-| all ngspice runs | | | | | | 66 | 181.6 | |
+| checkerboard | 5,384 | 570 | 9,755 | 1,414 | 1,517 | 5 | 119.9 | 900 s |
+| pattern | 5,384 | 83 | 1,547 | 313 | | 1 | 5.2 | 900 s for the three |
+| power | 5,384 | 216 | 4,411 | 792 | | 1 | 13.2 | |
+| leakage | 5,384 | 1,806 | | 746 (ff_hot) | | 1 | 12.4 | |
+| read_access | 1,544 | 103 | 1,812 | 84 | 88 | 32 | 45.8 | 72 s |
+| wake | 1,705 | 333 | 5,869 | 228 | 254 | 5 | 19.6 | 180 s |
+| droop | 804 | 60 | | | | 21 | 12.4 | 48 s |
+| column (signoff/column.toml) | 804 | 60 | | 30 (ff_hot) | | 1 | 0.5 | |
+| all ngspice runs | | | | | | 67 | 229.1 | |
 
-The checkerboard (every corner) and wake (at ss) are over their budgets. The checkerboard's CPU time is
-mostly transient (1045 of 1135 s alone at ss, with 22% of its time points rejected); netlist expansion and
-parsing take another 111 s. Its two passes already overlap each write with a read, so no cycle is left to
-cut. Both stand on signoff/pending with the whole run.
+The whole `.ci/run` took 230.5 CPU-minutes (user 228.5, system 1.9) and 47.4 minutes of wall time on 8
+cores, against 200 for the whole specification. The extracted column added about a quarter to each
+whole-macro run: its 500 capacitors a column put 16,000 capacitors into the macro, and the matrix load
+time of a checkerboard run grew from 763 to 967 s for the same number of iterations. Of the budgets a
+run, the checkerboard, read_access (at ss and under CI load) and wake are over. All of this stands on
+signoff/pending. The levers not yet tried are a reduced extracted netlist (coupling under 0.01 fF folded
+to ground, supply couplings merged, which signoff accepts through `extracted` if it keeps half of
+Magic's capacitance) and a lighter slice rig.
 
-Before the levers one checkerboard run at tt alone took 1,373 s of CPU for 12,957 time points with 6,300
-devices (6569e71), against 835 s after them on the same machine. The levers were: kit buffers in place of
-the flip-flops of inputs that no race measures, buf_2 loads on the rd pins past bit 0, a 1 ns step bound,
-fewer idle cycles, the same-edge, zero-among-ones and wake cases on the critical slice, and droop on a
-column rig.
+Before the levers of the first landing one checkerboard run at tt alone took 1,373 s of CPU for 12,957
+time points with 6,300 devices (6569e71), against 835 s after them on the same machine. The levers were:
+kit buffers in place of the flip-flops of inputs that no race measures, buf_2 loads on the rd pins past
+bit 0, a 1 ns step bound, fewer idle cycles, the same-edge, zero-among-ones and wake cases on the
+critical slice, and droop on a column rig.
 
 ## Layout of the repository
 
