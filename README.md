@@ -213,8 +213,10 @@ sharing 8 cores.
 | column (signoff/column.toml) | 804 | 60 | | 30 (ff_hot) | | 1 | 0.5 | |
 | all ngspice runs | | | | | | 67 | 229.1 | |
 
-The whole `.ci/run` took 230.5 CPU-minutes (user 228.5, system 1.9) and 47.4 minutes of wall time on 8
-cores, against 200 for the whole specification. The extracted column added about a quarter to each
+The whole `.ci/run` of d2f5133 took 230.5 CPU-minutes (user 228.5, system 1.9) and 47.4 minutes of wall
+time on 8 cores, and that of 9b600c8 (the same code with the fault's patch mended, SIGNOFF OPEN, exit 0,
+both planted faults caught) took 210.5 CPU-minutes and 43.5 minutes, against 200 for the whole
+specification. The extracted column added about a quarter to each
 whole-macro run: its 500 capacitors a column put 16,000 capacitors into the macro, and the matrix load
 time of a checkerboard run grew from 763 to 967 s for the same number of iterations. Of the budgets a
 run, the checkerboard, read_access (at ss and under CI load) and wake are over. All of this stands on
