@@ -19,12 +19,13 @@ drain and source when Vds < 0 (an extracted netlist names either end the drain).
 
     P = Id * |Vds| + (Igisl - Ibd) * Vdb + (Igidl + Isub - Ibs) * Vsb
 
-An on device in a leakage path has almost no voltage across it, so a path's current is charged to the off device that sets it, which is what the budget counts.
+An on device in a leakage path has almost no voltage across it, so a path's current is charged to the
+off device that sets it, which is what the budget counts.
 
 Two commands:
     probes   walks the macro's subcircuits from the SPICE sources, with each drawn block taken from its
-             extracted netlist (--netlist), and writes the control block that
-             prints the currents and voltages of every device at the end of the leakage bench's transient
+             extracted netlist (--netlist), and writes the control block that prints the currents and
+             voltages of every device at the end of the leakage bench's transient
     report   reads that file, and the bench's measure of the supply current over the settled window from
              its log, and prints the split, each figure in uA; it fails when a device or the measure is
              missing, a line does not parse, or the shares do not add up to the supply current
