@@ -193,6 +193,46 @@ column (`signoff sim ... --schematic`) needs column_wire set to 1 in spice/mobra
 checkerboard's write-margin probes then need the schematic names of the storage nodes (xcell0.q in place
 of xcell0_q).
 
+## Sequencer bench
+
+The sequencer is checked in Icarus by `python3 -m mobra.sequencer_check`, which signoff runs as the command
+bench sequencer after `make sequencer`. It runs two benches from bench/sequencer/, each on the RTL and on the
+synthesised netlist with the kit's functional cell models and unit delays, and prints checks_failed,
+checks_run and unknown_after_reset summed over the four runs. A failed check is printed, not an exit code.
+The runner exits non-zero only when a compile or simulation fails, a count is missing or unreadable, or a
+bench judged nothing. Compiled images and logs go to $SIGNOFF_DIR, or to build/sequencer/icarus/ by hand.
+
+The self-checking bench drives a behavioural model of the macro's park and wake. The model gates clk with
+hold into the internal clock, derives precharge from that clock and sleep, and counts the reads and writes
+that the macro takes. Twice a cycle, every output is compared with an expected model that counts the rising
+edges in a row that saw park. The macro model checks that:
+
+- hold and sleep change only while clk is high, within a quarter period of a rising edge
+- sleep and precharge are never on together, and sleep rises only after precharge has been off for a period
+- no read or write reaches the macro while its clock is held, and no read evaluates in sleep or without a
+  precharge before it
+- no read word line is left selected when hold rises
+- every access issued while ready is taken
+
+The directed cases are park entry, the enables toggling while parked, wake with a read pending (passed at
+E0 and evaluated after E1), park withdrawn at P1 and at P2, and a reset before and after the macro takes a
+write. A random run of 4,000 cycles follows, with its seed in the bench. It fails unless it woke from park,
+withdrew park at P1 and at P2, and reset at least once.
+
+The reset test holds rst_n low for four edges with the clock running and with park and the enables
+unknown, then parks and wakes once. Every output is judged twice a cycle from the second edge in reset on,
+because hold and sleep have no reset pin and are set by the first and second edges.
+
+| Figure | RTL and netlist together | Row |
+|---|---|---|
+| checks_run | 138,846 | |
+| checks_failed | 0 | sequencer_checks |
+| unknown_after_reset | 0 | sequencer_reset |
+
+The command takes about 2 s of CPU, or 3 s when it synthesises the netlist first. The planted fault
+tests/faults/sleep_with_hold.patch drops hold from the sleep term, so a reset that finds hold low raises
+sleep at the same edge as hold. The bench fails 84 checks on it, 42 on each design.
+
 ## Simulation time
 
 The decks' control blocks end with `rusage all`, and `python3 -m mobra.runtimes build/signoff/mobra` turns the
@@ -236,9 +276,9 @@ critical slice, and droop on a column rig.
 |---|---|
 | spice/ | one block a file, hand-written subcircuits with the reason for each size |
 | rtl/ | the park and wake sequencer |
-| bench/ | ngspice testbenches and their shared includes in bench/common/ |
+| bench/ | ngspice testbenches and their shared includes in bench/common/, and the sequencer's Icarus benches in bench/sequencer/ |
 | layout/ | the klayout.db script that draws mobra_column, and the plot of it in doc/ |
-| mobra/ | stimulus programs, their generator and the checks of captured read data |
+| mobra/ | stimulus programs, their generator, the checks of captured read data and the sequencer bench's runner |
 | scripts/ | sequencer synthesis and its SPICE netlist writer |
 | signoff/ | the sign-off configurations of the macro and the drawn column, the locked limits and the pending list |
 | doc/ | design review table, design failures, crossings and the column's plot |
