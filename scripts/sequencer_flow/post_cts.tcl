@@ -1,0 +1,9 @@
+# TIMING REPAIR AFTER THE TREE
+set ::clock_tree_built 1
+source [file join [file dirname [info script]] padding.tcl]
+source $::env(SEQUENCER_SDC)
+
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
