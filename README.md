@@ -270,6 +270,32 @@ kit buffers in place of the flip-flops of inputs that no race measures, buf_2 lo
 bit 0, a 1 ns step bound, fewer idle cycles, the same-edge, zero-among-ones and wake cases on the
 critical slice, and droop on a column rig.
 
+## Sequencer flow
+
+`python3 -m mobra.sequencer_flow` takes rtl/mobra_sequencer.sv through the stock OpenROAD flow at
+`$FLOW_HOME` on sky130hd, with the configuration, SDC and hooks in scripts/sequencer_flow/, and prints the
+three figures of the bench sequencer_flow. Under signoff the flow works in `$SIGNOFF_DIR`, otherwise in
+build/sequencer_flow/. It uses two threads and starts from synthesis every time.
+
+- The flow repairs and reports at two corners, slow (ss_100C_1v60) and fast (ff_n40C_1v95), which are the
+  kit corners that signoff takes for sky130hd. The die is 50 x 50 um.
+- Port delays count from the mean clock arrival at the registers, so timing is repaired after the clock
+  tree, once the SDC has been read again.
+- The stock final report gives only the worst slack over both corners. A hook at the end of that step
+  writes each corner's setup and hold slack of the routed design, with the flow's SPEF and the SDC's 5%
+  derate, to 6_corners.rpt, and the paths to 6_corners_paths.rpt. The figures are the worst of the two.
+- The flow extracts one set of parasitics with the platform's RCX rules and uses it at both corners.
+- route_violations is the count in the final detailed route's DRC report, and it must agree with the
+  router's own count in its log.
+
+| Figure | Limit | Result | Worst path |
+|---|---|---|---|
+| setup_slack_ns | 0 ns or more | 0.940 ns | slow, state register to we, captured at the falling edge |
+| hold_slack_ns | 0 ns or more | 0.277 ns | fast, hold to sleep |
+| route_violations | 0 | 0 | |
+
+The run took 50 s of wall time and 58 CPU-seconds, and placed 322 um2 of cells (22% of the core).
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -278,8 +304,8 @@ critical slice, and droop on a column rig.
 | rtl/ | the park and wake sequencer |
 | bench/ | ngspice testbenches and their shared includes in bench/common/, and the sequencer's Icarus benches in bench/sequencer/ |
 | layout/ | the klayout.db script that draws mobra_column, and the plot of it in doc/ |
-| mobra/ | stimulus programs, their generator, the checks of captured read data and the sequencer bench's runner |
-| scripts/ | sequencer synthesis and its SPICE netlist writer |
+| mobra/ | stimulus programs, their generator, the checks of captured read data, the sequencer bench's runner and the flow runner |
+| scripts/ | sequencer synthesis and its SPICE netlist writer, and the sequencer's OpenROAD flow in scripts/sequencer_flow/ |
 | signoff/ | the sign-off configurations of the macro and the drawn column, the locked limits and the pending list |
 | doc/ | design review table, design failures, crossings and the column's plot |
 | tests/ | pytest cases, their inputs in tests/cases/ and the planted faults in tests/faults/ |
