@@ -6,10 +6,10 @@ CONFIG := signoff/mobra.toml
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / 4718592); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
 LAYOUT := build/layout/mobra_column.gds
-PROGRAMS := pattern checkerboard read_access power leakage wake droop
+PROGRAMS := pattern checkerboard read_access power leakage wake droop stages
 STIMULUS := $(PROGRAMS:%=build/stim/%.inc) build/stim/leakage_probes.inc
 
-.PHONY: all stimulus layout pattern test clean crossings
+.PHONY: all stimulus layout pattern test clean crossings records
 all: stimulus sequencer layout
 
 include scripts/sequencer.mk
@@ -56,3 +56,17 @@ clean:
 # Outside CI: each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.md.
 crossings: all
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# MODEL RECORDS
+# Outside CI: the model at every corner with its block currents over the whole supply and temperature range,
+# and the critical slice at ss at three supplies and both temperature ends, for doc/model_records.md and the
+# datasheet's plots.
+RECORD_CORNERS := tt ss ff_hot sf_cold fs_hot
+RECORD_RUN ?= the records run of $(shell git rev-parse --short HEAD)
+
+records: all
+	for corner in $(RECORD_CORNERS); do \
+		MOBRA_MODEL_RECORDS=1 $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/records/model_$$corner & \
+	done; wait
+	$(SIGNOFF) sim $(CONFIG) read_access --corner ss --samples 0 --at vdd=1.62,1.8,1.98 --at temp=-40,125 -j $(JOBS) --out build/records/access_ss
+	$(PYTHON) -m mobra.records --runs build/records --run "$(RECORD_RUN)" --doc doc

@@ -309,6 +309,19 @@ def droop() -> Program:
     return Program(signals, cycles)
 
 
+def stages() -> Program:
+    """Column rig: entry 0 holds 1 and is read on port 0 in fast mode, once, for the model's stage delays."""
+    signals = dict.fromkeys(("robust", "hold", "sleep", "enable0", "enable1", "sel_rwl0_0", "sel_rwl1_1",
+                             "sel_wwl0", "sel_wwl1_7", "wd"), 1)
+    cycles = [
+        Cycle(PERIOD_NS, {**dict.fromkeys(signals, 0), "sel_wwl0": 1, "sel_wwl1_7": 1, "wd": 1}),
+        Cycle(PERIOD_NS, {"enable0": 1, "sel_wwl0": 0, "sel_wwl1_7": 0}),
+        Cycle(PERIOD_NS, {"sel_rwl0_0": 1}, label="stage_read"),
+        Cycle(PERIOD_NS, {"sel_rwl0_0": 0}),
+    ]
+    return Program(signals, cycles)
+
+
 PROGRAMS = {
     "pattern": pattern,
     "checkerboard": checkerboard,
@@ -317,6 +330,7 @@ PROGRAMS = {
     "read_access": read_access,
     "wake": wake,
     "droop": droop,
+    "stages": stages,
 }
 
 
