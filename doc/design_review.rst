@@ -160,8 +160,11 @@ covers the case in this project. Figures come from the runs named with the resul
    * - V10
      - The model refits from the same corner, so a circuit fault moves model and transistors together.
      - a required fault that proves nothing
-     - Not built yet: comes with the model.
-     - not built yet
+     - The model's own read access, droop and parked leakage are rows of the project (model_access_fast,
+       model_access_robust at ss, model_droop and model_parked_leakage at ff_hot). The planted fault
+       evaluate_buffer_minimum shrinks the final evaluate-clock inverter, which the model characterises
+       through the column rig, and moves the model's fast access at ss past 3.0 ns.
+     - model bench rows; fault evaluate_buffer_minimum
    * - V11
      - Once the column is extracted, a patch to the cell or bit-line head reaches no simulated netlist.
      - circuit faults go uncaught

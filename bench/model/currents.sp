@@ -4,12 +4,12 @@ Vsupply vdd 0 {vdd}
 
 * COLUMN
 * Every entry is written to 1, then the port-0 local bit line is held by a source: at the supply with
-* every word line low (leakage, 2 to 5 ns), at half supply for the read stack of entry 0 alone (5 to 6 ns),
+* every word line low (leakage, 1 to 5 ns), at half supply for the read stack of entry 0 alone (5 to 6 ns),
 * for keeper leg A (6 to 7 ns) and both legs (7 to 8 ns), and 50 mV below the supply for both legs
 * (8 to 9 ns) and leg A (9 to 10 ns). Leg B's switch opens only while the keeper gate is low, since
 * opening it with the gate high boosts the node between them above the supply.
 Xcol wwl wwl wwl wwl wwl wwl wwl wwl rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wbl wblb lbl0 lbl1 vdd keep0 robust_n 0 vdd 0 mobra_column
-Vwwl wwl 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
+Vwwl wwl 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
 Vwbl wbl 0 {vdd}
 Vwblb wblb 0 0
 Vrwl0 rwl0 0 PWL(0 0 5n 0 5.05n {vdd} 6n {vdd} 6.05n 0)

@@ -149,3 +149,17 @@ current. Two causes were found.
   0.204 uA), and the devices at its end summed 3% below the window's average. The window now starts
   1.3 us into park, where the current is flat (0.1861 to 0.1859 uA) and the split balances within 0.5%,
   for about 60 s more of CPU.
+
+## Model block currents
+
+Two faults were found in the model's first block run, both in the rig and not in the macro.
+
+- The line's leakage was read after the keeper phases, and came out as 194 nA at ss and -40 C and as
+  -211 nA at 125 C. Switching leg B's series PMOS off while the keeper gate rose had boosted the node
+  between them to 2.2 V on a 1.62 V supply, and that charge drained into the line for nanoseconds. The line
+  leakage is now read before any keeper phase, and leg B's switch opens only while the keeper gate is low.
+- The model's first parked leakage at ff_hot used one off current per micron for each device type,
+  measured on a 1 um device, and came out at 0.51 uA against the leakage bench's 0.19 uA. The kit's models
+  are binned by width, and an off pfet_01v8_hvt at L 0.15 leaks 0.96 nA/um at 1 um but 0.10 nA/um at 3 um,
+  which is the word-line driver's width. The rig now measures one device of each size in the parked-state
+  table, and the model reads 0.22 uA.
