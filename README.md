@@ -331,6 +331,9 @@ build/sequencer_flow/. It uses two threads and starts from synthesis every time.
 - The flow extracts one set of parasitics with the platform's RCX rules and uses it at both corners.
 - route_violations is the count in the final detailed route's DRC report, and it must agree with the
   router's own count in its log.
+- rst_n clears the state register asynchronously, but it also reaches the D inputs of the hold and sleep
+  flip-flops through the next state. Its release must therefore come from a flip-flop on clk, as from the
+  user's reset synchronizer, and the SDC bounds that path to one period with no hold check.
 
 | Figure | Limit | Result | Worst path |
 |---|---|---|---|

@@ -22,6 +22,17 @@ sky130_fd_sc_hd) drives hold and sleep.
 | sleep | in | discharges every local bit line; high only after hold has been high for a full cycle |
 | vdd, vss | supply | one rail, 1.62 to 1.98 V |
 
+The sequencer sits beside the macro on the same clk and has these pins.
+
+| Pin | Dir | Function |
+|---|---|---|
+| clk, rst_n | in | system clock, reset asserted low; rst_n must be released from a flip-flop on clk |
+| park | in | 1 requests standby |
+| re0_in, re1_in, we_in | in | the pipeline's enables |
+| hold, sleep | out | to the macro, from flip-flops on the rising edge of clk |
+| re0, re1, we | out | the enables to the macro, forced low while parked or waking |
+| ready | out | accesses are accepted |
+
 Each rd pin is specified into a sky130_fd_sc_hd__dfxtp_1 D pin and 10 fF of wire. The read addresses and
 enables are expected from dfxtp_1 flip-flops on clk.
 
