@@ -45,11 +45,11 @@ A run that ends SIGNOFF OPEN has every failing item on signoff/pending.
 
 ## Results
 
-The table below gives the figures of the clean-clone CI run of commit d2f5133 (`signoff run
-signoff/mobra.toml -j 5`). Every bench simulated the column extracted from its layout in all 32 places
-and every other block from its schematic (see Netlists simulated), so each figure is from the extracted
-column. That run's verdict was SIGNOFF FAIL only because the planted clock-generator fault's patch no
-longer applied; every row was met or pending. The worst corner is named for each figure.
+The table below gives the main figures of the clean-clone `.ci/run` of commit ce202c2, whose verdicts were
+SIGNOFF PASS for both signoff/column.toml and signoff/mobra.toml, with all four planted faults caught. Every
+transistor bench simulated the column extracted from its layout in all 32 places and every other block from
+its schematic (see Netlists simulated). The worst corner is named for each figure. doc/datasheet.md holds
+every row with its margin and source, written from the same run's reports by `python3 -m mobra.datasheet`.
 
 | Figure | Limit | Result | Where | Bench |
 |---|---|---|---|---|
@@ -69,6 +69,12 @@ longer applied; every row was met or pending. The worst corner is named for each
 | Precharged-idle over parked leakage (stretch) | 5 or more | 340 | ff_hot | leakage, whole macro |
 | Power, two reads and one write each cycle | 3 mW or less | 1.79 mW | tt, 150 MHz | power, whole macro |
 | Read delay sigma over mean, 30 samples (stretch) | 0.0667 or less | 0.0084 | tt | read_access, critical slice |
+| Model against the slice on read access, larger of two modes | 15% or less | 3.6% | ss | model |
+| Model's fast and robust read access | 3.0 and 4.5 ns or less | 1.64 and 1.64 ns | ss | model |
+| Model's droop and parked leakage | 150 mV and 5 uA or less | 0.12 mV and 0.22 uA | ff_hot | model |
+| Sequencer checks failed and unknown outputs after reset | 0 | 0 and 0 | RTL and netlist | sequencer, Icarus |
+| Sequencer setup and hold slack, slow and fast, 5% derate | 0 ns or more | 0.940 and 0.277 ns | routed | sequencer_flow |
+| Sequencer routing violations | 0 | 0 | routed | sequencer_flow |
 
 The slice now reads 6.3% slower than the whole macro at ss and -40 C (1.698 against 1.597 ns), against
 2.2% on the schematic. Its word lines still carry the capacitors that stand for the other fifteen slices'
@@ -239,31 +245,32 @@ sleep at the same edge as hold. The bench fails 84 checks on it, 42 on each desi
 The decks' control blocks end with `rusage all`, and `python3 -m mobra.runtimes build/signoff/mobra` turns the
 logs of a run into the table below. `.ci/run` prints that table for both configurations and its own CPU
 and wall minutes (user and system time of everything it ran). Each ngspice run is one thread, so its
-elapsed seconds are its CPU seconds. The table is from the clean-clone `.ci/run` of d2f5133, with five runs
-sharing 8 cores.
+elapsed seconds are its CPU seconds. The table is from the clean-clone `.ci/run` of ce202c2, with four runs
+sharing 8 cores (the job count follows the free memory). The model bench's runs are summed from their own
+logs, which the runtimes table does not read.
 
 | Bench | Devices | Simulated ns | Time points at tt | CPU s at tt | CPU s at ss | Runs in one CI | CPU minutes | Budget a run |
 |---|---|---|---|---|---|---|---|---|
-| checkerboard | 5,384 | 570 | 9,755 | 1,414 | 1,517 | 5 | 119.9 | 900 s |
-| pattern | 5,384 | 83 | 1,547 | 313 | | 1 | 5.2 | 900 s for the three |
-| power | 5,384 | 216 | 4,411 | 792 | | 1 | 13.2 | |
-| leakage | 5,384 | 1,806 | | 746 (ff_hot) | | 1 | 12.4 | |
-| read_access | 1,544 | 103 | 1,812 | 84 | 88 | 32 | 45.8 | 72 s |
-| wake | 1,705 | 333 | 5,869 | 228 | 254 | 5 | 19.6 | 180 s |
-| droop | 804 | 60 | | | | 21 | 12.4 | 48 s |
-| column (signoff/column.toml) | 804 | 60 | | 30 (ff_hot) | | 1 | 0.5 | |
-| all ngspice runs | | | | | | 67 | 229.1 | |
+| checkerboard | 5,384 | 570 | 9,755 | 1,354 | 1,469 | 5 | 119.4 | 900 s |
+| pattern | 5,384 | 83 | 1,547 | 361 | | 1 | 6.0 | 900 s for the three |
+| power | 5,384 | 216 | 4,411 | 782 | | 1 | 13.0 | |
+| leakage | 5,384 | 1,806 | | | | 1 | 12.0 | |
+| read_access | 1,544 | 103 | 1,812 | 61 | 61 | 32 | 31.8 | 72 s |
+| wake | 1,705 | 333 | 5,869 | 178 | 201 | 5 | 17.3 | 180 s |
+| droop | 804 | 60 | | | | 21 | 9.5 | 48 s |
+| model (blocks and the slice) | | | | 148 | 143 | 5 | 11.3 | 240 s |
+| column (signoff/column.toml) | 804 | 60 | | | | 1 | 0.5 | |
+| all ngspice runs | | | | | | 71 | 220.4 | |
 
-The whole `.ci/run` of d2f5133 took 230.5 CPU-minutes (user 228.5, system 1.9) and 47.4 minutes of wall
-time on 8 cores, and that of 9b600c8 (the same code with the fault's patch mended, SIGNOFF OPEN, exit 0,
-both planted faults caught) took 210.5 CPU-minutes and 43.5 minutes, against 200 for the whole
-specification. The extracted column added about a quarter to each
-whole-macro run: its 500 capacitors a column put 16,000 capacitors into the macro, and the matrix load
-time of a checkerboard run grew from 763 to 967 s for the same number of iterations. Of the budgets a
-run, the checkerboard, read_access (at ss and under CI load) and wake are over. All of this stands on
-signoff/pending. The levers not yet tried are a reduced extracted netlist (coupling under 0.01 fF folded
-to ground, supply couplings merged, which signoff accepts through `extracted` if it keeps half of
-Magic's capacitance) and a lighter slice rig.
+The whole `.ci/run` of ce202c2 took 225.8 CPU-minutes (user 223.4, system 2.4) and 58.5 minutes of wall
+time on 8 cores, against 200 for the whole specification. On a 2-core machine that is about 113 minutes
+against CI's 120-minute stop. The three planted faults of the macro took 108 s of wall time together, the
+sequencer bench about 2 s and its flow about 60 s of CPU. The per-run CPU depends on how many runs share the
+machine: the same read_access deck took 84 to 88 s with five runs at once (d2f5133) and 61 s with four.
+The extracted column added about a quarter to each whole-macro run (16,000 capacitors in the macro), but a
+reduced netlist with parallel and supply capacitors merged and couplings under 0.01 fF grounded ran the
+checkerboard at tt in 1,280 s against 1,267 to 1,402 s with Magic's netlist, so it was not kept. The
+checkerboard, wake at ss and the whole run stand over their budgets on signoff/pending.
 
 Before the levers of the first landing one checkerboard run at tt alone took 1,373 s of CPU for 12,957
 time points with 6,300 devices (6569e71), against 835 s after them on the same machine. The levers were:
@@ -341,7 +348,8 @@ build/sequencer_flow/. It uses two threads and starts from synthesis every time.
 | hold_slack_ns | 0 ns or more | 0.277 ns | fast, hold to sleep |
 | route_violations | 0 | 0 | |
 
-The run took 50 s of wall time and 58 CPU-seconds, and placed 322 um2 of cells (22% of the core).
+The run took 50 s of wall time and 58 CPU-seconds, and placed 322 um2 of cells (22% of the core). The
+clean-clone `.ci/run` of ce202c2 gave the same three figures.
 
 ## Layout of the repository
 
