@@ -52,6 +52,15 @@ Rwire_wd wd wd_0 1
 .meas tran read_latch_hold trig v(xdut.rlat) val={0.5*vdd} fall=1 td={t_fast_settled-1n} targ v(xdut.xlat_ra0_1.d_2) val={0.5*vdd} rise=1 td={t_fast_settled-1n}
 .meas tran race_read_latch_hold_ps param='read_latch_hold*1e12'
 
+* LOCAL BIT LINES ABOVE THE SUPPLY
+* Printed for the record; the line of the half that does not evaluate is pushed above the supply.
+.save v(xdut.xslice.lbl0_lo) v(xdut.xslice.lbl0_hi) v(xdut.xslice.lbl1_lo) v(xdut.xslice.lbl1_hi)
+.meas tran lbl0_lo_max max v(xdut.xslice.lbl0_lo) from=3n to={t_stop}
+.meas tran lbl0_hi_max max v(xdut.xslice.lbl0_hi) from=3n to={t_stop}
+.meas tran lbl1_lo_max max v(xdut.xslice.lbl1_lo) from=3n to={t_stop}
+.meas tran lbl1_hi_max max v(xdut.xslice.lbl1_hi) from=3n to={t_stop}
+.meas tran line_overshoot_mv param='(max(max(lbl0_lo_max,lbl0_hi_max),max(lbl1_lo_max,lbl1_hi_max))-vdd)*1e3'
+
 * START FROM ZERO
 * The operating point of the slice fails in every run, and the transient that ngspice then falls back on
 * took over 20 minutes in some mismatch samples. The run therefore starts with every node at 0 V and the

@@ -81,6 +81,13 @@ The slice now reads 6.3% slower than the whole macro at ss and -40 C (1.698 agai
 gates and the schematic's 16 fF of word-line wire, while in the macro that wire comes from the extracted
 columns. The slice errs on the slow side, and its loads are on signoff/pending to be mended.
 
+The local bit line of the half that does not evaluate is pushed above the supply once the other half
+has read a 1: by 370 mV at ff and 125 C (2.35 V on a 1.98 V rail) and by 212 to 357 mV at the other corners
+(bench/read_access.sp, line_overshoot_mv, in scratch runs of 925b8e5 at every corner and both
+temperature ends). The likely cause is the merge output's rise, which turns both keepers off and couples
+into the floating line through the NAND and keeper gates; that is not confirmed yet. The specification
+sets no limit on it, but every device on the line is a 1.8 V device, so it stands on signoff/pending.
+
 The races of ordinary cycles held at every corner and in every one of the 30 mismatch samples at tt. The
 table gives the worst corner from the checkerboard (whole macro), the spread of the 30 samples of
 read_access (critical slice), and the ff_hot margin in tt sigmas.
@@ -236,7 +243,7 @@ because hold and sleep have no reset pin and are set by the first and second edg
 | checks_failed | 0 | sequencer_checks |
 | unknown_after_reset | 0 | sequencer_reset |
 
-The command takes about 2 s of CPU, or 3 s when it synthesises the netlist first. The planted fault
+The clean-clone `.ci/run` of ce202c2 gave the same counts. The command takes about 2 s of CPU, or 3 s when it synthesises the netlist first. The planted fault
 tests/faults/sleep_with_hold.patch drops hold from the sleep term, so a reset that finds hold low raises
 sleep at the same edge as hold. The bench fails 84 checks on it, 42 on each design.
 
