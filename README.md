@@ -276,7 +276,10 @@ sequencer bench about 2 s and its flow about 60 s of CPU. The per-run CPU depend
 machine: the same read_access deck took 84 to 88 s with five runs at once (d2f5133) and 61 s with four.
 The extracted column added about a quarter to each whole-macro run (16,000 capacitors in the macro), but a
 reduced netlist with parallel and supply capacitors merged and couplings under 0.01 fF grounded ran the
-checkerboard at tt in 1,280 s against 1,267 to 1,402 s with Magic's netlist, so it was not kept. The
+checkerboard at tt in 1,280 s against 1,267 to 1,402 s with Magic's netlist, so it was not kept. A looser
+truncation tolerance (trtol 14 against 7) cut the time points of a read_access run at tt from 1,784 to 1,290
+but its CPU only from 69 to 63 s, and moved robust access by 3.2% and one race by 52 ps, so it was not kept
+either. The
 checkerboard, wake at ss and the whole run stand over their budgets on signoff/pending.
 
 Before the levers of the first landing one checkerboard run at tt alone took 1,373 s of CPU for 12,957
