@@ -45,7 +45,7 @@ A run that ends SIGNOFF OPEN has every failing item on signoff/pending.
 
 ## Results
 
-The table below gives the main figures of the clean-clone `.ci/run` of commit ce202c2, whose verdicts were
+The table below gives the main figures of the clean-clone `.ci/run` of commit a2d9c44, whose verdicts were
 SIGNOFF PASS for both signoff/column.toml and signoff/mobra.toml, with all four planted faults caught. Every
 transistor bench simulated the column extracted from its layout in all 32 places and every other block from
 its schematic (see Netlists simulated). The worst corner is named for each figure. doc/datasheet.md holds
@@ -243,7 +243,7 @@ because hold and sleep have no reset pin and are set by the first and second edg
 | checks_failed | 0 | sequencer_checks |
 | unknown_after_reset | 0 | sequencer_reset |
 
-The clean-clone `.ci/run` of ce202c2 gave the same counts. The command takes about 2 s of CPU, or 3 s when it synthesises the netlist first. The planted fault
+The clean-clone `.ci/run` of a2d9c44 gave the same counts. The command takes about 2 s of CPU, or 3 s when it synthesises the netlist first. The planted fault
 tests/faults/sleep_with_hold.patch drops hold from the sleep term, so a reset that finds hold low raises
 sleep at the same edge as hold. The bench fails 84 checks on it, 42 on each design.
 
@@ -252,35 +252,36 @@ sleep at the same edge as hold. The bench fails 84 checks on it, 42 on each desi
 The decks' control blocks end with `rusage all`, and `python3 -m mobra.runtimes build/signoff/mobra` turns the
 logs of a run into the table below. `.ci/run` prints that table for both configurations and its own CPU
 and wall minutes (user and system time of everything it ran). Each ngspice run is one thread, so its
-elapsed seconds are its CPU seconds. The table is from the clean-clone `.ci/run` of ce202c2, with four runs
+elapsed seconds are its CPU seconds. The table is from the clean-clone `.ci/run` of a2d9c44, with four runs
 sharing 8 cores (the job count follows the free memory). The model bench's runs are summed from their own
 logs, which the runtimes table does not read.
 
 | Bench | Devices | Simulated ns | Time points at tt | CPU s at tt | CPU s at ss | Runs in one CI | CPU minutes | Budget a run |
 |---|---|---|---|---|---|---|---|---|
-| checkerboard | 5,384 | 570 | 9,755 | 1,354 | 1,469 | 5 | 119.4 | 900 s |
-| pattern | 5,384 | 83 | 1,547 | 361 | | 1 | 6.0 | 900 s for the three |
-| power | 5,384 | 216 | 4,411 | 782 | | 1 | 13.0 | |
+| checkerboard | 5,384 | 570 | 9,755 | 1,290 | 1,389 | 5 | 114.4 | 900 s |
+| pattern | 5,384 | 83 | 1,547 | 217 | | 1 | 3.6 | 900 s for the three |
+| power | 5,384 | 216 | 4,411 | 751 | | 1 | 12.5 | |
 | leakage | 5,384 | 1,806 | | | | 1 | 12.0 | |
-| read_access | 1,544 | 103 | 1,812 | 61 | 61 | 32 | 31.8 | 72 s |
-| wake | 1,705 | 333 | 5,869 | 178 | 201 | 5 | 17.3 | 180 s |
-| droop | 804 | 60 | | | | 21 | 9.5 | 48 s |
-| model (blocks and the slice) | | | | 148 | 143 | 5 | 11.3 | 240 s |
+| read_access | 1,544 | 103 | 1,812 | 70 | 67 | 32 | 31.6 | 72 s |
+| wake | 1,705 | 333 | 5,869 | 190 | 221 | 5 | 19.0 | 180 s |
+| droop | 804 | 60 | | | | 21 | 8.2 | 48 s |
+| model (blocks and the slice) | | | | 174 | 126 | 5 | 10.9 | 240 s |
 | column (signoff/column.toml) | 804 | 60 | | | | 1 | 0.5 | |
-| all ngspice runs | | | | | | 71 | 220.4 | |
+| all ngspice runs | | | | | | 71 | 212.7 | |
 
-The whole `.ci/run` of ce202c2 took 225.8 CPU-minutes (user 223.4, system 2.4) and 58.5 minutes of wall
-time on 8 cores, against 200 for the whole specification. On a 2-core machine that is about 113 minutes
-against CI's 120-minute stop. The three planted faults of the macro took 108 s of wall time together, the
+The whole `.ci/run` of a2d9c44 took 217.8 CPU-minutes (user 215.6, system 2.2) and 56.6 minutes of wall
+time on 8 cores, against 200 for the whole specification (ce202c2, the same benches: 225.8). On a 2-core
+machine that is about 109 minutes against CI's 120-minute stop. The three planted faults of the macro took
+115 s of wall time together, the
 sequencer bench about 2 s and its flow about 60 s of CPU. The per-run CPU depends on how many runs share the
-machine: the same read_access deck took 84 to 88 s with five runs at once (d2f5133) and 61 s with four.
+machine: the same read_access deck took 84 to 88 s with five runs at once (d2f5133) and 61 to 70 s with four.
 The extracted column added about a quarter to each whole-macro run (16,000 capacitors in the macro), but a
 reduced netlist with parallel and supply capacitors merged and couplings under 0.01 fF grounded ran the
 checkerboard at tt in 1,280 s against 1,267 to 1,402 s with Magic's netlist, so it was not kept. A looser
 truncation tolerance (trtol 14 against 7) cut the time points of a read_access run at tt from 1,784 to 1,290
 but its CPU only from 69 to 63 s, and moved robust access by 3.2% and one race by 52 ps, so it was not kept
 either. The
-checkerboard, wake at ss and the whole run stand over their budgets on signoff/pending.
+checkerboard, wake and the whole run stand over their budgets on signoff/pending.
 
 Before the levers of the first landing one checkerboard run at tt alone took 1,373 s of CPU for 12,957
 time points with 6,300 devices (6569e71), against 835 s after them on the same machine. The levers were:
@@ -359,7 +360,7 @@ build/sequencer_flow/. It uses two threads and starts from synthesis every time.
 | route_violations | 0 | 0 | |
 
 The run took 50 s of wall time and 58 CPU-seconds, and placed 322 um2 of cells (22% of the core). The
-clean-clone `.ci/run` of ce202c2 gave the same three figures.
+clean-clone `.ci/run` of a2d9c44 gave the same three figures.
 
 ## Layout of the repository
 
