@@ -327,7 +327,8 @@ transistors together still fails a row. The planted fault evaluate_buffer_minimu
 evaluate-clock inverter the sizes of a pin buffer; on a patched copy the model read 3.65 ns at ss (slice
 3.82 ns) and model_access_fast failed.
 
-Each bench run takes about 110 s of CPU, of which the slice's read_access run is about 85 s.
+In the clean-clone `.ci/run` of a2d9c44 each bench run took 101 to 174 s of CPU, most of it the slice's
+read_access run, and gave the same figures as the records run at every corner.
 `make records` also measures the block currents over 1.62, 1.8 and 1.98 V and five temperatures and writes
 doc/model_records.md (access, droop and highest clock over the range at every corner, and leakage against
 temperature) with the datasheet's plots. Those records come from the model and say so.
