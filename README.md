@@ -275,13 +275,14 @@ machine that is about 109 minutes against CI's 120-minute stop. The three plante
 115 s of wall time together, the
 sequencer bench about 2 s and its flow about 60 s of CPU. The per-run CPU depends on how many runs share the
 machine: the same read_access deck took 84 to 88 s with five runs at once (d2f5133) and 61 to 70 s with four.
-The extracted column added about a quarter to each whole-macro run (16,000 capacitors in the macro), but a
-reduced netlist with parallel and supply capacitors merged and couplings under 0.01 fF grounded ran the
-checkerboard at tt in 1,280 s against 1,267 to 1,402 s with Magic's netlist, so it was not kept. A looser
+The extracted column added about a quarter to each whole-macro run, but its capacitors are not what
+costs. A reduced netlist (parallel and supply capacitors merged, couplings under 0.01 fF grounded, 292 in
+place of 500 a column) cut the checkerboard's analysis at tt by 2 to 3%, within the 11% that identical runs
+differ by, and even with every coupling grounded (66 a column) the analysis took 1,130 s against 1,171 to
+1,290 s with Magic's netlist. It moved no figure by more than 0.2 ps, and it was not kept because it saved too little. A looser
 truncation tolerance (trtol 14 against 7) cut the time points of a read_access run at tt from 1,784 to 1,290
 but its CPU only from 69 to 63 s, and moved robust access by 3.2% and one race by 52 ps, so it was not kept
-either. The
-checkerboard, wake and the whole run stand over their budgets on signoff/pending.
+either. The checkerboard, wake and the whole run stand over their budgets on signoff/pending.
 
 Before the levers of the first landing one checkerboard run at tt alone took 1,373 s of CPU for 12,957
 time points with 6,300 devices (6569e71), against 835 s after them on the same machine. The levers were:
