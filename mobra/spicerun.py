@@ -115,7 +115,18 @@ def run(deck: Path, header: str, netlist: Path, vdd: float, temp: float, folder:
     text = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0:
         raise RunError(f"{folder}: ngspice exited with {result.returncode}")
+    trouble = log_errors(text)
+    if trouble:
+        raise RunError(f"{folder}: {trouble[0]}")
     return require(figures(text), required, folder)
+
+
+def log_errors(log: str) -> list[str]:
+    """Lines of an ngspice log that void the run: an error, a failed measure or a transient that gave up.
+
+    ngspice can print these and still exit with 0."""
+    return [line.strip() for line in log.splitlines()
+            if line.lstrip().startswith("Error") or "failed!" in line or "Timestep too small" in line]
 
 
 def require(values: dict[str, float], required, where) -> dict[str, float]:

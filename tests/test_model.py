@@ -3,7 +3,7 @@ import math
 import pytest
 
 from mobra import model
-from mobra.spicerun import RunError, expand, figures, header_at, require
+from mobra.spicerun import RunError, expand, figures, header_at, log_errors, require
 
 
 def block_currents(**changes):
@@ -179,3 +179,12 @@ def test_expand_drops_files_that_the_netlist_holds(tmp_path):
 def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model.main(["bench"]) == 1
+
+
+def test_log_errors_void_a_run_that_ngspice_ended_with_0():
+    log = ("Error: measure  bad  trig(TRIG) : out of interval\n"
+           " .meas tran bad trig v(a) val=2 rise=1 targ v(a) val=0.5 rise=1 failed!\n"
+           "good                =  5.000000e-01\n")
+    assert len(log_errors(log)) == 2
+    assert log_errors("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    assert log_errors("good = 0.5\nTotal analysis time (seconds) = 3.4\n") == []
