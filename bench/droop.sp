@@ -27,4 +27,8 @@ Cload_rd1 rd1 0 12f $ as port 0
 * entry 0 dips below 0 V as its word line rises, and at ss a 1 ns bound read 12.5 mV where 20 ps reads
 * 18.5 mV and 10 ps 18.6 mV (doc/failures.md).
 .tran 20p {t_stop} 0 20p
+
+* Device bypass is off here: it skips the slowly drooping line's devices and read 1.30 mV where the full
+* load reads 1.50 mV at ff_hot.
+.option bypass=0
 .include common/run.inc

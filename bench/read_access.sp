@@ -18,6 +18,14 @@ Rwire_wd wd wd_0 1
 .meas tran fast_written_0_0 trig v(clk) val={0.5*vdd} rise=1 td={t_fast_written-1n} targ v(rd0_0) val={0.5*vdd} rise=1 td={t_fast_written}
 .meas tran fast_written_1_0 trig v(clk) val={0.5*vdd} rise=1 td={t_fast_written-1n} targ v(rd1_0) val={0.5*vdd} rise=1 td={t_fast_written}
 .meas tran t_access_fast_ns param='max(max(max(max(max(fast_settled_0_0,fast_settled_1_0),fast_zero_0_0),fast_zero_1_0),fast_written_0_0),fast_written_1_0)*1e9'
+
+* ROBUST READS
+* A mismatch sample stops after the fast reads, since its rows need only those and the races; the robust
+* reads run at the corners alone.
+.if (MC_MM_SWITCH == 1)
+.param t_end={t_fast_written_end}
+.else
+.param t_end={t_stop}
 .meas tran robust_settled_0_0 trig v(clk) val={0.5*vdd} rise=1 td={t_robust_settled-1n} targ v(rd0_0) val={0.5*vdd} rise=1 td={t_robust_settled}
 .meas tran robust_settled_1_0 trig v(clk) val={0.5*vdd} rise=1 td={t_robust_settled-1n} targ v(rd1_0) val={0.5*vdd} rise=1 td={t_robust_settled}
 .meas tran robust_zero_0_0 trig v(clk) val={0.5*vdd} rise=1 td={t_robust_zero-1n} targ v(rd0_0) val={0.5*vdd} fall=1 td={t_robust_zero}
@@ -25,6 +33,7 @@ Rwire_wd wd wd_0 1
 .meas tran robust_written_0_0 trig v(clk) val={0.5*vdd} rise=1 td={t_robust_written-1n} targ v(rd0_0) val={0.5*vdd} rise=1 td={t_robust_written}
 .meas tran robust_written_1_0 trig v(clk) val={0.5*vdd} rise=1 td={t_robust_written-1n} targ v(rd1_0) val={0.5*vdd} rise=1 td={t_robust_written}
 .meas tran t_access_robust_ns param='max(max(max(max(max(robust_settled_0_0,robust_settled_1_0),robust_zero_0_0),robust_zero_1_0),robust_written_0_0),robust_written_1_0)*1e9'
+.endif
 
 * STAGES OF THE SETTLED FAST READ, PORT 0 BIT 0
 .save v(xdut.evl) v(xdut.rwl0_9) v(xdut.xslice.lbl0_lo) v(xdut.xslice.keep0)
@@ -55,10 +64,10 @@ Rwire_wd wd wd_0 1
 * LOCAL BIT LINES ABOVE THE SUPPLY
 * Printed for the record; the line of the half that does not evaluate is pushed above the supply.
 .save v(xdut.xslice.lbl0_lo) v(xdut.xslice.lbl0_hi) v(xdut.xslice.lbl1_lo) v(xdut.xslice.lbl1_hi)
-.meas tran lbl0_lo_max max v(xdut.xslice.lbl0_lo) from=3n to={t_stop}
-.meas tran lbl0_hi_max max v(xdut.xslice.lbl0_hi) from=3n to={t_stop}
-.meas tran lbl1_lo_max max v(xdut.xslice.lbl1_lo) from=3n to={t_stop}
-.meas tran lbl1_hi_max max v(xdut.xslice.lbl1_hi) from=3n to={t_stop}
+.meas tran lbl0_lo_max max v(xdut.xslice.lbl0_lo) from=3n to={t_end}
+.meas tran lbl0_hi_max max v(xdut.xslice.lbl0_hi) from=3n to={t_end}
+.meas tran lbl1_lo_max max v(xdut.xslice.lbl1_lo) from=3n to={t_end}
+.meas tran lbl1_hi_max max v(xdut.xslice.lbl1_hi) from=3n to={t_end}
 .meas tran line_overshoot_mv param='(max(max(lbl0_lo_max,lbl0_hi_max),max(lbl1_lo_max,lbl1_hi_max))-vdd)*1e3'
 
 * START FROM ZERO
@@ -66,5 +75,5 @@ Rwire_wd wd wd_0 1
 * took over 20 minutes in some mismatch samples. The run therefore starts with every node at 0 V and the
 * sources at their first values (uic). Every entry that is read is written first, and 3 ns of settling
 * lie ahead of the first clock edge.
-.tran 100p {t_stop} 0 1n uic
+.tran 100p {t_end} 0 1n uic
 .include common/run.inc

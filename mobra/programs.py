@@ -12,8 +12,9 @@ SIGNALS = {
     "hold": 1, "sleep": 1,
 }
 
-# The read addresses and enables come from dfxtp_1, since the read-latch hold race is against them.
-FLOPS = frozenset({"ra0", "re0", "ra1", "re1"})
+# Only ra0_1 comes from a dfxtp_1, since the read-latch hold race is timed against its latch. Every other
+# input comes through buf_1, which moves it at about the time a flop's Q would and costs 4 devices in place of 24.
+FLOPS = frozenset({"ra0_1"})
 
 PERIOD_NS = 6.667        # 150 MHz
 ROBUST_PERIOD_NS = 10.0  # 100 MHz
@@ -204,7 +205,6 @@ WAKE_SIGNALS = {
     "ra0": 4, "ra1": 4, "wa": 4, "wd": 16, "robust": 1,
     "re0_in": 1, "re1_in": 1, "we_in": 1, "park": 1, "rst_n": 1,
 }
-WAKE_FLOPS = frozenset({"ra0", "ra1", "re0_in", "re1_in"})
 
 
 def pipeline(write=None, reads=(None, None), label="", period_ns=PERIOD_NS, **values) -> Cycle:
@@ -284,7 +284,7 @@ def wake() -> Program:
     cycles += [pipeline(write) for write in fill]
     cycles.append(pipeline(reads=(0, 0), label="zero_among_ones"))
     cycles += [pipeline() for _ in range(2)]
-    return wake_on_slice(Program(dict(WAKE_SIGNALS), cycles, WAKE_FLOPS))
+    return wake_on_slice(Program(dict(WAKE_SIGNALS), cycles))
 
 
 def droop() -> Program:

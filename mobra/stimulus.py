@@ -6,7 +6,6 @@ from pathlib import Path
 
 FIRST_EDGE_NS = 3.0   # settling time before cycle 0, clock low
 RAMP_NS = 0.1
-DATA_LEAD = 0.25      # a flop's D moves this fraction of the previous cycle before the edge
 LAUNCH_NS = 0.4       # a buffered input moves this long after the clock source's edge, as a flop's Q would
 SAMPLE_AT = 0.6       # capture output sampled this far into the capture cycle
 ENTRIES = 16
@@ -34,7 +33,7 @@ class Cycle:
 class Program:
     signals: dict[str, int]  # name -> width in bits
     cycles: list[Cycle] = field(default_factory=list)
-    flops: frozenset = frozenset()  # signals launched by dfxtp_1; the others come through buf_1
+    flops: frozenset = frozenset()  # pins launched by dfxtp_1; the others come through buf_1
 
 
 # CHECKS AND CARRY-OVER
@@ -46,9 +45,9 @@ def resolve(program: Program) -> list[dict[str, int]]:
             raise ValueError(f"signal name {name!r} is not a lower-case identifier")
         if not isinstance(width, int) or width < 1:
             raise ValueError(f"signal {name} has width {width!r}")
-    unknown = sorted(set(program.flops) - set(program.signals))
+    unknown = sorted(set(program.flops) - {pin for _, _, pin in pins(program)})
     if unknown:
-        raise ValueError(f"flop-launched signal {', '.join(unknown)} is not a signal of the program")
+        raise ValueError(f"flop-launched pin {', '.join(unknown)} is not a pin of the program")
     if not program.cycles:
         raise ValueError("program has no cycles")
 
@@ -150,7 +149,7 @@ def clock_points(program: Program, edges: list[float]) -> list[tuple[float, str]
 
 
 def data_points(program: Program, edges: list[float], resolved: list[dict[str, int]],
-                name: str, bit: int) -> list[tuple[float, str]]:
+                name: str, bit: int, pin: str) -> list[tuple[float, str]]:
     half = RAMP_NS / 2
     level = ["0", "{vdd}"]
     previous = resolved[0][name] >> bit & 1
@@ -159,8 +158,10 @@ def data_points(program: Program, edges: list[float], resolved: list[dict[str, i
         value = resolved[k][name] >> bit & 1
         if value == previous:
             continue
-        if name in program.flops:
-            change = edges[k] - DATA_LEAD * program.cycles[k - 1].period_ns
+        # A flop's D moves on the falling edge before the one that launches it, so that its PWL corners
+        # fall on the clock's own and add no breakpoints.
+        if pin in program.flops:
+            change = edges[k - 1] + program.cycles[k - 1].high
         else:
             change = edges[k] + LAUNCH_NS
         points += [(change - half, level[previous]), (change + half, level[value])]
@@ -198,10 +199,10 @@ def pins(program: Program):
                 yield name, bit, f"{name}_{bit}"
 
 
-def driver(program: Program, name: str, pin: str) -> list[str]:
+def driver(program: Program, pin: str) -> list[str]:
     """The source impedance and kit cell between a stimulus source and its pin."""
     lines = [f"Rsource_{pin} d_{pin} din_{pin} 200"]
-    if name in program.flops:
+    if pin in program.flops:
         lines.append(f"Xlaunch_{pin} clk din_{pin} 0 0 vdd vdd {pin} sky130_fd_sc_hd__dfxtp_1")
     else:
         lines.append(f"Xdrive_{pin} din_{pin} 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_1")
@@ -227,11 +228,11 @@ def render(program: Program, name: str) -> str:
 
     lines += ["", "* INPUTS"]
     for signal, bit, pin in pins(program):
-        lines += pwl_source(f"Vd_{pin}", f"d_{pin}", data_points(program, edges, resolved, signal, bit))
+        lines += pwl_source(f"Vd_{pin}", f"d_{pin}", data_points(program, edges, resolved, signal, bit, pin))
 
     lines += ["", "* DRIVERS"]
-    for signal, bit, pin in pins(program):
-        lines += driver(program, signal, pin)
+    for _, _, pin in pins(program):
+        lines += driver(program, pin)
     return "\n".join(lines) + "\n"
 
 

@@ -62,14 +62,25 @@ def test_clock_edges_of_tiny_program():
     ]
 
 
-def test_flop_data_moves_a_quarter_of_the_previous_cycle_before_the_edge():
+def test_flop_data_moves_on_the_falling_edge_of_the_previous_cycle():
     params, sources = parse_include(render(tiny(), "tiny"))
     assert sources["d_a"] == [
         (0.0, "0"),
-        (10.45, "0"), (10.55, "{vdd}"),  # edge 13 less a quarter of 10
-        (35.95, "{vdd}"), (36.05, "0"),  # edge 37 less a quarter of 4
+        (7.95, "0"), (8.05, "{vdd}"),  # edge 3 and half of 10
+        (34.95, "{vdd}"), (35.05, "0"),  # edge 33 and half of 4
         (45.0, "0"),
     ]
+    clock_times = {t for t, _ in sources["clk_src"]}
+    assert all(t in clock_times for t, _ in sources["d_a"])
+
+
+def test_flops_are_chosen_by_pin():
+    program = tiny()
+    program.flops = frozenset({"b_1"})
+    lines = render(program, "tiny").splitlines()
+    assert "Xlaunch_b_1 clk din_b_1 0 0 vdd vdd b_1 sky130_fd_sc_hd__dfxtp_1" in lines
+    assert "Xdrive_b_0 din_b_0 0 0 vdd vdd b_0 sky130_fd_sc_hd__buf_1" in lines
+    assert "Xdrive_a din_a 0 0 vdd vdd a sky130_fd_sc_hd__buf_1" in lines
 
 
 def test_buffered_data_moves_after_the_edge():
@@ -88,8 +99,8 @@ def test_drivers_follow_the_launch_of_each_signal():
 
 def test_flop_that_is_no_signal_is_refused():
     program = tiny()
-    program.flops = frozenset({"a", "c"})
-    with pytest.raises(ValueError, match="c is not a signal"):
+    program.flops = frozenset({"a", "b"})
+    with pytest.raises(ValueError, match="pin b is not a pin"):
         render(program, "tiny")
 
 
