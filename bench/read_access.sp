@@ -20,12 +20,10 @@ Rwire_wd wd wd_0 1
 .meas tran t_access_fast_ns param='max(max(max(max(max(fast_settled_0_0,fast_settled_1_0),fast_zero_0_0),fast_zero_1_0),fast_written_0_0),fast_written_1_0)*1e9'
 
 * ROBUST READS
-* A mismatch sample stops after the fast reads, since its rows need only those and the races; the robust
-* reads run at the corners alone.
-.if (MC_MM_SWITCH == 1)
-.param t_end={t_fast_written_end}
-.else
-.param t_end={t_stop}
+* A mismatch sample (MC_MM_SWITCH 1 in the kit's header) stops after the fast reads, since its rows need
+* only those and the races. Its robust measures then find nothing, and so does t_access_robust_ns, which
+* rests on them (signoff/mobra.toml lets the six fail).
+.param t_end={t_stop - MC_MM_SWITCH*(t_stop - t_fast_written_end)}
 .meas tran robust_settled_0_0 trig v(clk) val={0.5*vdd} rise=1 td={t_robust_settled-1n} targ v(rd0_0) val={0.5*vdd} rise=1 td={t_robust_settled}
 .meas tran robust_settled_1_0 trig v(clk) val={0.5*vdd} rise=1 td={t_robust_settled-1n} targ v(rd1_0) val={0.5*vdd} rise=1 td={t_robust_settled}
 .meas tran robust_zero_0_0 trig v(clk) val={0.5*vdd} rise=1 td={t_robust_zero-1n} targ v(rd0_0) val={0.5*vdd} fall=1 td={t_robust_zero}
@@ -33,7 +31,6 @@ Rwire_wd wd wd_0 1
 .meas tran robust_written_0_0 trig v(clk) val={0.5*vdd} rise=1 td={t_robust_written-1n} targ v(rd0_0) val={0.5*vdd} rise=1 td={t_robust_written}
 .meas tran robust_written_1_0 trig v(clk) val={0.5*vdd} rise=1 td={t_robust_written-1n} targ v(rd1_0) val={0.5*vdd} rise=1 td={t_robust_written}
 .meas tran t_access_robust_ns param='max(max(max(max(max(robust_settled_0_0,robust_settled_1_0),robust_zero_0_0),robust_zero_1_0),robust_written_0_0),robust_written_1_0)*1e9'
-.endif
 
 * STAGES OF THE SETTLED FAST READ, PORT 0 BIT 0
 .save v(xdut.evl) v(xdut.rwl0_9) v(xdut.xslice.lbl0_lo) v(xdut.xslice.keep0)
@@ -76,4 +73,7 @@ Rwire_wd wd wd_0 1
 * sources at their first values (uic). Every entry that is read is written first, and 3 ns of settling
 * lie ahead of the first clock edge.
 .tran 100p {t_end} 0 1n uic
+
+* Device bypass is off here: at ss and -40 C it moved race_read_latch_hold_ps from 487.3 to 500.7 ps.
+.option bypass=0
 .include common/run.inc

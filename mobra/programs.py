@@ -14,7 +14,9 @@ SIGNALS = {
 
 # Only ra0_1 comes from a dfxtp_1, since the read-latch hold race is timed against its latch. Every other
 # input comes through buf_1, which moves it at about the time a flop's Q would and costs 4 devices in place of 24.
+# The read addresses and enables still load clk with the clock pins of the flip-flops that would launch them.
 FLOPS = frozenset({"ra0_1"})
+READ_CLOCK_PINS = 9
 
 PERIOD_NS = 6.667        # 150 MHz
 ROBUST_PERIOD_NS = 10.0  # 100 MHz
@@ -97,7 +99,7 @@ def pattern() -> Program:
     for reads in ((0, 5), (5, 0), (15, 10), (10, 15)):
         cycles.append(step(reads=reads))
     cycles += idle(2)
-    return Program(dict(SIGNALS), cycles, FLOPS)
+    return Program(dict(SIGNALS), cycles, FLOPS, READ_CLOCK_PINS)
 
 
 def checkerboard() -> Program:
@@ -130,7 +132,7 @@ def checkerboard() -> Program:
         cycles.append(step(ROBUST_PERIOD_NS, words[j], (words[j - 1][0],) * 2, group="robust"))
     cycles.append(step(ROBUST_PERIOD_NS, reads=(words[-1][0],) * 2, group="robust"))
     cycles += idle(2, ROBUST_PERIOD_NS, group="robust")
-    return Program(dict(SIGNALS), cycles, FLOPS)
+    return Program(dict(SIGNALS), cycles, FLOPS, READ_CLOCK_PINS)
 
 
 def power() -> Program:
@@ -146,7 +148,7 @@ def power() -> Program:
 
     cycles += idle(2)
     cycles[-2].label = "power_stop"
-    return Program(dict(SIGNALS), cycles, FLOPS)
+    return Program(dict(SIGNALS), cycles, FLOPS, READ_CLOCK_PINS)
 
 
 def leakage() -> Program:
@@ -172,7 +174,7 @@ def leakage() -> Program:
     # parked, clock stopped high; last, so that the transient ends in the settled parked state that the
     # bench splits by device
     cycles.append(step(PARK_SETTLE_NS + 100.0, high_ns=PARK_SETTLE_NS + 99.9, label="parked"))
-    return Program(dict(SIGNALS), cycles, FLOPS)
+    return Program(dict(SIGNALS), cycles, FLOPS, READ_CLOCK_PINS)
 
 
 def read_access() -> Program:
@@ -198,7 +200,7 @@ def read_access() -> Program:
                        label="robust_zero"))
     cycles += idle(2, ROBUST_PERIOD_NS, group="robust")
     cycles[-2].label = "robust_written"
-    return on_slice(Program(dict(SIGNALS), cycles, FLOPS))
+    return on_slice(Program(dict(SIGNALS), cycles, FLOPS, READ_CLOCK_PINS))
 
 
 WAKE_SIGNALS = {
@@ -284,7 +286,7 @@ def wake() -> Program:
     cycles += [pipeline(write) for write in fill]
     cycles.append(pipeline(reads=(0, 0), label="zero_among_ones"))
     cycles += [pipeline() for _ in range(2)]
-    return wake_on_slice(Program(dict(WAKE_SIGNALS), cycles))
+    return wake_on_slice(Program(dict(WAKE_SIGNALS), cycles, clock_pins=10))
 
 
 def droop() -> Program:

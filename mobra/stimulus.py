@@ -11,6 +11,7 @@ SAMPLE_AT = 0.6       # capture output sampled this far into the capture cycle
 ENTRIES = 16
 PORTS = (0, 1)
 POINTS_PER_LINE = 6
+FLOP_CLOCK_PIN_FF = 1.794  # dfxtp_1 CLK, tt Liberty
 
 NAME_PATTERN = re.compile(r"[a-z][a-z0-9_]*")
 
@@ -34,6 +35,7 @@ class Program:
     signals: dict[str, int]  # name -> width in bits
     cycles: list[Cycle] = field(default_factory=list)
     flops: frozenset = frozenset()  # pins launched by dfxtp_1; the others come through buf_1
+    clock_pins: int = 0  # flip-flops of the pipeline that are not simulated but load clk
 
 
 # CHECKS AND CARRY-OVER
@@ -45,6 +47,8 @@ def resolve(program: Program) -> list[dict[str, int]]:
             raise ValueError(f"signal name {name!r} is not a lower-case identifier")
         if not isinstance(width, int) or width < 1:
             raise ValueError(f"signal {name} has width {width!r}")
+    if isinstance(program.clock_pins, bool) or not isinstance(program.clock_pins, int) or program.clock_pins < 0:
+        raise ValueError(f"clock pin count {program.clock_pins!r} is not a count")
     unknown = sorted(set(program.flops) - {pin for _, _, pin in pins(program)})
     if unknown:
         raise ValueError(f"flop-launched pin {', '.join(unknown)} is not a pin of the program")
@@ -233,6 +237,10 @@ def render(program: Program, name: str) -> str:
     lines += ["", "* DRIVERS"]
     for _, _, pin in pins(program):
         lines += driver(program, pin)
+
+    if program.clock_pins:
+        lines += ["", "* CLOCK PINS OF THE FLIP-FLOPS THAT BUF_1 STANDS IN FOR"]
+        lines.append(f"Cflop_pins clk 0 {program.clock_pins * FLOP_CLOCK_PIN_FF:.3f}f")
     return "\n".join(lines) + "\n"
 
 

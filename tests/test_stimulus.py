@@ -97,6 +97,18 @@ def test_drivers_follow_the_launch_of_each_signal():
     assert not any(line.startswith(("Xlaunch_b", "Xdrive_a")) for line in lines)
 
 
+def test_clock_pins_of_flops_not_simulated():
+    assert "Cflop_pins" not in render(tiny(), "tiny")
+    program = tiny()
+    program.clock_pins = 9
+    assert "Cflop_pins clk 0 16.146f" in render(program, "tiny").splitlines()
+    for name, count in (("checkerboard", 9), ("read_access", 9), ("wake", 10), ("droop", 0)):
+        assert programs.PROGRAMS[name]().clock_pins == count
+    program.clock_pins = -1
+    with pytest.raises(ValueError, match="not a count"):
+        render(program, "tiny")
+
+
 def test_flop_that_is_no_signal_is_refused():
     program = tiny()
     program.flops = frozenset({"a", "b"})

@@ -50,4 +50,8 @@ Xon_plvt35 d_on_plvt35 0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.2
 * The off currents at -40 C lie below the default gmin of 1 pS times the supply, so gmin is lowered.
 .option gmin=1e-16
 .tran 10p 10n 0 50p
+
+* Device bypass is off in the model's block runs: at ff_hot it moved the model's fast access from 0.996 to
+* 1.003 ns, most of it in the output stage.
+.option bypass=0
 .include ../common/run.inc

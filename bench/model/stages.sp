@@ -26,4 +26,8 @@ Cload_rd1 rd1 0 12f $ as port 0
 .meas tran stage_output_ps param='output*1e12'
 
 .tran 100p {t_stop} 0 1n
+
+* Device bypass is off in the model's block runs: at ff_hot it moved the model's fast access from 0.996 to
+* 1.003 ns, most of it in the output stage.
+.option bypass=0
 .include ../common/run.inc
