@@ -19,4 +19,7 @@ MOBRA leakage, precharged idle, parked with the write inputs toggling, and parke
 * The transient ends in the parked window, where the split by block and by device type is taken
 * (python3 -m mobra.leakage, which also writes the control block that prints every device).
 .tran 100p {t_parked+1390n} 0 1n
+
+* Device bypass is off here: at ff_hot it moved the current with wa and wd toggling from 0.330 to 0.339 uA.
+.option bypass=0
 .include ../build/stim/leakage_probes.inc
