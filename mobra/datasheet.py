@@ -11,15 +11,16 @@ ITEM = re.compile(r"^(?P<figure>[-+0-9.eE]+)\s*(?P<unit>[^(\s]*)\s*\((?P<bound>a
                   r"\s*at (?P<where>[^;]+)")
 STRETCH = re.compile(r"^stretch row (?P<name>\w+), [^:]+: (?P<rest>.*)$")
 
-# Where each bench's figure comes from; every transistor bench of the macro simulates the extracted column.
+# Where each bench's figure comes from. Every transistor bench of the macro simulates the column extracted
+# from its layout and the other blocks from their schematics.
 SOURCES = {
-    "read_access": "critical slice, extracted column",
-    "checkerboard": "whole macro, extracted column",
-    "pattern": "whole macro, extracted column",
-    "power": "whole macro, extracted column",
-    "leakage": "whole macro, extracted column",
-    "droop": "column rig, extracted column",
-    "wake": "critical slice and sequencer netlist, extracted column",
+    "read_access": "critical slice, extracted column, other blocks schematic",
+    "checkerboard": "whole macro, extracted column, other blocks schematic",
+    "pattern": "whole macro, extracted column, other blocks schematic",
+    "power": "whole macro, extracted column, other blocks schematic",
+    "leakage": "whole macro, extracted column, other blocks schematic",
+    "droop": "column rig, extracted column, other blocks schematic",
+    "wake": "critical slice and sequencer netlist, extracted column, other blocks schematic",
     "model": "model, against the critical slice",
     "sequencer": "Icarus, RTL and kit-cell netlist",
     "sequencer_flow": "OpenROAD flow, sky130hd",

@@ -22,7 +22,7 @@ def test_source_and_status():
     by_name = rows()
     assert "| model | open |" in by_name["model_leak"]
     assert "| -1.5 uA |" in by_name["model_leak"]
-    assert "critical slice, extracted column | pass |" in by_name["access"]
+    assert "critical slice, extracted column, other blocks schematic | pass |" in by_name["access"]
     assert by_name["spread"].endswith("| stretch |")
 
 

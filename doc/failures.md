@@ -163,3 +163,20 @@ Two faults were found in the model's first block run, both in the rig and not in
   are binned by width, and an off pfet_01v8_hvt at L 0.15 leaks 0.96 nA/um at 1 um but 0.10 nA/um at 3 um,
   which is the word-line driver's width. The rig now measures one device of each size in the parked-state
   table, and the model reads 0.22 uA.
+
+## Mismatch samples that stop after the fast reads
+
+The first version of read_access chose its stop time with an ngspice `.if` block on MC_MM_SWITCH, so that a
+mismatch sample ends after the fast reads. Every run then stopped with a fatal error: with any `.if` in the
+deck, even `.if (0 == 1)`, ngspice 45 reports undefined parameters (rrdl, rcrdlcon, cp1f) in the kit's
+model files. The stop time is now one parameter expression, `t_stop - MC_MM_SWITCH*(t_stop - t_fast_written_end)`,
+and the robust measures that find nothing in a sample are allowed to fail by name in signoff/mobra.toml.
+t_access_robust_ns still fails with any of them, so a corner run that loses one fails its row.
+
+## Clock edge of the slice after the flip-flops went
+
+Nine of the ten read-address and enable flip-flops of the testbenches were replaced by buf_1 to save
+devices. At ss and -40 C, read_access then read fast access 20 ps early (1.678 against 1.698 ns), with the
+clock stage 11 ps shorter. The nine flip-flops' clock pins (1.79 fF each) had loaded clk, and the sharper
+edge reached the clock generator. The generated stimulus now puts their 16.1 fF back on clk, and fast access
+reads 1.700 ns.
