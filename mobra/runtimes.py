@@ -122,28 +122,57 @@ def evaluate(expression: str, params: dict[str, float]) -> float:
         raise RunError(f"cannot evaluate {expression!r}") from None
 
 
+PARAM_ASSIGNMENT = re.compile(r"([A-Za-z_][A-Za-z_0-9]*)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)")
+
+
+def parameters(lines: list[str]) -> dict[str, float]:
+    """The deck's .param values that are numbers, or brace expressions over such values.
+
+    A later definition of a name replaces an earlier one. Parameters of other forms play no part in the stop
+    time, so they are left out; an expression that needs one fails where it is evaluated.
+    """
+    texts: dict[str, str] = {}
+    for line in lines:
+        head, _, rest = line.partition(" ")
+        if head.lower() == ".param":
+            for name, text in PARAM_ASSIGNMENT.findall(rest):
+                texts[name.lower()] = text
+    values: dict[str, float] = {}
+    for name, text in texts.items():
+        try:
+            values[name] = number(text)
+        except RunError:
+            pass
+    pending = {name: text[1:-1] for name, text in texts.items()
+               if name not in values and text.startswith("{") and text.endswith("}")}
+    while pending:
+        solved = {}
+        for name, expression in pending.items():
+            try:
+                solved[name] = evaluate(expression, values)
+            except RunError:
+                pass
+        if not solved:
+            break
+        values.update(solved)
+        for name in solved:
+            del pending[name]
+    return values
+
+
 def stop_time(lines: list[str]) -> float:
     """The transient's stop time in seconds, from the deck's .tran line and its parameters."""
-    params: dict[str, float] = {}
     stop = None
     for line in lines:
         words = line.split()
-        head = words[0].lower()
-        if head == ".param":
-            for assignment in words[1:]:
-                name, _, text = assignment.partition("=")
-                try:
-                    params[name.lower()] = number(text)
-                except RunError:
-                    pass  # parameters of other forms play no part in the stop time
-        elif head == ".tran":
+        if words[0].lower() == ".tran":
             if len(words) < 3:
                 raise RunError(f"a .tran line without a stop time: {line}")
             stop = words[2]
     if stop is None:
         raise RunError("no .tran line")
     if stop.startswith("{") and stop.endswith("}"):
-        return evaluate(stop[1:-1], params)
+        return evaluate(stop[1:-1], parameters(lines))
     return number(stop)
 
 

@@ -52,6 +52,19 @@ def test_stop_time_from_parameters():
     assert stop_time(logical_lines(".tran 100p 250n\n")) == pytest.approx(250e-9)
 
 
+@pytest.mark.parametrize("switch, stop_ns", [(0, 100), (1, 40)])
+def test_stop_time_from_a_parameter_expression(switch, stop_ns):
+    deck = (f".param SWITCH={switch}\n.param t_end={{t_stop - SWITCH*(t_stop - t_early)}}\n"
+            ".param t_stop=100n t_early={t_stop/2 - 10n}\n.tran 100p {t_end} 0 1n uic\n")
+    assert stop_time(logical_lines(deck)) == pytest.approx(stop_ns * 1e-9)
+
+
+def test_expression_over_an_unreadable_parameter_fails():
+    deck = ".param t_a='t_b*2' t_end={t_a+1n}\n.tran 100p {t_end}\n"
+    with pytest.raises(RunError, match="unknown parameter t_end"):
+        stop_time(logical_lines(deck))
+
+
 @pytest.mark.parametrize("expression, value", [("t_a-t_b", 7e-9), ("t_b-t_a", -7e-9), ("2*t_a/4", 5e-9),
                                                 ("t_a+190n", 200e-9)])
 def test_expressions(expression, value):
