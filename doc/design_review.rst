@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification and the
 plan. They worked concrete cases through it and reported the faults below, each with its failing
 case. A second reading of the plan added C1 to C4, and a review of the first landing and of the plan of the
-later work added V1 to V11. The last column names the bench or test that
-covers the case in this project. Figures come from the runs named with the results in the project overview.
+later work added V1 to V11. A review of the cost of a run on a 2-core machine added V35. The last
+column names the bench or test that covers the case in this project. Figures come from the runs named with the results in the project overview.
 
 .. list-table::
    :header-rows: 1
@@ -173,3 +173,16 @@ covers the case in this project. Figures come from the runs named with the resul
        which stays schematic in every bench, and the planted layout fault is a patch to the layout script.
      - faults sleep_from_robust (signoff/mobra.toml, droop_robust) and port1_gate_on_rwl0
        (signoff/column.toml, lvs), both caught in the clean-clone CI run of 9b600c8
+   * - V35
+     - The CPU budget cannot close by additions alone. A clean clone of f88175a pinned to two cores took
+       200.1 CPU-minutes and 101.2 minutes of wall time, and the repairs of the read path, the column and the
+       model add about 25 CPU-minutes, so a 2-core CI run would stop at 120 minutes by luck alone.
+     - blocks every later landing
+     - Savings measured before anything is added. Device bypass where a bench's figures do not move (the
+       checkerboard, pattern, power and wake), off in read_access, leakage, droop and the model's block runs,
+       where it moved a figure. The 30 typical samples stop after the fast reads. Only ra0_1 is launched by a
+       dfxtp_1, the other inputs come through buf_1, with the nine flip-flops' clock pins kept on clk as
+       16.1 fF. Each lever's before-and-after runs are in the project overview (Simulation time).
+     - .ci/run's ci cpu line and runtimes table, pinned to two cores: the clean-clone run of 432afdd took
+       178.1 CPU-minutes and 90.9 minutes, and that of 45a68a7 (the same decks) 153.9 and 78.0, both SIGNOFF
+       PASS. 160 is met by 45a68a7 only, and simulation_time stays on signoff/pending.

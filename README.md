@@ -45,8 +45,9 @@ A run that ends SIGNOFF OPEN has every failing item on signoff/pending.
 
 ## Results
 
-The table below gives the main figures of the clean-clone `.ci/run` of commit a2d9c44, whose verdicts were
-SIGNOFF PASS for both signoff/column.toml and signoff/mobra.toml, with all four planted faults caught. Every
+The table below gives the main figures of the clean-clone `.ci/run` of commit 432afdd, pinned to two cores of
+this machine, whose verdicts were SIGNOFF PASS for both signoff/column.toml and signoff/mobra.toml, with all four
+planted faults caught. Every
 transistor bench simulated the column extracted from its layout in all 32 places and every other block from
 its schematic (see Netlists simulated). The worst corner is named for each figure. doc/datasheet.md holds
 every row with its margin and source, written from the same run's reports by `python3 -m mobra.datasheet`.
@@ -64,12 +65,12 @@ every row with its margin and source, written from the same run's reports by `py
 | Checkerboard bits correct, robust, 100 MHz | 1024 or more | 1024 | every corner | checkerboard, whole macro |
 | Same-edge write and read, zero among ones | 0 bits wrong | 0 | every corner | wake, critical slice and sequencer |
 | First good read after wake, park withdrawn at P1 or P2 | 2 cycles or less | 2 | every corner | wake, critical slice and sequencer |
-| Write margin, slowest bit | 0 ps or more | 2623 ps | ss | checkerboard, whole macro |
+| Write margin, slowest bit | 0 ps or more | 2607 ps | ss | checkerboard, whole macro |
 | Parked leakage, sequencer excluded | 5 uA or less | 0.19 uA | ff_hot | leakage, whole macro |
-| Precharged-idle over parked leakage (stretch) | 5 or more | 340 | ff_hot | leakage, whole macro |
+| Precharged-idle over parked leakage (stretch) | 5 or more | 337 | ff_hot | leakage, whole macro |
 | Power, two reads and one write each cycle | 3 mW or less | 1.79 mW | tt, 150 MHz | power, whole macro |
-| Read delay sigma over mean, 30 samples (stretch) | 0.0667 or less | 0.0084 | tt | read_access, critical slice |
-| Model against the slice on read access, larger of two modes | 15% or less | 3.6% | ss | model |
+| Read delay sigma over mean, 30 samples (stretch) | 0.0667 or less | 0.0082 | tt | read_access, critical slice |
+| Model against the slice on read access, larger of two modes | 15% or less | 3.8% | ss | model |
 | Model's fast and robust read access | 3.0 and 4.5 ns or less | 1.64 and 1.64 ns | ss | model |
 | Model's droop and parked leakage | 150 mV and 5 uA or less | 0.12 mV and 0.22 uA | ff_hot | model |
 | Sequencer checks failed and unknown outputs after reset | 0 | 0 and 0 | RTL and netlist | sequencer, Icarus |
@@ -94,15 +95,15 @@ read_access (critical slice), and the ff_hot margin in tt sigmas.
 
 | Race | Worst corner | Worst sample at tt | Sigma at tt | ff_hot in tt sigmas |
 |---|---|---|---|---|
-| precharge off before the word line rises | 93.9 ps, ff_hot | 89.2 ps | 5.2 ps | 18 |
-| word line low before precharge | 143.1 ps, ff_hot | 236.2 ps | 21.4 ps | 6.7 |
-| word line low before the read latches open | 135.0 ps, ff_hot | 226.7 ps | 25.8 ps | 5.2 |
-| read-latch hold against dfxtp_1 | 239.0 ps, ff_hot | 299.8 ps | 9.3 ps | 26 |
-| write word line low before new write data | 3240 ps, fs_hot | | | |
+| precharge off before the word line rises | 91.2 ps, ff_hot | 88.5 ps | 4.9 ps | 19 |
+| word line low before precharge | 145.2 ps, ff_hot | 233.0 ps | 21.2 ps | 6.8 |
+| word line low before the read latches open | 134.5 ps, ff_hot | 216.0 ps | 24.6 ps | 5.5 |
+| read-latch hold against dfxtp_1 | 239.6 ps, ff_hot | 303.7 ps | 6.5 ps | 37 |
+| write word line low before new write data | 3236 ps, fs_hot | | | |
 | sleep off before precharge at wake | 3472 ps, fs_hot | | | |
 
 The read-latch opening race has the least margin in sigmas. The 30 samples cover about two sigmas, so its
-ff_hot margin of 5.2 tt sigmas is the figure to watch.
+ff_hot margin of 5.5 tt sigmas is the figure to watch.
 
 ### Schematic and extracted column
 
@@ -141,7 +142,7 @@ the extracted column (read_access with `--at temp=27`, droop with `--samples 0`)
 
 ### Levers of the run cost
 
-Each lever below was measured alone on one machine, before and after, with `signoff sim` at one corner.
+The levers of earlier landings are below, and those of b5ef9fb under Simulation time. Each lever below was measured alone on one machine, before and after, with `signoff sim` at one corner.
 
 | Figure | Before | After | Run |
 |---|---|---|---|
@@ -243,52 +244,148 @@ because hold and sleep have no reset pin and are set by the first and second edg
 | checks_failed | 0 | sequencer_checks |
 | unknown_after_reset | 0 | sequencer_reset |
 
-The clean-clone `.ci/run` of a2d9c44 gave the same counts. The command takes about 2 s of CPU, or 3 s when it synthesises the netlist first. The planted fault
+The clean-clone `.ci/run` of 432afdd gave the same counts. The command takes about 2 s of CPU, or 3 s when it synthesises the netlist first. The planted fault
 tests/faults/sleep_with_hold.patch drops hold from the sleep term, so a reset that finds hold low raises
 sleep at the same edge as hold. The bench fails 84 checks on it, 42 on each design.
 
 ## Simulation time
 
 The decks' control blocks end with `rusage all`, and `python3 -m mobra.runtimes build/signoff/mobra` turns the
-logs of a run into the table below. `.ci/run` prints that table for both configurations and its own CPU
+logs of a run into a table by bench. `.ci/run` prints that table for both configurations and its own CPU
 and wall minutes (user and system time of everything it ran). Each ngspice run is one thread, so its
-elapsed seconds are its CPU seconds. The table is from the clean-clone `.ci/run` of a2d9c44, with four runs
-sharing 8 cores (the job count follows the free memory). The model bench's runs are summed from their own
-logs, which the runtimes table does not read.
+elapsed seconds are its CPU seconds. The table below sets the clean-clone `.ci/runs` of 45a68a7 and 432afdd beside
+that of f88175a, all pinned to two cores of this machine (`taskset -c 0,1 bash .ci/run`, so two runs at once). The
+model bench's runs are summed from their own logs, which the runtimes table does not read. The budgets are
+those of the architecture (Budgets, simulation time).
 
-| Bench | Devices | Simulated ns | Time points at tt | CPU s at tt | CPU s at ss | Runs in one CI | CPU minutes | Budget a run |
+CPU minutes of each bench in the three runs, and CPU seconds and time points of each run of 432afdd:
+
+| Bench | Runs | Devices, f88175a and now | f88175a | 45a68a7 | 432afdd | CPU s a run, 432afdd | Time points at tt | Budget (architecture) |
 |---|---|---|---|---|---|---|---|---|
-| checkerboard | 5,384 | 570 | 9,755 | 1,290 | 1,389 | 5 | 114.4 | 900 s |
-| pattern | 5,384 | 83 | 1,547 | 217 | | 1 | 3.6 | 900 s for the three |
-| power | 5,384 | 216 | 4,411 | 751 | | 1 | 12.5 | |
-| leakage | 5,384 | 1,806 | | | | 1 | 12.0 | |
-| read_access | 1,544 | 103 | 1,812 | 70 | 67 | 32 | 31.6 | 72 s |
-| wake | 1,705 | 333 | 5,869 | 190 | 221 | 5 | 19.0 | 180 s |
-| droop | 804 | 60 | | | | 21 | 8.2 | 48 s |
-| model (blocks and the slice) | | | | 174 | 126 | 5 | 10.9 | 240 s |
-| column (signoff/column.toml) | 804 | 60 | | | | 1 | 0.5 | |
-| all ngspice runs | | | | | | 71 | 212.7 | |
+| checkerboard | 5 | 5,384 and 5,204 | 109.1 | 85.6 | 98.4 | 1,066 to 1,325 | 9,264 | 15 minutes a run |
+| read_access | 32 | 1,544 and 1,364 | 29.2 | 15.2 | 20.8 | 44 and 50 at ss, 26 to 56 a sample | 896 a sample | 1.2 minutes a run |
+| wake | 5 | 1,705 and 1,505 | 14.4 | 12.5 | 10.1 | 94 to 141 | 5,860 | 3 minutes a run |
+| power | 1 | 5,384 and 5,204 | 11.9 | 9.1 | 8.6 | 514 | 4,271 | 15 minutes for the three |
+| leakage | 1 | 5,384 and 5,204 | 10.4 | 9.3 | 9.3 | 560 | 4,916 at ff_hot | |
+| pattern | 1 | 5,384 and 5,204 | 6.4 | 3.4 | 5.4 | 323 | 1,507 | |
+| droop | 21 | 804 | 6.6 | 7.3 | 10.6 | 23 to 39 | | 0.8 minutes a run |
+| model | 5 | | 7.8 | 11.0 with the next row | 7.5 | 74 to 104 | | 40 minutes with the next row |
+| column configuration, build, layout, pytest, faults, sequencer and flow | | | 4.3 | | 7.3 | | | |
+| whole .ci/run, CPU minutes | | | 200.1 | 153.9 | 178.1 | | | 200 |
+| whole .ci/run, wall minutes on two cores | | | 101.2 | 78.0 | 90.9 | | | 100 |
 
-The whole `.ci/run` of a2d9c44 took 217.8 CPU-minutes (user 215.6, system 2.2) and 56.6 minutes of wall
-time on 8 cores, against 200 for the whole specification (ce202c2, the same benches: 225.8). On a 2-core
-machine that is about 109 minutes against CI's 120-minute stop. The three planted faults of the macro took
-115 s of wall time together, the
-sequencer bench about 2 s and its flow about 60 s of CPU. The per-run CPU depends on how many runs share the
-machine: the same read_access deck took 84 to 88 s with five runs at once (d2f5133) and 61 to 70 s with four.
-The extracted column added about a quarter to each whole-macro run, but its capacitors are not what
-costs. A reduced netlist (parallel and supply capacitors merged, couplings under 0.01 fF grounded, 292 in
-place of 500 a column) cut the checkerboard's analysis at tt by 2 to 3%, within the 11% that identical runs
-differ by, and even with every coupling grounded (66 a column) the analysis took 1,130 s against 1,171 to
-1,290 s with Magic's netlist. It moved no figure by more than 0.2 ps, and it was not kept because it saved too little. A looser
+The clean-clone `.ci/run` of 432afdd took 178.1 CPU-minutes (user 175.6, system 2.5) and 90.9 minutes of
+wall time on two cores, with SIGNOFF PASS for both configurations and all four planted faults caught. The
+same decks at 45a68a7, started 81 minutes earlier on the same two cores, took 153.9 CPU-minutes (user 151.8,
+system 2.1) and 78.0 minutes, also with SIGNOFF PASS for both, but that run's last step failed: the runtimes
+table could not read the sample stop of read_access (doc/failures.md). 432afdd mends only that step. Each run
+took the same time points in both, so the 16% between them is the speed of this machine: the checkerboard at
+tt took 924 and 1,198 s for its 9,264 points, and a droop run 21 and 30 s on average, while leakage took 561
+and 560 s. Against f88175a's 200.1 CPU-minutes the whole run came down by 23% and 11%.
+
+The architecture's 200 CPU-minutes and 100 minutes of wall time on two cores are met by both runs. The 160
+that leaves room for the repairs of the read path, the column and the model (design review, case V35) is
+met only by 45a68a7, so it stays on signoff/pending (simulation_time) with that best figure. The
+checkerboard (887 to 1,325 s a run against 900 s across the two runs) and pattern, power and leakage
+together (21.8 and 23.3 minutes against 15) stay over their part budgets on signoff/pending.
+
+The first landing's levers took one checkerboard run at tt from 1,373 s of CPU for 12,957 time points with
+6,300 devices (6569e71) to 835 s on the same machine: kit buffers in place of the flip-flops of inputs that
+no race measures, buf_2 loads on the rd pins past bit 0, a 1 ns step bound, fewer idle cycles, the same-edge,
+zero-among-ones and wake cases on the critical slice, and droop on a column rig. After the column was drawn,
+a reduced extracted netlist (parallel and supply capacitors merged, couplings under 0.01 fF grounded, 292 in
+place of 500 a column) cut the checkerboard's analysis at tt by only 2 to 3%, and even with every coupling
+grounded it took 1,130 s against 1,171 to 1,290 s with Magic's netlist, so it was not kept. A looser
 truncation tolerance (trtol 14 against 7) cut the time points of a read_access run at tt from 1,784 to 1,290
 but its CPU only from 69 to 63 s, and moved robust access by 3.2% and one race by 52 ps, so it was not kept
-either. The checkerboard, wake and the whole run stand over their budgets on signoff/pending.
+either.
 
-Before the levers of the first landing one checkerboard run at tt alone took 1,373 s of CPU for 12,957
-time points with 6,300 devices (6569e71), against 835 s after them on the same machine. The levers were:
-kit buffers in place of the flip-flops of inputs that no race measures, buf_2 loads on the rd pins past
-bit 0, a 1 ns step bound, fewer idle cycles, the same-edge, zero-among-ones and wake cases on the
-critical slice, and droop on a column rig.
+### Levers measured on the decks of b5ef9fb
+
+Each pair of runs below was started at the same moment with `signoff sim` at one corner, among 6 to 10 runs
+sharing 8 cores of this machine, so the CPU of the two runs of a pair compares, and not across pairs.
+
+Device bypass (`bypass=1` in the [spice] options) was kept where bit counts stayed the same, timings moved by
+less than 2 ps or 0.5%, and currents, power and droop by less than 2%. Elsewhere the deck turns it off with an
+`.option bypass=0` line of its own.
+
+| Bench, corner | Figure | Without bypass | With bypass | CPU s without / with | Bypass |
+|---|---|---|---|---|---|
+| checkerboard, ss | bits correct, fast and robust | 1024 and 1024 | 1024 and 1024 | 1,851 / 1,639 | on |
+| | t_access_fast_ns, write_margin_ps | 1.5864 ns, 2623.3 ps | 1.5872 ns, 2623.0 ps | | |
+| | the five races | | within 0.2 ps | | |
+| pattern, tt | bits correct | 128 | 128 | 469 / 415 | on |
+| power, tt | power_mw | 1.7866 | 1.7866 | 928 / 811 | on |
+| wake, ss | every count and bit figure | | unchanged | 249 / 202 | on |
+| | race_sleep_ps | 4091.6 | 4091.7 | | |
+| read_access, ss, -40 C | race_read_latch_hold_ps | 487.3 | 500.7 | 108 / 106 | off |
+| | t_access_fast_ns | 1.67845 | 1.67836 | | |
+| leakage, ff_hot | i_parked_toggling_ua | 0.3300 | 0.3386 | 965 / 825 | off |
+| | i_parked_ua, i_idle_ua | 0.1882, 63.227 | 0.1889, 63.231 | | |
+| model, ff_hot | access_fast_ns, stage_output_ps | 0.9959, 177.2 | 1.0032, 184.0 | | off |
+| model, ss | access_fast_ns | 1.6370 | 1.6368 | | off |
+| droop, ff_hot and ss | droop_mv | 1.50 | 1.30 and 1.19 | | off |
+
+The droop pair is from f88175a, where the droop deck's own `.option bypass=0` also gave 1.5019 mV. The read_access
+pair was run before the clock-pin load below was added, and the model's comparison covers its block runs.
+
+The read addresses and enables came from ten dfxtp_1 of 24 devices each. Only ra0_1 still does, because the
+read-latch hold race is timed at its latch, and the other nine come through buf_1 of 4 devices. That takes
+180 devices from every whole-macro deck (5,384 to 5,204) and from read_access (1,544 to 1,364), and 200 from
+wake (1,705 to 1,505). The nine flip-flops' clock pins stay on clk as 16.1 fF. Without them the sharper clk
+edge read fast access 20 ps early (doc/failures.md). A flip-flop's D input now moves on the falling edge
+before the edge that launches it, so its PWL corners are the clock's. On read_access at ss and -40 C, without
+bypass:
+
+| Figure | f88175a | buf_1, no clock-pin load | buf_1 and 16.1 fF on clk |
+|---|---|---|---|
+| t_access_fast_ns | 1.6981 | 1.6785 | 1.7001 |
+| t_access_robust_ns | 1.6952 | 1.6863 | 1.7066 |
+| stage_clock_ps | 666.1 | 655.0 | 667.9 |
+| race_precharge_off_ps | 168.7 | 169.5 | 166.8 |
+| race_precharge_on_ps | 599.8 | 614.9 | 558.9 |
+| race_read_latch_open_ps | 659.7 | 669.1 | 629.4 |
+| race_read_latch_hold_ps | 495.8 | 487.3 | 481.3 |
+| time points | 1,735 | 1,647 | 1,704 |
+
+The races at the falling edge moved by 14 to 41 ps, far inside margins of hundreds of ps. Part of that is the
+test bench's own switching. On the f88175a deck, moving only the flip-flops' D edges to the falling edge moved
+race_precharge_on_ps to 619.1 ps, so D inputs switching among the precharge events had held it back by 19 ps.
+The rest follows the buffered address edges, which now reach the input latches about 150 ps earlier. Neither
+is numerical. A redundant PWL corner on the f88175a deck moved no race by more than 0.2 ps, and a 0.2 ns step
+bound in place of 1 ns moved them by up to 11 ps.
+
+A mismatch sample of read_access stops after the six fast reads, since the spread and the four races need no
+more. In one run at tt a sample took 908 time points and 33 s of analysis, against 1,818 and 69 s for the
+whole deck.
+
+Tried and not kept:
+
+- Leakage with a 10 ns step bound: parked and idle current unchanged (0.18742 and 63.224 uA), CPU 796 to
+  682 s, but the current with wa and wd toggling went from 0.382 to 0.470 uA. That figure is the average of
+  large switching currents over six cycles and has no row. It read 0.330, 0.350 and 0.382 uA on decks that
+  differ only in the test bench, so it is not resolved to better than about a tenth.
+- A parked window earlier than 1.3 us: the parked current over 90 ns windows read 0.1924, 0.1893, 0.1880 and
+  0.1874 uA at 400, 700, 1,000 and 1,300 ns into park. The split by block needs the settled state, and the
+  saving at most 1.5 CPU-minutes, so the window stays.
+- Newton and step-control options on read_access at ss and -40 C, with bypass (before the deck turned it off):
+
+  | Change | Time points | Rejected | Newton iterations | Largest figure move |
+  |---|---|---|---|---|
+  | none | 1,642 | 345 | 8,579 | |
+  | rshunt=1e12 | 1,632 | 340 | 8,432 | 1.8 ps |
+  | abstol=1e-11 and vntol=1e-5 | 1,644 | 350 | 8,344 | 2.2 ps |
+  | vntol=1e-5 | 1,641 | 348 | 8,337 | 7.6 ps |
+  | source edges of 0.2 ns | 1,707 | 405 | 8,741 | 28.5 ps |
+  | method=gear | 2,698 | 674 | 12,333 | 14.8 ps |
+
+  None saves more than 3% of the iterations, which is inside the spread of identical runs. The rejected
+  points fall in the 2.5 to 3 ns after each clock edge, where the clock generator's delay line, reset
+  pulses and latch clocks switch. Nodes held at a rail by a strong device (the delay line, clk_mid, the
+  flip-flops' inner nodes) ring under the trapezoidal rule once the step grows, and the step is then
+  rejected at the next event. Gear damps that but costs more points. A reference run with reltol=1e-4 gave
+  fast access 17 ps and robust access 22 ps lower than the default tolerance, so the decks' figures carry
+  an integration error of that size, which a re-baselining against a converged reference would remove.
 
 ## Model
 
@@ -328,8 +425,9 @@ transistors together still fails a row. The planted fault evaluate_buffer_minimu
 evaluate-clock inverter the sizes of a pin buffer; on a patched copy the model read 3.65 ns at ss (slice
 3.82 ns) and model_access_fast failed.
 
-In the clean-clone `.ci/run` of a2d9c44 each bench run took 101 to 174 s of CPU, most of it the slice's
-read_access run, and gave the same figures as the records run at every corner.
+In the clean-clone `.ci/run` of 432afdd each bench run took 74 to 104 s of CPU, summed from the logs of its
+block runs, most of it the slice's read_access run. In that of a2d9c44 it gave the same figures as the
+records run at every corner; the records were not run again.
 `make records` also measures the block currents over 1.62, 1.8 and 1.98 V and five temperatures and writes
 doc/model_records.md (access, droop and highest clock over the range at every corner, and leakage against
 temperature) with the datasheet's plots. Those records come from the model and say so.
@@ -362,7 +460,7 @@ build/sequencer_flow/. It uses two threads and starts from synthesis every time.
 | route_violations | 0 | 0 | |
 
 The run took 50 s of wall time and 58 CPU-seconds, and placed 322 um2 of cells (22% of the core). The
-clean-clone `.ci/run` of a2d9c44 gave the same three figures.
+clean-clone `.ci/run` of 432afdd gave the same three figures.
 
 ## Layout of the repository
 

@@ -180,3 +180,12 @@ devices. At ss and -40 C, read_access then read fast access 20 ps early (1.678 a
 clock stage 11 ps shorter. The nine flip-flops' clock pins (1.79 fF each) had loaded clk, and the sharper
 edge reached the clock generator. The generated stimulus now puts their 16.1 fF back on clk, and fast access
 reads 1.700 ns.
+
+## Runtimes table after the sample stop
+
+The first clean-clone `.ci/run` with the sample stop (45a68a7) gave SIGNOFF PASS for both configurations,
+but its last steps failed: `python3 -m mobra.runtimes` stopped at "unknown parameter t_end", since it read
+only parameters given as plain numbers and split a `.param` line at its spaces. read_access's stop time is
+now a brace expression over other parameters. The table now reads each assignment whole and evaluates
+brace expressions over the parameters already known, and a test covers a stop time that depends on
+MC_MM_SWITCH both ways.
