@@ -133,8 +133,9 @@ def parameters(lines: list[str]) -> dict[str, float]:
     """
     texts: dict[str, str] = {}
     for line in lines:
-        head, _, rest = line.partition(" ")
-        if head.lower() == ".param":
+        head, *rest = line.split(None, 1)
+        if head.lower() == ".param" and rest:
+            rest = rest[0]
             for name, text in PARAM_ASSIGNMENT.findall(rest):
                 texts[name.lower()] = text
     values: dict[str, float] = {}

@@ -59,6 +59,10 @@ def test_stop_time_from_a_parameter_expression(switch, stop_ns):
     assert stop_time(logical_lines(deck)) == pytest.approx(stop_ns * 1e-9)
 
 
+def test_parameter_line_split_by_a_tab():
+    assert stop_time(logical_lines(".param\tt_a=30n\n.tran 100p {t_a+10n}\n")) == pytest.approx(40e-9)
+
+
 def test_expression_over_an_unreadable_parameter_fails():
     deck = ".param t_a='t_b*2' t_end={t_a+1n}\n.tran 100p {t_end}\n"
     with pytest.raises(RunError, match="unknown parameter t_end"):
