@@ -185,4 +185,5 @@ column names the bench or test that covers the case in this project. Figures com
        16.1 fF. Each lever's before-and-after runs are in the project overview (Simulation time).
      - .ci/run's ci cpu line and runtimes table, pinned to two cores: the clean-clone run of 432afdd took
        178.1 CPU-minutes and 90.9 minutes, and that of 45a68a7 (the same decks) 153.9 and 78.0, both SIGNOFF
-       PASS. 160 is met by 45a68a7 only, and simulation_time stays on signoff/pending.
+       PASS. 160 is met by 45a68a7 only, and simulation_time stays on signoff/pending. The run of 48fee81 on
+       8 cores gave the same figures in 200.4 CPU-minutes.

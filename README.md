@@ -47,7 +47,8 @@ A run that ends SIGNOFF OPEN has every failing item on signoff/pending.
 
 The table below gives the main figures of the clean-clone `.ci/run` of commit 432afdd, pinned to two cores of
 this machine, whose verdicts were SIGNOFF PASS for both signoff/column.toml and signoff/mobra.toml, with all four
-planted faults caught. Every
+planted faults caught. The clean-clone `.ci/run` of 48fee81 on all 8 cores gave the same figures to the last
+digit, with the same verdicts. Every
 transistor bench simulated the column extracted from its layout in all 32 places and every other block from
 its schematic (see Netlists simulated). The worst corner is named for each figure. doc/datasheet.md holds
 every row with its margin and source, written from the same run's reports by `python3 -m mobra.datasheet`.
@@ -283,7 +284,13 @@ took the same time points in both, so the 16% between them is the speed of this 
 tt took 924 and 1,198 s for its 9,264 points, and a droop run 21 and 30 s on average, while leakage took 561
 and 560 s. Against f88175a's 200.1 CPU-minutes the whole run came down by 23% and 11%.
 
-The architecture's 200 CPU-minutes and 100 minutes of wall time on two cores are met by both runs. The 160
+The last clean-clone `.ci/run`, of 48fee81 (a parsing fix to the runtimes table on top of 432afdd), ran on all
+8 cores, with up to four runs at once as the job count follows the free memory. It gave the same figures
+and verdicts, and took 200.4 CPU-minutes (user 197.6, system 2.8) and 43.1 minutes of wall time: a run costs
+more CPU when more runs share the machine (the checkerboard at tt 1,192 s, power 683 s, a read_access sample
+up to 66 s), and this one stood 0.4 over the architecture's 200.
+
+The architecture's 200 CPU-minutes and 100 minutes of wall time on two cores are met by both 2-core runs. The 160
 that leaves room for the repairs of the read path, the column and the model (design review, case V35) is
 met only by 45a68a7, so it stays on signoff/pending (simulation_time) with that best figure. The
 checkerboard (887 to 1,325 s a run against 900 s across the two runs) and pattern, power and leakage
