@@ -33,12 +33,12 @@ Rwire_wd wd wd_0 1
 .meas tran t_access_robust_ns param='max(max(max(max(max(robust_settled_0_0,robust_settled_1_0),robust_zero_0_0),robust_zero_1_0),robust_written_0_0),robust_written_1_0)*1e9'
 
 * STAGES OF THE SETTLED FAST READ, PORT 0 BIT 0
-.save v(xdut.evl) v(xdut.rwl0_9) v(xdut.xslice.lbl0_lo) v(xdut.xslice.keep0)
+.save v(xdut.evl) v(xdut.rwl0_9) v(xdut.xslice.lbl0_lo) v(xdut.xslice.hit0)
 .meas tran clock trig v(clk) val={0.5*vdd} rise=1 td={t_fast_settled-1n} targ v(xdut.evl) val={0.5*vdd} rise=1 td={t_fast_settled-1n}
 .meas tran word_line trig v(xdut.evl) val={0.5*vdd} rise=1 td={t_fast_settled-1n} targ v(xdut.rwl0_9) val={0.5*vdd} rise=1 td={t_fast_settled-1n}
 .meas tran bit_line trig v(xdut.rwl0_9) val={0.5*vdd} rise=1 td={t_fast_settled-1n} targ v(xdut.xslice.lbl0_lo) val={0.5*vdd} fall=1 td={t_fast_settled}
-.meas tran merge trig v(xdut.xslice.lbl0_lo) val={0.5*vdd} fall=1 td={t_fast_settled} targ v(xdut.xslice.keep0) val={0.5*vdd} rise=1 td={t_fast_settled}
-.meas tran output trig v(xdut.xslice.keep0) val={0.5*vdd} rise=1 td={t_fast_settled} targ v(rd0_0) val={0.5*vdd} rise=1 td={t_fast_settled}
+.meas tran merge trig v(xdut.xslice.lbl0_lo) val={0.5*vdd} fall=1 td={t_fast_settled} targ v(xdut.xslice.hit0) val={0.5*vdd} rise=1 td={t_fast_settled}
+.meas tran output trig v(xdut.xslice.hit0) val={0.5*vdd} rise=1 td={t_fast_settled} targ v(rd0_0) val={0.5*vdd} rise=1 td={t_fast_settled}
 .meas tran stage_clock_ps param='clock*1e12'
 .meas tran stage_word_line_ps param='word_line*1e12'
 .meas tran stage_bit_line_ps param='bit_line*1e12'

@@ -1,6 +1,6 @@
 .include mobra_gates.sp
 
-.subckt mobra_clkgen clk hold sleep robust en0_l en1_l evl evm pch_b wph rlat rlat_b wlat wlat_b park rst0_b rst1_b en0 en1 sleep_buf robust_n vdd vss
+.subckt mobra_clkgen clk hold sleep robust en0_l en1_l evl evm pch_b wph rlat rlat_b wlat wlat_b park rst0_b rst1_b en0 en1 sleep_buf robust_buf vdd vss
 
 * HOLD GATING
 Xgate clk hold clk_low vdd vss mobra_nor2 wn=1.0 wp=4.0 $ first stage, so the pipeline's clock and the macro's differ by one gate; wide series PMOS for a sharp fall of the low phase
@@ -68,6 +68,5 @@ Xen1_2 en1_n en1 vdd vss mobra_inv wn=1.5 wp=3.0 $ as port 0
 Xsleep_1 sleep sleep_n vdd vss mobra_inv wn=0.42 wp=0.84 $ light load on the pin
 Xsleep_2 sleep_n sleep_buf vdd vss mobra_inv wn=1.5 wp=3.0 $ 64 sleep and 32 clamp gates and 60 fF of wire
 Xrobust_1 robust robust_m vdd vss mobra_inv wn=0.42 wp=0.84 $ light load on the pin
-Xrobust_2 robust_m robust_p vdd vss mobra_inv wn=0.42 wp=0.84 $ restores polarity ahead of the final inverter
-Xrobust_3 robust_p robust_n vdd vss mobra_inv wn=1.5 wp=3.0 $ 64 leg-B switch gates and 60 fF of wire
+Xrobust_2 robust_m robust_buf vdd vss mobra_inv wn=1.5 wp=3.0 $ 64 keeper-control NAND inputs and 60 fF of wire
 .ends mobra_clkgen

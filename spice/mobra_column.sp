@@ -1,7 +1,7 @@
 .include mobra_cell.sp
 .include mobra_lbl.sp
 
-.subckt mobra_column wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 wbl wblb lbl0 lbl1 pch_b keep0 robust_n sleep vdd vss
+.subckt mobra_column wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 wbl wblb lbl0 lbl1 pch_b robust sleep vdd vss
 
 * CELLS
 Xcell0 wwl0 wbl wblb rwl0_0 lbl0 rwl1_0 lbl1 vdd vss mobra_cell
@@ -14,6 +14,6 @@ Xcell6 wwl6 wbl wblb rwl0_6 lbl0 rwl1_6 lbl1 vdd vss mobra_cell
 Xcell7 wwl7 wbl wblb rwl0_7 lbl0 rwl1_7 lbl1 vdd vss mobra_cell
 
 * PORT 0 BIT-LINE HEAD
-Xhead lbl0 pch_b keep0 robust_n sleep vdd vss mobra_lbl
+Xhead lbl0 pch_b robust sleep vdd vss mobra_lbl
 
 .ends mobra_column

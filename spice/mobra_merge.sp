@@ -1,13 +1,13 @@
-.subckt mobra_merge lbl_hi lbl_lo evl en rst_b keep rd vdd vss
+.subckt mobra_merge lbl_hi lbl_lo evl en rst_b hit rd vdd vss
 
 * MERGE NAND
-Xnand_p_hi keep lbl_hi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt at its minimum L trips early on a falling bit line; 1 um drives four keeper gates and the set stack
-Xnand_p_lo keep lbl_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
-Xnand_n_hi keep lbl_hi nand_mid vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.095 pd=1.88 ps=0.94 $ small pull-down keeps the trip point high; only re-enables the keepers at precharge
+Xnand_p_hi hit lbl_hi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt at its minimum L trips early on a falling bit line; 1 um gives the set stack a sharp edge
+Xnand_p_lo hit lbl_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+Xnand_n_hi hit lbl_hi nand_mid vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.095 pd=1.88 ps=0.94 $ small pull-down keeps the trip point high; only resets the set stack at precharge
 Xnand_n_lo nand_mid lbl_lo vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.095 as=0.189 pd=0.94 ps=1.88 $ as above
 
 * QUALIFIED SET
-Xset_data qn keep set_1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ three-high stack still gives about 120 uA at ss against the 4 uA feedback pull-up
+Xset_data qn hit set_1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ three-high stack still gives about 120 uA at ss against the 4 uA feedback pull-up
 Xset_clock set_1 evl set_2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ evaluate clock: no set during precharge
 Xset_enable set_2 en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ latched enable: rd holds through park and unread cycles
 

@@ -17,7 +17,7 @@
 * CLOCKS
 * No input latch holds the read enables, so the program raises them a cycle ahead of the read and the
 * reset pulses of the output latches come out whole.
-Xclkgen clk hold sleep robust enable0 enable1 evl evm pch_b wph rlat rlat_b wlat wlat_b park rst0_b rst1_b en0 en1 sleep_buf robust_n vdd vss mobra_clkgen
+Xclkgen clk hold sleep robust enable0 enable1 evl evm pch_b wph rlat rlat_b wlat wlat_b park rst0_b rst1_b en0 en1 sleep_buf robust_buf vdd vss mobra_clkgen
 
 * UPPER READ WORD LINES, PORT 0
 * Final NAND3 and driver of mobra_decoder. One pin stands for both predecoded selects of a line that
@@ -129,7 +129,7 @@ Xwwl_nand15 wph vss vss wwl_b15 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xwwl_drv15 wwl_b15 wwl15 vdd vss mobra_inv wn=1.0 wp=3.0
 
 * BIT 0
-Xslice wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 wd wph pch_b sleep_buf robust_n evm en0 en1 rst0_b rst1_b rd0 rd1 vdd vss mobra_bitslice
+Xslice wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 wd wph pch_b sleep_buf robust_buf evm en0 en1 rst0_b rst1_b rd0 rd1 vdd vss mobra_bitslice
 
 * WIRE AND THE GATES OF FIFTEEN SLICES
 * The rig drives the same blocks as the critical slice on these lines, so they take its loads.
@@ -186,7 +186,7 @@ Cload_evm evm vss 105f
 Cload_pch_b pch_b vss 324f
 Cload_wph wph vss 124f
 Cload_sleep_buf sleep_buf vss 117f
-Cload_robust_n robust_n vss 136f
+Cload_robust_buf robust_buf vss 136f
 Cload_rst0_b rst0_b vss 74f
 Cload_rst1_b rst1_b vss 74f
 Cload_en0 en0 vss 62f

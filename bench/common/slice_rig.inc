@@ -23,13 +23,13 @@ Xlat_we we wlat wlat_b park we_l we_lb vdd vss mobra_latch
 Xlat_wd0 wd_0 wlat wlat_b park wd_l0 wd_lb0 vdd vss mobra_latch
 
 * CLOCKS AND DECODERS
-Xclkgen clk hold sleep robust re0_l re1_l evl evm pch_b wph rlat rlat_b wlat wlat_b park rst0_b rst1_b en0 en1 sleep_buf robust_n vdd vss mobra_clkgen
+Xclkgen clk hold sleep robust re0_l re1_l evl evm pch_b wph rlat rlat_b wlat wlat_b park rst0_b rst1_b en0 en1 sleep_buf robust_buf vdd vss mobra_clkgen
 Xdec_read0 ra0_q0 ra0_b0 ra0_q1 ra0_b1 ra0_q2 ra0_b2 ra0_q3 ra0_b3 re0_l evl rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 vdd vss mobra_decoder
 Xdec_read1 ra1_q0 ra1_b0 ra1_q1 ra1_b1 ra1_q2 ra1_b2 ra1_q3 ra1_b3 re1_l evl rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 vdd vss mobra_decoder
 Xdec_write wa_q0 wa_b0 wa_q1 wa_b1 wa_q2 wa_b2 wa_q3 wa_b3 we_l wph wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd vss mobra_decoder
 
 * SLICE 0
-Xslice wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 wd_l0 wph pch_b sleep_buf robust_n evm en0 en1 rst0_b rst1_b rd0_0 rd1_0 vdd vss mobra_bitslice
+Xslice wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 wd_l0 wph pch_b sleep_buf robust_buf evm en0 en1 rst0_b rst1_b rd0_0 rd1_0 vdd vss mobra_bitslice
 
 * WIRE AND THE GATES OF FIFTEEN SLICES
 Cload_rwl0_0 rwl0_0 vss 35f
@@ -85,7 +85,7 @@ Cload_evm evm vss 105f
 Cload_pch_b pch_b vss 324f
 Cload_wph wph vss 124f
 Cload_sleep_buf sleep_buf vss 117f
-Cload_robust_n robust_n vss 136f
+Cload_robust_buf robust_buf vss 136f
 Cload_rst0_b rst0_b vss 74f
 Cload_rst1_b rst1_b vss 74f
 Cload_en0 en0 vss 62f

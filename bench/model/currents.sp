@@ -4,17 +4,16 @@ Vsupply vdd 0 {vdd}
 
 * COLUMN
 * Every entry is written to 1, then the port-0 local bit line is held by a source: at the supply with
-* every word line low (leakage, 1 to 5 ns), at half supply for the read stack of entry 0 alone (5 to 6 ns),
+* every word line low (leakage, 1 to 5 ns), at half supply with the read stack of entry 0 on (5 to 6 ns),
 * for keeper leg A (6 to 7 ns) and both legs (7 to 8 ns), and 50 mV below the supply for both legs
-* (8 to 9 ns) and leg A (9 to 10 ns). Leg B's switch opens only while the keeper gate is low, since
-* opening it with the gate high boosts the node between them above the supply.
-Xcol wwl wwl wwl wwl wwl wwl wwl wwl rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wbl wblb lbl0 lbl1 vdd keep0 robust_n 0 vdd 0 mobra_column
+* (8 to 9 ns) and leg A (9 to 10 ns). The line drives its own keeper's gates, so at half supply the legs
+* give what they give while a read pulls the line through that level.
+Xcol wwl wwl wwl wwl wwl wwl wwl wwl rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wbl wblb lbl0 lbl1 vdd robust 0 vdd 0 mobra_column
 Vwwl wwl 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
 Vwbl wbl 0 {vdd}
 Vwblb wblb 0 0
 Vrwl0 rwl0 0 PWL(0 0 5n 0 5.05n {vdd} 6n {vdd} 6.05n 0)
-Vkeep0 keep0 0 PWL(0 {vdd} 6n {vdd} 6.05n 0)
-Vrobust_n robust_n 0 PWL(0 {vdd} 7n {vdd} 7.05n 0 9n 0 9.05n {vdd})
+Vrobust robust 0 PWL(0 0 7n 0 7.05n {vdd} 9n {vdd} 9.05n 0)
 Vlbl0 lbl0 0 PWL(0 {vdd} 5n {vdd} 5.05n {vdd/2} 8n {vdd/2} 8.05n {vdd-0.05})
 Vlbl1 lbl1 0 {vdd}
 
@@ -24,7 +23,7 @@ Vlbl1 lbl1 0 {vdd}
 .meas tran keep_ab find i(Vlbl0) at=7.9n
 .meas tran hold_ab find i(Vlbl0) at=8.9n
 .meas tran hold_a find i(Vlbl0) at=9.9n
-.meas tran stack_ua param='-stack*1e6'
+.meas tran stack_ua param='(keep_a-stack)*1e6'
 .meas tran keep_a_ua param='keep_a*1e6'
 .meas tran keep_ab_ua param='keep_ab*1e6'
 .meas tran hold_a_us param='hold_a/0.05*1e6'

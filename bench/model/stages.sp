@@ -13,12 +13,12 @@ Cload_rd1 rd1 0 12f $ as port 0
 .include ../../build/stim/stages.inc
 
 * STAGES OF THE READ OF ENTRY 0, PORT 0
-.save v(clk) v(xdut.evl) v(xdut.rwl0_0) v(xdut.xslice.lbl0_hi) v(xdut.xslice.keep0) v(rd0)
+.save v(clk) v(xdut.evl) v(xdut.rwl0_0) v(xdut.xslice.lbl0_hi) v(xdut.xslice.hit0) v(rd0)
 .meas tran clock trig v(clk) val={0.5*vdd} rise=1 td={t_stage_read-1n} targ v(xdut.evl) val={0.5*vdd} rise=1 td={t_stage_read-1n}
 .meas tran word_line trig v(xdut.evl) val={0.5*vdd} rise=1 td={t_stage_read-1n} targ v(xdut.rwl0_0) val={0.5*vdd} rise=1 td={t_stage_read-1n}
 .meas tran bit_line trig v(xdut.rwl0_0) val={0.5*vdd} rise=1 td={t_stage_read-1n} targ v(xdut.xslice.lbl0_hi) val={0.5*vdd} fall=1 td={t_stage_read}
-.meas tran merge trig v(xdut.xslice.lbl0_hi) val={0.5*vdd} fall=1 td={t_stage_read} targ v(xdut.xslice.keep0) val={0.5*vdd} rise=1 td={t_stage_read}
-.meas tran output trig v(xdut.xslice.keep0) val={0.5*vdd} rise=1 td={t_stage_read} targ v(rd0) val={0.5*vdd} rise=1 td={t_stage_read}
+.meas tran merge trig v(xdut.xslice.lbl0_hi) val={0.5*vdd} fall=1 td={t_stage_read} targ v(xdut.xslice.hit0) val={0.5*vdd} rise=1 td={t_stage_read}
+.meas tran output trig v(xdut.xslice.hit0) val={0.5*vdd} rise=1 td={t_stage_read} targ v(rd0) val={0.5*vdd} rise=1 td={t_stage_read}
 .meas tran stage_clock_ps param='clock*1e12'
 .meas tran stage_word_line_ps param='word_line*1e12'
 .meas tran stage_bit_line_ps param='bit_line*1e12'
