@@ -132,55 +132,56 @@ Xwwl_drv15 wwl_b15 wwl15 vdd vss mobra_inv wn=1.0 wp=3.0
 Xslice wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 wd wph pch_b sleep_buf robust_buf evm en0 en1 rst0_b rst1_b rd0 rd1 vdd vss mobra_bitslice
 
 * WIRE AND THE GATES OF FIFTEEN SLICES
-* The rig drives the same blocks as the critical slice on these lines, so they take its loads.
-Cload_rwl0_0 rwl0_0 vss 35f
-Cload_rwl0_1 rwl0_1 vss 35f
-Cload_rwl0_2 rwl0_2 vss 35f
-Cload_rwl0_3 rwl0_3 vss 35f
-Cload_rwl0_4 rwl0_4 vss 35f
-Cload_rwl0_5 rwl0_5 vss 35f
-Cload_rwl0_6 rwl0_6 vss 35f
-Cload_rwl0_7 rwl0_7 vss 35f
-Cload_rwl0_8 rwl0_8 vss 35f
-Cload_rwl0_9 rwl0_9 vss 35f
-Cload_rwl0_10 rwl0_10 vss 35f
-Cload_rwl0_11 rwl0_11 vss 35f
-Cload_rwl0_12 rwl0_12 vss 35f
-Cload_rwl0_13 rwl0_13 vss 35f
-Cload_rwl0_14 rwl0_14 vss 35f
-Cload_rwl0_15 rwl0_15 vss 35f
-Cload_rwl1_0 rwl1_0 vss 35f
-Cload_rwl1_1 rwl1_1 vss 35f
-Cload_rwl1_2 rwl1_2 vss 35f
-Cload_rwl1_3 rwl1_3 vss 35f
-Cload_rwl1_4 rwl1_4 vss 35f
-Cload_rwl1_5 rwl1_5 vss 35f
-Cload_rwl1_6 rwl1_6 vss 35f
-Cload_rwl1_7 rwl1_7 vss 35f
-Cload_rwl1_8 rwl1_8 vss 35f
-Cload_rwl1_9 rwl1_9 vss 35f
-Cload_rwl1_10 rwl1_10 vss 35f
-Cload_rwl1_11 rwl1_11 vss 35f
-Cload_rwl1_12 rwl1_12 vss 35f
-Cload_rwl1_13 rwl1_13 vss 35f
-Cload_rwl1_14 rwl1_14 vss 35f
-Cload_rwl1_15 rwl1_15 vss 35f
-Cload_wwl0 wwl0 vss 35f
-Cload_wwl1 wwl1 vss 35f
-Cload_wwl2 wwl2 vss 35f
-Cload_wwl3 wwl3 vss 35f
-Cload_wwl4 wwl4 vss 35f
-Cload_wwl5 wwl5 vss 35f
-Cload_wwl6 wwl6 vss 35f
-Cload_wwl7 wwl7 vss 35f
-Cload_wwl8 wwl8 vss 35f
-Cload_wwl9 wwl9 vss 35f
-Cload_wwl10 wwl10 vss 35f
-Cload_wwl11 wwl11 vss 35f
-Cload_wwl12 wwl12 vss 35f
-Cload_wwl13 wwl13 vss 35f
-Cload_wwl14 wwl14 vss 35f
-Cload_wwl15 wwl15 vss 35f
+* The rig drives the same blocks as the critical slice on these lines, so they take its loads
+* (slice_rig.inc).
+Cload_rwl0_0 rwl0_0 vss 20f
+Cload_rwl0_1 rwl0_1 vss 20f
+Cload_rwl0_2 rwl0_2 vss 20f
+Cload_rwl0_3 rwl0_3 vss 20f
+Cload_rwl0_4 rwl0_4 vss 20f
+Cload_rwl0_5 rwl0_5 vss 20f
+Cload_rwl0_6 rwl0_6 vss 20f
+Cload_rwl0_7 rwl0_7 vss 20f
+Cload_rwl0_8 rwl0_8 vss 20f
+Cload_rwl0_9 rwl0_9 vss 20f
+Cload_rwl0_10 rwl0_10 vss 20f
+Cload_rwl0_11 rwl0_11 vss 20f
+Cload_rwl0_12 rwl0_12 vss 20f
+Cload_rwl0_13 rwl0_13 vss 20f
+Cload_rwl0_14 rwl0_14 vss 20f
+Cload_rwl0_15 rwl0_15 vss 20f
+Cload_rwl1_0 rwl1_0 vss 20f
+Cload_rwl1_1 rwl1_1 vss 20f
+Cload_rwl1_2 rwl1_2 vss 20f
+Cload_rwl1_3 rwl1_3 vss 20f
+Cload_rwl1_4 rwl1_4 vss 20f
+Cload_rwl1_5 rwl1_5 vss 20f
+Cload_rwl1_6 rwl1_6 vss 20f
+Cload_rwl1_7 rwl1_7 vss 20f
+Cload_rwl1_8 rwl1_8 vss 20f
+Cload_rwl1_9 rwl1_9 vss 20f
+Cload_rwl1_10 rwl1_10 vss 20f
+Cload_rwl1_11 rwl1_11 vss 20f
+Cload_rwl1_12 rwl1_12 vss 20f
+Cload_rwl1_13 rwl1_13 vss 20f
+Cload_rwl1_14 rwl1_14 vss 20f
+Cload_rwl1_15 rwl1_15 vss 20f
+Cload_wwl0 wwl0 vss 28f
+Cload_wwl1 wwl1 vss 28f
+Cload_wwl2 wwl2 vss 28f
+Cload_wwl3 wwl3 vss 28f
+Cload_wwl4 wwl4 vss 28f
+Cload_wwl5 wwl5 vss 28f
+Cload_wwl6 wwl6 vss 28f
+Cload_wwl7 wwl7 vss 28f
+Cload_wwl8 wwl8 vss 28f
+Cload_wwl9 wwl9 vss 28f
+Cload_wwl10 wwl10 vss 28f
+Cload_wwl11 wwl11 vss 28f
+Cload_wwl12 wwl12 vss 28f
+Cload_wwl13 wwl13 vss 28f
+Cload_wwl14 wwl14 vss 28f
+Cload_wwl15 wwl15 vss 28f
 Cload_evl evl vss 60f
 Cload_evm evm vss 105f
 Cload_pch_b pch_b vss 324f
