@@ -34,4 +34,18 @@ MOBRA checkerboard, fast mode at 150 MHz then robust mode at 100 MHz
 .meas tran write_checker_1 trig v(xdut.wwl0) val={0.5*vdd} rise=1 td={t_write_checker} targ v(xdut.xslice1.xupper.xcell0_q) val={0.5*vdd} fall=1 td={t_write_checker}
 .meas tran write_margin_ps param='min(low_inverse-max(write_inverse_0,write_inverse_1),low_checker-max(write_checker_0,write_checker_1))*1e12'
 
+* STAGES OF A READ, PORT 0 BIT 0
+* The stages that the critical slice prints, at the read of entry 9 that raises rd0_0.
+.save v(xdut.evl) v(xdut.rwl0_9) v(xdut.xslice0.lbl0_lo) v(xdut.xslice0.hit0)
+.meas tran clock trig v(clk) val={0.5*vdd} rise=1 td={t_stage_read-1n} targ v(xdut.evl) val={0.5*vdd} rise=1 td={t_stage_read-1n}
+.meas tran word_line trig v(xdut.evl) val={0.5*vdd} rise=1 td={t_stage_read-1n} targ v(xdut.rwl0_9) val={0.5*vdd} rise=1 td={t_stage_read-1n}
+.meas tran bit_line trig v(xdut.rwl0_9) val={0.5*vdd} rise=1 td={t_stage_read-1n} targ v(xdut.xslice0.lbl0_lo) val={0.5*vdd} fall=1 td={t_stage_read}
+.meas tran merge trig v(xdut.xslice0.lbl0_lo) val={0.5*vdd} fall=1 td={t_stage_read} targ v(xdut.xslice0.hit0) val={0.5*vdd} rise=1 td={t_stage_read}
+.meas tran output trig v(xdut.xslice0.hit0) val={0.5*vdd} rise=1 td={t_stage_read} targ v(rd0_0) val={0.5*vdd} rise=1 td={t_stage_read}
+.meas tran stage_clock_ps param='clock*1e12'
+.meas tran stage_word_line_ps param='word_line*1e12'
+.meas tran stage_bit_line_ps param='bit_line*1e12'
+.meas tran stage_merge_ps param='merge*1e12'
+.meas tran stage_output_ps param='output*1e12'
+
 .tran 100p {t_stop} 0 1n

@@ -119,6 +119,9 @@ def checkerboard() -> Program:
     # The edge at which the read of entry 5 evaluates and the write of entry 6 ends.
     cycles[7].label = "race"
     cycles[ENTRIES].label = "write_inverse"
+    # The read of entry 9 after entry 8 in the inverse pass, at which rd0_0 rises as in the critical slice's
+    # settled read.
+    cycles[ENTRIES + 11].label = "stage_read"
 
     # mode change
     # The robust pin moves just after the edge that launches it, so no read evaluates at that edge. The
