@@ -49,7 +49,8 @@ column names the bench or test that covers the case in this project. Figures com
        neighbours couple into the line.
      - breaks droop_robust
      - Write bit lines are driven only while clk is low. The droop bench has worst data, a just-written 0
-       and port 1 discharging its line in the same half.
+       and port 1 discharging its line in the same half, read once while precharge charge still holds the
+       line above the rail and once after the line has settled at the rail.
      - droop bench (droop_mv, droop_fast_mv)
    * - R6
      - Asynchronous reset while a write word line is up cuts the low phase and overlaps sleep with

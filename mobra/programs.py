@@ -24,6 +24,10 @@ LONG_PERIOD_NS = 200.0
 PARK_SETTLE_NS = 1300.0  # the extracted macro takes about a microsecond to settle once parked
 ENTRIES = 16
 
+# Launch of the droop program's late select after the edge. The lower line has settled at the rail by
+# then, and in fast mode the dip that follows is over at ss before the 3.3 ns phase ends.
+DROOP_LATE_NS = {"robust": 3.0, "fast": 2.2}
+
 
 def checker(entry: int) -> int:
     return 0x5555 if entry % 2 == 0 else 0xAAAA
@@ -290,23 +294,25 @@ def wake() -> Program:
 
 
 def droop() -> Program:
-    """Entry 0 reads a just-written 0 while entries 1 to 7 hold 1s and port 1 discharges its line in the same half."""
+    """Entries 0 and 8 read a just-written 0 while the other entries hold 1s, entry 8 late in the evaluate phase."""
     # The column rig has no input latches, so its pins are the selects of its word-line drivers and the
-    # enables of the clock generator.
+    # enables of the clock generator. The deck ties the write selects of entries 8 to 15 to those of
+    # entries 0 to 7, and raises the word lines of entries 8 (port 0) and 9 (port 1) from sel_late.
     signals = {"robust": 1, "hold": 1, "sleep": 1, "enable0": 1, "enable1": 1,
-               "sel_rwl0_0": 1, "sel_rwl1_1": 1, "sel_wwl0": 1, "sel_wwl1_7": 1, "wd": 1}
+               "sel_rwl0_0": 1, "sel_rwl1_1": 1, "sel_late": 1, "sel_wwl0": 1, "sel_wwl1_7": 1, "wd": 1}
     cycles = []
     for group, mode, high_ns in (("robust", 1, 20.0), ("fast", 0, None)):
-        # Entries 0 to 7 take 1 in one write with all eight write word lines raised, since eight write
-        # cycles would only add run time, then entry 0 takes 0. The read selects move 0.4 ns after the
+        # Every entry takes 1 in one write with all write word lines raised, since more write cycles would
+        # only add run time, then entries 0 and 8 take 0. The read selects move 0.4 ns after the
         # edge that starts the evaluate phase, still ahead of evl, and the enables a cycle earlier, so
         # that the reset pulses at that edge are whole.
         cycles.append(Cycle(PERIOD_NS, {"robust": mode, "enable0": 0, "enable1": 0, "sel_rwl0_0": 0, "sel_rwl1_1": 0,
-                                        "sel_wwl0": 1, "sel_wwl1_7": 1, "wd": 1}, group=group))
+                                        "sel_late": 0, "sel_wwl0": 1, "sel_wwl1_7": 1, "wd": 1}, group=group))
         cycles.append(Cycle(PERIOD_NS, {"enable0": 1, "enable1": 1, "sel_wwl1_7": 0, "wd": 0}, group=group))
         period_ns = PERIOD_NS if high_ns is None else high_ns + PERIOD_NS / 2
-        cycles.append(Cycle(period_ns, {"sel_rwl0_0": 1, "sel_rwl1_1": 1, "sel_wwl0": 0}, high_ns=high_ns,
-                            group=group, label=f"droop_{group}"))
+        cycles.append(Cycle(period_ns, {"sel_rwl0_0": 1, "sel_rwl1_1": 1, "sel_late": 1, "sel_wwl0": 0},
+                            high_ns=high_ns, group=group, label=f"droop_{group}",
+                            launch_ns={"sel_late": DROOP_LATE_NS[group]}))
     cycles[0].values.update(hold=0, sleep=0)
     return Program(signals, cycles)
 

@@ -24,6 +24,7 @@ class Cycle:
     group: str = ""
     case: str = ""
     label: str = ""
+    launch_ns: dict[str, float] = field(default_factory=dict)  # signals that move this long after the edge
 
     @property
     def high(self) -> float:
@@ -77,7 +78,21 @@ def resolve(program: Program) -> list[dict[str, int]]:
                 raise ValueError(f"cycle {k}: {name} = {value!r} is not an integer")
             if not 0 <= value < 1 << program.signals[name]:
                 raise ValueError(f"cycle {k}: {name} = {value} does not fit {program.signals[name]} bits")
-            current[name] = value
+
+        # launch times
+        for name, delay in cycle.launch_ns.items():
+            if name not in program.signals:
+                raise ValueError(f"cycle {k}: launch time of unknown signal {name}")
+            if isinstance(delay, bool) or not isinstance(delay, (int, float)):
+                raise ValueError(f"cycle {k}: launch of {name} at {delay!r} is not a time")
+            if not RAMP_NS <= delay <= cycle.period_ns - RAMP_NS:
+                raise ValueError(f"cycle {k}: launch of {name} at {delay} ns does not fit the period")
+            if any(pin in program.flops for signal, _, pin in pins(program) if signal == name):
+                raise ValueError(f"cycle {k}: {name} comes from a flop and has no launch time of its own")
+            if name not in current or current[name] == cycle.values.get(name, current[name]):
+                raise ValueError(f"cycle {k}: {name} has a launch time but does not move")
+
+        current.update(cycle.values)
 
         missing = [name for name in program.signals if name not in current]
         if missing:
@@ -167,7 +182,7 @@ def data_points(program: Program, edges: list[float], resolved: list[dict[str, i
         if pin in program.flops:
             change = edges[k - 1] + program.cycles[k - 1].high
         else:
-            change = edges[k] + LAUNCH_NS
+            change = edges[k] + program.cycles[k].launch_ns.get(name, LAUNCH_NS)
         points += [(change - half, level[previous]), (change + half, level[value])]
         previous = value
     points.append((edges[-1], level[previous]))

@@ -89,6 +89,42 @@ def test_buffered_data_moves_after_the_edge():
     assert sources["d_b_1"] == [(0.0, "0"), (33.35, "0"), (33.45, "{vdd}"), (45.0, "{vdd}")]  # edge 33 and 0.4
 
 
+def test_launch_time_of_a_cycle_moves_only_that_change():
+    program = tiny()
+    program.cycles[2].launch_ns = {"b": 2.5}
+    program.cycles[3].values["b"] = 0
+    params, sources = parse_include(render(program, "tiny"))
+    assert sources["d_b_1"] == [(0.0, "0"), (35.45, "0"), (35.55, "{vdd}"),  # edge 33 and 2.5
+                                (37.35, "{vdd}"), (37.45, "0"), (45.0, "0")]  # edge 37 and 0.4
+
+
+@pytest.mark.parametrize("launch, message", [
+    ({"c": 1.0}, "unknown signal c"),
+    ({"b": 3.95}, "does not fit"),
+    ({"b": 0.05}, "does not fit"),
+    ({"b": "1n"}, "not a time"),
+    ({"a": 1.0}, "from a flop"),
+])
+def test_bad_launch_times_are_refused(launch, message):
+    program = tiny()
+    program.cycles[2].values["a"] = 0
+    program.cycles[2].launch_ns = launch
+    with pytest.raises(ValueError, match=message):
+        render(program, "tiny")
+
+
+def test_launch_time_of_a_signal_that_stays_is_refused():
+    program = tiny()
+    program.cycles[1].launch_ns = {"b": 1.0}
+    with pytest.raises(ValueError, match="b has a launch time but does not move"):
+        render(program, "tiny")
+    program = tiny()
+    program.cycles[0].launch_ns = {"a": 1.0}
+    program.flops = frozenset()
+    with pytest.raises(ValueError, match="a has a launch time but does not move"):
+        render(program, "tiny")
+
+
 def test_drivers_follow_the_launch_of_each_signal():
     lines = render(tiny(), "tiny").splitlines()
     assert "Xlaunch_a clk din_a 0 0 vdd vdd a sky130_fd_sc_hd__dfxtp_1" in lines
@@ -385,16 +421,24 @@ def test_droop_program_on_the_column_rig():
         assert program.cycles[k].high == pytest.approx(high_ns)
         assert values[k - 2]["robust"] == values[k]["robust"] == mode
 
-        # entries 0 to 7 take 1, then entry 0 alone takes 0, in the two cycles before the evaluate phase
+        # every entry takes 1, then entries 0 and 8 take 0, in the two cycles before the evaluate phase
         writes = [(v["sel_wwl0"], v["sel_wwl1_7"], v["wd"]) for v in values[k - 2:k + 1]]
         assert writes == [(1, 1, 1), (1, 0, 0), (0, 0, 0)]
 
         # both ports read in the evaluate phase, their enables up from the cycle before
-        assert values[k]["sel_rwl0_0"] == values[k]["sel_rwl1_1"] == 1
+        assert values[k]["sel_rwl0_0"] == values[k]["sel_rwl1_1"] == values[k]["sel_late"] == 1
         assert [(v["enable0"], v["enable1"]) for v in values[k - 2:k + 1]] == [(0, 0), (1, 1), (1, 1)]
 
-    raised = [k for k, v in enumerate(values) if v["sel_rwl0_0"] or v["sel_rwl1_1"]]
+    raised = [k for k, v in enumerate(values) if v["sel_rwl0_0"] or v["sel_rwl1_1"] or v["sel_late"]]
     assert raised == list(index.values())
+
+
+def test_droop_late_select_rises_inside_the_evaluate_phase():
+    params, sources = parse_include(render(programs.droop(), "droop"))
+    late = sources["d_sel_late"]
+    rises = [t for (_, before), (t, level) in zip(late, late[1:]) if (before, level) == ("0", "{vdd}")]
+    assert rises == pytest.approx([params["t_droop_robust"] + 3.05, params["t_droop_fast"] + 2.25])
+    assert sources["d_sel_rwl0_0"][2][0] == pytest.approx(params["t_droop_robust"] + 0.45)
 
 
 # FILES

@@ -12,7 +12,7 @@
 .include ../../spice/mobra_clkgen.sp
 .include ../../spice/mobra_bitslice.sp
 
-.subckt mobra_column_rig clk robust hold sleep enable0 enable1 sel_rwl0_0 sel_rwl1_1 sel_wwl0 sel_wwl1_7 wd rd0 rd1 vdd vss
+.subckt mobra_column_rig clk robust hold sleep enable0 enable1 sel_rwl0_0 sel_rwl1_1 sel_rwl0_8 sel_rwl1_9 sel_wwl0 sel_wwl1_7 sel_wwl8 sel_wwl9_15 wd rd0 rd1 vdd vss
 
 * CLOCKS
 * No input latch holds the read enables, so the program raises them a cycle ahead of the read and the
@@ -77,7 +77,7 @@ Xwwl_nand7 wph sel_wwl1_7 sel_wwl1_7 wwl_b7 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xwwl_drv7 wwl_b7 wwl7 vdd vss mobra_inv wn=1.0 wp=3.0
 
 * LOWER READ WORD LINES
-Xrwl0_nand8 evl vss vss rwl0_b8 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl0_nand8 evl sel_rwl0_8 sel_rwl0_8 rwl0_b8 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xrwl0_drv8 rwl0_b8 rwl0_8 vdd vss mobra_inv wn=1.0 wp=3.0
 Xrwl0_nand9 evl vss vss rwl0_b9 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xrwl0_drv9 rwl0_b9 rwl0_9 vdd vss mobra_inv wn=1.0 wp=3.0
@@ -95,7 +95,7 @@ Xrwl0_nand15 evl vss vss rwl0_b15 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xrwl0_drv15 rwl0_b15 rwl0_15 vdd vss mobra_inv wn=1.0 wp=3.0
 Xrwl1_nand8 evl vss vss rwl1_b8 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xrwl1_drv8 rwl1_b8 rwl1_8 vdd vss mobra_inv wn=1.0 wp=3.0
-Xrwl1_nand9 evl vss vss rwl1_b9 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xrwl1_nand9 evl sel_rwl1_9 sel_rwl1_9 rwl1_b9 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xrwl1_drv9 rwl1_b9 rwl1_9 vdd vss mobra_inv wn=1.0 wp=3.0
 Xrwl1_nand10 evl vss vss rwl1_b10 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xrwl1_drv10 rwl1_b10 rwl1_10 vdd vss mobra_inv wn=1.0 wp=3.0
@@ -111,21 +111,22 @@ Xrwl1_nand15 evl vss vss rwl1_b15 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xrwl1_drv15 rwl1_b15 rwl1_15 vdd vss mobra_inv wn=1.0 wp=3.0
 
 * LOWER WRITE WORD LINES
-Xwwl_nand8 wph vss vss wwl_b8 vdd vss mobra_nand3 wn=1.26 wp=0.84
+* Entries 9 to 15 share one select, as entries 1 to 7 do.
+Xwwl_nand8 wph sel_wwl8 sel_wwl8 wwl_b8 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xwwl_drv8 wwl_b8 wwl8 vdd vss mobra_inv wn=1.0 wp=3.0
-Xwwl_nand9 wph vss vss wwl_b9 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_nand9 wph sel_wwl9_15 sel_wwl9_15 wwl_b9 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xwwl_drv9 wwl_b9 wwl9 vdd vss mobra_inv wn=1.0 wp=3.0
-Xwwl_nand10 wph vss vss wwl_b10 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_nand10 wph sel_wwl9_15 sel_wwl9_15 wwl_b10 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xwwl_drv10 wwl_b10 wwl10 vdd vss mobra_inv wn=1.0 wp=3.0
-Xwwl_nand11 wph vss vss wwl_b11 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_nand11 wph sel_wwl9_15 sel_wwl9_15 wwl_b11 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xwwl_drv11 wwl_b11 wwl11 vdd vss mobra_inv wn=1.0 wp=3.0
-Xwwl_nand12 wph vss vss wwl_b12 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_nand12 wph sel_wwl9_15 sel_wwl9_15 wwl_b12 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xwwl_drv12 wwl_b12 wwl12 vdd vss mobra_inv wn=1.0 wp=3.0
-Xwwl_nand13 wph vss vss wwl_b13 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_nand13 wph sel_wwl9_15 sel_wwl9_15 wwl_b13 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xwwl_drv13 wwl_b13 wwl13 vdd vss mobra_inv wn=1.0 wp=3.0
-Xwwl_nand14 wph vss vss wwl_b14 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_nand14 wph sel_wwl9_15 sel_wwl9_15 wwl_b14 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xwwl_drv14 wwl_b14 wwl14 vdd vss mobra_inv wn=1.0 wp=3.0
-Xwwl_nand15 wph vss vss wwl_b15 vdd vss mobra_nand3 wn=1.26 wp=0.84
+Xwwl_nand15 wph sel_wwl9_15 sel_wwl9_15 wwl_b15 vdd vss mobra_nand3 wn=1.26 wp=0.84
 Xwwl_drv15 wwl_b15 wwl15 vdd vss mobra_inv wn=1.0 wp=3.0
 
 * BIT 0

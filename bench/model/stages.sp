@@ -4,8 +4,9 @@ Vsupply vdd 0 {vdd}
 Vmacro vdd_macro 0 {vdd}
 
 * COLUMN RIG
+* The lower column is neither written nor read here, so its selects are tied low.
 .include ../common/column_rig.inc
-Xdut clk robust hold sleep enable0 enable1 sel_rwl0_0 sel_rwl1_1 sel_wwl0 sel_wwl1_7 wd rd0 rd1 vdd_macro 0 mobra_column_rig
+Xdut clk robust hold sleep enable0 enable1 sel_rwl0_0 sel_rwl1_1 0 0 sel_wwl0 sel_wwl1_7 0 0 wd rd0 rd1 vdd_macro 0 mobra_column_rig
 Cload_rd0 rd0 0 12f $ 10 fF of wire and a dfxtp_1 D pin
 Cload_rd1 rd1 0 12f $ as port 0
 
