@@ -1,7 +1,7 @@
 # Layout of mobra_column: eight mobra_cell entries and the port-0 mobra_lbl head, drawn from SKY130 layers (um).
 #
 # Entry k is one mobra_cell, 3.22 wide and 5.76 high, placed by translation (never mirrored) at y = 5.76 k.
-# The head sits on top at y = 46.08 and is 5.30 high, so the column outline is (0, 0) to (3.22, 51.38).
+# The head sits on top at y = 46.08 and is 4.60 high, so the column outline is (0, 0) to (3.22, 50.68).
 # Columns abut left to right at a 3.22 pitch, and the two halves of the macro abut end to end.
 #
 # Met2 tracks, 0.14 wide with 0.26 landing pads at the vias, run the full height at these x centres:
@@ -10,9 +10,9 @@
 # ends, so abutted halves keep their own local bit lines.
 #
 # Met1 lines run the full width. Entry k, from y = 5.76 k: rwl1 0.65-0.88, rwl0 1.04-1.27, wwl 2.70-2.93,
-# vdd 4.57-4.89. Head, from y = 46.08: robust_n -0.03-0.20, keep0 0.38-0.61, vdd 1.58-1.90, pch_b 3.65-3.88,
-# sleep 4.87-5.10. Each entry has its own nwell (4.07 up to its top edge) with an ntap, and a ptap at its
-# bottom edge; the head's nwell joins that of entry 7.
+# vdd 4.57-4.89. Head, from y = 46.08: vdd 0.35-0.67, pch_b 1.085-1.315, vdd 2.19-2.51, robust 3.765-3.995,
+# sleep 4.135-4.365. Each entry has its own nwell (4.07 up to its top edge) with an ntap, and a ptap at its
+# bottom edge; the head's nwell (up to 2.78) joins that of entry 7, and its ptap is tied to the sleep source.
 
 import argparse
 import os
@@ -24,7 +24,7 @@ LICON, LI, MCON, MET1, VIA, MET2 = (66, 44), (67, 20), (67, 44), (68, 20), (68, 
 NSDM, PSDM, NPC, HVTP, LVTN = (93, 44), (94, 20), (95, 20), (78, 44), (125, 44)
 MET1_LABEL, MET2_LABEL, BOUNDARY = (68, 5), (69, 5), (235, 4)
 
-WIDTH, HEIGHT, HEAD_HEIGHT, ENTRIES = 3.22, 5.76, 5.30, 8
+WIDTH, HEIGHT, HEAD_HEIGHT, ENTRIES = 3.22, 5.76, 4.60, 8
 XC = WIDTH / 2
 PITCH = 0.46  # met2 track pitch
 TRACKS = {"wbl": XC - 3 * PITCH, "vdd": XC - 2 * PITCH, "lbl0": XC - PITCH, "vss": XC,
@@ -59,10 +59,11 @@ def diff_contact(cell, x, y, mcon=False):
         square(cell, MCON, x, y, 0.17)
 
 
-def poly_contact(cell, x, y, npc=True):
+def poly_contact(cell, x, y, npc=True, mcon=True):
     square(cell, LICON, x, y, 0.17)
     box(cell, LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
-    square(cell, MCON, x, y, 0.17)
+    if mcon:
+        square(cell, MCON, x, y, 0.17)
     if npc:
         box(cell, NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)  # npc opens the poly under a contact
 
@@ -175,79 +176,101 @@ def draw_entry():
 # HEAD
 def draw_head():
     cell = layout.create_cell("mobra_lbl")
-    well_top = 3.86
+    pre_bottom, p_bottom, n_bottom = 1.56, 2.14, 3.17
+    p_top, n_top = p_bottom + 0.42, n_bottom + 0.42
+    p_mid, n_mid = p_bottom + 0.21, n_bottom + 0.21
+    gate_y, pch_y, lbl_y = 1.05, 1.20, p_mid + 0.53
+    robust_y, sleep_y = n_mid + 0.50, n_mid + 0.87
+    spine = 2.89  # li that joins every lbl drain on the right
 
     # wells, taps and implants
-    box(cell, NWELL, 0, 0, WIDTH, well_top)
-    box(cell, TAP, 1.80, 3.36, 2.80, 3.65)
-    box(cell, TAP, 1.40, 4.345, 2.20, 4.635)
-    box(cell, NSDM, 1.675, 3.235, WIDTH, 3.775)  # n+ for the well tap
-    p_plus = region(0, 0.295, WIDTH, 3.565) - region(1.675, 3.235, WIDTH, 3.775)
-    cell.shapes(layout.layer(*PSDM)).insert(p_plus)  # p+ source and drain of the four PMOS, clear of the well tap
-    box(cell, NSDM, 0.225, 4.155, 1.195, 4.825)  # n+ source and drain of the sleep NMOS
-    box(cell, PSDM, 1.275, 4.22, 2.325, 4.76)  # p+ for the substrate tap
+    box(cell, NWELL, 0, 0, WIDTH, 2.78)
+    box(cell, PSDM, 0, 0, WIDTH, 2.86)  # p+ source and drain of the six PMOS
+    n_plus = region(0, 2.86, WIDTH, HEAD_HEIGHT) - region(2.05, 3.735, 2.55, HEAD_HEIGHT)
+    cell.shapes(layout.layer(*NSDM)).insert(n_plus)  # n+ source and drain of the four NMOS
+    box(cell, PSDM, 2.05, 3.735, 2.55, HEAD_HEIGHT)  # p+ for the substrate tap
+    box(cell, TAP, 2.175, 3.86, 2.425, 4.27)
 
-    # keeper legs, both lbl on the left: B (lbl | keep | leg_b) under A (lbl | keep | vdd)
-    box(cell, DIFF, 0.35, 0.84, 1.92, 1.26)
-    box(cell, DIFF, 0.35, 1.53, 1.92, 1.95)
-    box(cell, POLY, 0.635, 0.33, 1.635, 2.08)
-    poly_contact(cell, 1.135, 0.495)
-    for y in (1.05, 1.74):
-        diff_contact(cell, 0.495, y)
-        diff_contact(cell, 1.775, y, mcon=y > 1.5)
+    # keeper legs: lbl | keep_a | vdd | keep_b | lbl
+    box(cell, DIFF, 0.185, 0.30, 3.035, 0.72)
+    box(cell, POLY, 0.47, 0.17, 1.47, 0.85)
+    box(cell, POLY, 1.75, 0.17, 2.75, 0.85)
+    box(cell, POLY, 0.47, 0.85, 0.74, 1.215)
+    box(cell, POLY, 1.75, 0.85, 2.02, 1.215)
+    poly_contact(cell, 0.605, gate_y, mcon=False)
+    poly_contact(cell, 1.885, gate_y, mcon=False, npc=False)
+    for x in (0.33, XC, spine):
+        diff_contact(cell, x, 0.51, mcon=x == XC)
 
-    # robust switch: leg_b | robust_n | vdd
-    box(cell, DIFF, 2.25, 0.42, 2.97, 1.26)
-    box(cell, POLY, 2.535, -0.08, 2.685, 1.39)
-    box(cell, POLY, 2.475, -0.08, 2.745, 0.25)
-    poly_contact(cell, 2.61, 0.085)
-    diff_contact(cell, 2.395, 1.05)
-    diff_contact(cell, 2.825, 1.05)
-    box(cell, LI, 1.69, 0.965, 2.48, 1.135)
-    box(cell, LI, 2.74, 0.885, 2.91, 1.825)
-    square(cell, MCON, 2.825, 1.74, 0.17)
+    # precharge and control pull-ups: keep_a | lbl | vdd | robust | keep_b | lbl | vdd | pch_b | lbl
+    box(cell, DIFF, 0.40, p_bottom, 1.89, p_top)
+    box(cell, DIFF, 1.89, pre_bottom, 3.00, p_top)
+    box(cell, POLY, 2.215, pre_bottom - 0.13, 2.715, p_top + 0.13)
+    box(cell, POLY, 2.30, pch_y - 0.135, 2.63, pre_bottom - 0.13)
+    poly_contact(cell, 2.465, pch_y, npc=False)
+    box(cell, NPC, 1.70, 0.865, 2.65, 1.385)  # one npc over the keep_b and pch_b contacts, too close for two
+    for x in (0.545, 1.035, 1.525, 2.015):
+        diff_contact(cell, x, p_mid, mcon=x in (1.035, 2.015))
+    for y in (1.80, 2.32):
+        diff_contact(cell, 2.855, y)
+    diff_contact(cell, 2.015, 1.80)
+    box(cell, LI, 1.93, 1.80, 2.10, p_mid)
 
-    # precharge: lbl | pch_b | vdd
-    box(cell, DIFF, 0.35, 2.44, 1.42, 3.44)
-    box(cell, POLY, 0.635, 2.31, 1.135, 3.93)
-    poly_contact(cell, 0.885, 3.765)
-    diff_contact(cell, 0.495, 2.94)
-    diff_contact(cell, 1.275, 2.94)
-    diff_contact(cell, 2.30, 3.505)
-    box(cell, LI, 1.19, 1.655, 1.36, 3.59)
-    box(cell, LI, 1.19, 1.655, 1.86, 1.825)
-    box(cell, LI, 1.19, 3.42, 2.385, 3.59)
+    # control pull-downs: keep_a | lbl | vss | robust | ctl_b | lbl | keep_b
+    box(cell, DIFF, 0.40, n_bottom, 2.10, n_top)
+    for x1, x2 in ((0.685, 0.835), (1.235, 1.385), (1.665, 1.815)):
+        box(cell, POLY, x1, p_bottom - 0.13, x2, n_top + 0.13)
+    for x in (0.545, 1.035, 1.955):
+        diff_contact(cell, x, n_mid, mcon=x == 1.035)
 
-    # sleep: lbl | sleep | vss
-    box(cell, DIFF, 0.35, 4.28, 1.07, 4.70)
-    box(cell, POLY, 0.635, 4.15, 0.785, 5.15)
-    box(cell, POLY, 0.575, 4.82, 0.845, 5.15)
-    square(cell, LICON, 0.71, 4.985, 0.17)
-    box(cell, LI, 0.545, 4.90, 0.875, 5.07)
-    square(cell, MCON, 0.71, 4.985, 0.17)
-    box(cell, NPC, 0.525, 4.80, 0.895, 5.17)  # npc opens the poly under a contact
-    diff_contact(cell, 0.495, 4.49)
-    diff_contact(cell, 0.925, 4.49)
-    diff_contact(cell, 1.80, 4.49)
-    box(cell, LI, 0.84, 4.405, 1.885, 4.575)
-    square(cell, MCON, XC, 4.49, 0.17)
-    box(cell, MET1, XC - 0.145, 4.33, XC + 0.145, 4.65)
-    via_stack(cell, XC, 4.49)
+    # control gate contacts
+    box(cell, POLY, 0.75, lbl_y - 0.165, 1.02, lbl_y + 0.165)
+    box(cell, POLY, 1.73, lbl_y - 0.165, 2.00, lbl_y + 0.165)
+    poly_contact(cell, 0.885, lbl_y)
+    poly_contact(cell, 1.865, lbl_y)
+    box(cell, POLY, 1.175, robust_y - 0.165, 1.445, robust_y + 0.165)
+    poly_contact(cell, 1.31, robust_y)
 
-    # lbl0 spine and its drop to the track
-    box(cell, LI, 0.41, 0.885, 0.58, 4.655)
-    square(cell, MCON, 0.495, 1.05, 0.17)
-    box(cell, MET1, 0.35, 0.89, 1.28, 1.21)
-    via_stack(cell, TRACKS["lbl0"], 1.05)
+    # keep_a and keep_b, on li clear of both sides
+    box(cell, LI, 0.46, gate_y, 0.63, n_mid)
+    box(cell, LI, 1.44, gate_y - 0.085, 1.97, gate_y + 0.085)
+    box(cell, LI, 1.44, gate_y - 0.085, 1.61, n_mid + 0.085)
+    box(cell, LI, 1.44, n_mid - 0.085, 2.04, n_mid + 0.085)
 
-    # control lines and vdd rail
-    line(cell, MET1, -0.03, 0.20)  # robust_n
-    line(cell, MET1, 0.38, 0.61)  # keep0
-    line(cell, MET1, 1.58, 1.90)  # vdd
-    line(cell, MET1, 3.65, 3.88)  # pch_b
-    line(cell, MET1, 4.87, 5.10)  # sleep
-    via_stack(cell, TRACKS["vdd"], 1.74)
-    via_stack(cell, TRACKS["vdd_right"], 1.74)
+    # sleep: vss | sleep | lbl, and the substrate tap on its source
+    box(cell, DIFF, 2.37, n_bottom, 3.09, n_top)
+    box(cell, POLY, 2.655, n_bottom - 0.13, 2.805, sleep_y - 0.085)
+    box(cell, POLY, 2.625, sleep_y - 0.165, 2.895, sleep_y + 0.165)
+    poly_contact(cell, 2.76, sleep_y)
+    diff_contact(cell, 2.515, n_mid, mcon=True)
+    diff_contact(cell, 2.945, n_mid)
+    diff_contact(cell, 2.30, 4.065)
+    box(cell, LI, 2.215, n_mid - 0.005, 2.60, n_mid + 0.165)
+    box(cell, LI, 2.215, n_mid, 2.385, 4.065)
+
+    # lbl spine and its drops to the track
+    box(cell, LI, spine - 0.085, 0.51, spine + 0.085, n_mid)
+    box(cell, LI, 0.245, -0.015, 0.415, 0.51)
+    square(cell, MCON, 0.33, 0.07, 0.17)
+    box(cell, MET1, 0.185, -0.07, 1.31, 0.21)
+    via_stack(cell, TRACKS["lbl0"], 0.07)
+    square(cell, MCON, spine, lbl_y, 0.17)
+    box(cell, MET1, 0.74, lbl_y - 0.16, spine + 0.145, lbl_y + 0.16)
+    via_stack(cell, TRACKS["lbl0"], lbl_y)
+
+    # vss bar
+    box(cell, MET1, 0.89, n_mid - 0.16, 2.66, n_mid + 0.16)
+    via_stack(cell, TRACKS["vss"], n_mid)
+
+    # control lines and vdd rails
+    line(cell, MET1, 0.35, 0.67)  # vdd
+    line(cell, MET1, pch_y - 0.115, pch_y + 0.115)  # pch_b
+    line(cell, MET1, p_mid - 0.16, p_mid + 0.16)  # vdd
+    line(cell, MET1, robust_y - 0.115, robust_y + 0.115)  # robust
+    line(cell, MET1, sleep_y - 0.115, sleep_y + 0.115)  # sleep
+    for y in (0.51, p_mid):
+        via_stack(cell, TRACKS["vdd"], y)
+        via_stack(cell, TRACKS["vdd_right"], y)
     return cell
 
 
@@ -275,7 +298,7 @@ def draw_column():
         label(MET1_LABEL, f"rwl1_{k}", 0.3, y + 0.765)
         label(MET1_LABEL, f"rwl0_{k}", 0.3, y + 1.155)
         label(MET1_LABEL, f"wwl{k}", 0.3, y + 2.815)
-    for text, y in (("robust_n", 0.085), ("keep0", 0.495), ("pch_b", 3.765), ("sleep", 4.985)):
+    for text, y in (("pch_b", 1.20), ("robust", 3.88), ("sleep", 4.25)):
         label(MET1_LABEL, text, 0.3, head_y + y)
     for name in ("wbl", "vdd", "lbl0", "vss", "lbl1", "wblb"):
         label(MET2_LABEL, name, TRACKS[name], HEIGHT / 2)
