@@ -14,7 +14,7 @@ Xkeep_b lbl keep_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.12
 * other half reads.
 Xctl_a_p keep_a lbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: the least gate on the line
 Xctl_a_n keep_a lbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum; only turns the leg on after precharge
-Xctl_b_p keep_b lbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71 $ as leg A's control, so both legs let go together
+Xctl_b_p keep_b lbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 $ as leg A's control, so both legs let go together
 Xctl_b_r keep_b robust vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 $ holds leg B's gate high in fast mode, so no node of the leg floats
 Xctl_b_n keep_b lbl ctl_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71 $ minimum
 Xctl_b_m ctl_b robust vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 $ minimum, static
