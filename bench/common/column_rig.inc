@@ -185,10 +185,10 @@ Cload_wwl14 wwl14 vss 28f
 Cload_wwl15 wwl15 vss 28f
 Cload_evl evl vss 60f
 Cload_evm evm vss 105f
-Cload_pch_b pch_b vss 324f
+Cload_pch_b pch_b vss 322f $ 60 fF of wire less the 2 fF in this slice's drawn heads
 Cload_wph wph vss 124f
-Cload_sleep_buf sleep_buf vss 117f
-Cload_robust_buf robust_buf vss 136f
+Cload_sleep_buf sleep_buf vss 115f $ as pch_b
+Cload_robust_buf robust_buf vss 134f $ as pch_b
 Cload_rst0_b rst0_b vss 74f
 Cload_rst1_b rst1_b vss 74f
 Cload_en0 en0 vss 62f
