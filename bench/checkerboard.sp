@@ -3,12 +3,11 @@ MOBRA checkerboard, fast mode at 150 MHz then robust mode at 100 MHz
 .include common/clock.inc
 .include common/outputs.inc
 .include ../build/stim/checkerboard.inc
-.include common/capture.inc
 
 * RACES
 * Measured at the edge that ends the write of entry 6 and starts the read of entry 5; every
 * word line, bit line and latch clock of the macro is loaded alike in the schematic.
-.save v(xdut.pch_b) v(xdut.rwl0_5) v(xdut.rlat) v(xdut.wwl6) v(xdut.xslice0.wbl) v(xdut.xlat_ra0_1.d_2)
+.save v(xdut.pch_b) v(xdut.rwl0_5) v(xdut.rlat) v(xdut.rlat_b) v(xdut.wwl6) v(xdut.xslice0.wbl) v(xdut.xlat_ra0_1.d_2)
 .meas tran precharge_off trig v(xdut.pch_b) val={0.9*vdd} rise=1 td={t_race-1n} targ v(xdut.rwl0_5) val={0.1*vdd} rise=1 td={t_race-1n}
 .meas tran race_precharge_off_ps param='precharge_off*1e12'
 .meas tran precharge_on trig v(xdut.rwl0_5) val={0.1*vdd} fall=1 td={t_race} targ v(xdut.pch_b) val={0.9*vdd} fall=1 td={t_race}
@@ -17,8 +16,16 @@ MOBRA checkerboard, fast mode at 150 MHz then robust mode at 100 MHz
 .meas tran race_read_latch_open_ps param='read_latch_open*1e12'
 .meas tran write_data trig v(xdut.wwl6) val={0.1*vdd} fall=1 td={t_race-1n} targ v(xdut.xslice0.wbl) val={0.5*vdd} cross=1 td={t_race}
 .meas tran race_write_data_ps param='write_data*1e12'
-.meas tran read_latch_hold trig v(xdut.rlat) val={0.5*vdd} fall=1 td={t_race-1n} targ v(xdut.xlat_ra0_1.d_2) val={0.5*vdd} rise=1 td={t_race-1n}
-.meas tran race_read_latch_hold_ps param='read_latch_hold*1e12'
+
+* READ-LATCH HOLD ON BOTH EDGES
+* A rising address is stopped by rlat falling at the input stage's NMOS, a falling one by rlat_b rising at
+* its PMOS, so each edge is timed from its own gate near the point where that device turns off. ra0_1
+* rises at the race edge and falls at the address_fall edge, where the read of entry 3 evaluates.
+.meas tran read_latch_hold_rise trig v(xdut.rlat) val={0.1*vdd} fall=1 td={t_race-1n} targ v(xdut.xlat_ra0_1.d_2) val={0.1*vdd} rise=1 td={t_race-1n}
+.meas tran read_latch_hold_fall trig v(xdut.rlat_b) val={0.9*vdd} rise=1 td={t_address_fall-1n} targ v(xdut.xlat_ra0_1.d_2) val={0.9*vdd} fall=1 td={t_address_fall-1n}
+.meas tran race_read_latch_hold_rise_ps param='read_latch_hold_rise*1e12'
+.meas tran race_read_latch_hold_fall_ps param='read_latch_hold_fall*1e12'
+.meas tran race_read_latch_hold_ps param='min(read_latch_hold_rise,read_latch_hold_fall)*1e12'
 
 * WRITE MARGIN
 * Entry 0 is written twice in fast mode with every bit flipping, to the inverse and back to the
@@ -48,4 +55,22 @@ MOBRA checkerboard, fast mode at 150 MHz then robust mode at 100 MHz
 .meas tran stage_merge_ps param='merge*1e12'
 .meas tran stage_output_ps param='output*1e12'
 
+* LOCAL BIT LINES
+* Saved and written to lines.txt for python3 -m mobra.overshoot by the control block of capture.inc,
+* which must follow this one.
+.control
+set extra_data = lines.txt
+set extra_vectors = (
++ v(xdut.xslice0.lbl0_hi) v(xdut.xslice0.lbl0_lo) v(xdut.xslice0.lbl1_hi) v(xdut.xslice0.lbl1_lo) v(xdut.xslice1.lbl0_hi) v(xdut.xslice1.lbl0_lo) v(xdut.xslice1.lbl1_hi) v(xdut.xslice1.lbl1_lo)
++ v(xdut.xslice2.lbl0_hi) v(xdut.xslice2.lbl0_lo) v(xdut.xslice2.lbl1_hi) v(xdut.xslice2.lbl1_lo) v(xdut.xslice3.lbl0_hi) v(xdut.xslice3.lbl0_lo) v(xdut.xslice3.lbl1_hi) v(xdut.xslice3.lbl1_lo)
++ v(xdut.xslice4.lbl0_hi) v(xdut.xslice4.lbl0_lo) v(xdut.xslice4.lbl1_hi) v(xdut.xslice4.lbl1_lo) v(xdut.xslice5.lbl0_hi) v(xdut.xslice5.lbl0_lo) v(xdut.xslice5.lbl1_hi) v(xdut.xslice5.lbl1_lo)
++ v(xdut.xslice6.lbl0_hi) v(xdut.xslice6.lbl0_lo) v(xdut.xslice6.lbl1_hi) v(xdut.xslice6.lbl1_lo) v(xdut.xslice7.lbl0_hi) v(xdut.xslice7.lbl0_lo) v(xdut.xslice7.lbl1_hi) v(xdut.xslice7.lbl1_lo)
++ v(xdut.xslice8.lbl0_hi) v(xdut.xslice8.lbl0_lo) v(xdut.xslice8.lbl1_hi) v(xdut.xslice8.lbl1_lo) v(xdut.xslice9.lbl0_hi) v(xdut.xslice9.lbl0_lo) v(xdut.xslice9.lbl1_hi) v(xdut.xslice9.lbl1_lo)
++ v(xdut.xslice10.lbl0_hi) v(xdut.xslice10.lbl0_lo) v(xdut.xslice10.lbl1_hi) v(xdut.xslice10.lbl1_lo) v(xdut.xslice11.lbl0_hi) v(xdut.xslice11.lbl0_lo) v(xdut.xslice11.lbl1_hi) v(xdut.xslice11.lbl1_lo)
++ v(xdut.xslice12.lbl0_hi) v(xdut.xslice12.lbl0_lo) v(xdut.xslice12.lbl1_hi) v(xdut.xslice12.lbl1_lo) v(xdut.xslice13.lbl0_hi) v(xdut.xslice13.lbl0_lo) v(xdut.xslice13.lbl1_hi) v(xdut.xslice13.lbl1_lo)
++ v(xdut.xslice14.lbl0_hi) v(xdut.xslice14.lbl0_lo) v(xdut.xslice14.lbl1_hi) v(xdut.xslice14.lbl1_lo) v(xdut.xslice15.lbl0_hi) v(xdut.xslice15.lbl0_lo) v(xdut.xslice15.lbl1_hi) v(xdut.xslice15.lbl1_lo)
++ )
+.endc
+
 .tran 100p {t_stop} 0 1n
+.include common/capture.inc

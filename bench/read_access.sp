@@ -48,24 +48,36 @@ Rwire_wd wd wd_0 1
 * RACES OF AN ORDINARY CYCLE
 * Measured as the checkerboard measures them on the macro, at the edge where the settled read of
 * entry 9 evaluates and the flip-flops launch the read of entry 6.
-.save v(xdut.pch_b) v(xdut.rlat) v(xdut.xlat_ra0_1.d_2)
+.save v(xdut.pch_b) v(xdut.rlat) v(xdut.rlat_b) v(xdut.xlat_ra0_1.d_2)
 .meas tran precharge_off trig v(xdut.pch_b) val={0.9*vdd} rise=1 td={t_fast_settled-1n} targ v(xdut.rwl0_9) val={0.1*vdd} rise=1 td={t_fast_settled-1n}
 .meas tran race_precharge_off_ps param='precharge_off*1e12'
 .meas tran precharge_on trig v(xdut.rwl0_9) val={0.1*vdd} fall=1 td={t_fast_settled} targ v(xdut.pch_b) val={0.9*vdd} fall=1 td={t_fast_settled}
 .meas tran race_precharge_on_ps param='precharge_on*1e12'
 .meas tran read_latch_open trig v(xdut.rwl0_9) val={0.1*vdd} fall=1 td={t_fast_settled} targ v(xdut.rlat) val={0.1*vdd} rise=1 td={t_fast_settled}
 .meas tran race_read_latch_open_ps param='read_latch_open*1e12'
-.meas tran read_latch_hold trig v(xdut.rlat) val={0.5*vdd} fall=1 td={t_fast_settled-1n} targ v(xdut.xlat_ra0_1.d_2) val={0.5*vdd} rise=1 td={t_fast_settled-1n}
-.meas tran race_read_latch_hold_ps param='read_latch_hold*1e12'
+
+* READ-LATCH HOLD ON BOTH EDGES
+* A rising address is stopped by rlat falling at the input stage's NMOS, a falling one by rlat_b rising at
+* its PMOS, so each edge is timed from its own gate near the point where that device turns off. ra0_1
+* rises at the fast_settled edge and falls at the address_fall edge, where the read of entry 6 evaluates.
+.meas tran read_latch_hold_rise trig v(xdut.rlat) val={0.1*vdd} fall=1 td={t_fast_settled-1n} targ v(xdut.xlat_ra0_1.d_2) val={0.1*vdd} rise=1 td={t_fast_settled-1n}
+.meas tran read_latch_hold_fall trig v(xdut.rlat_b) val={0.9*vdd} rise=1 td={t_address_fall-1n} targ v(xdut.xlat_ra0_1.d_2) val={0.9*vdd} fall=1 td={t_address_fall-1n}
+.meas tran race_read_latch_hold_rise_ps param='read_latch_hold_rise*1e12'
+.meas tran race_read_latch_hold_fall_ps param='read_latch_hold_fall*1e12'
+.meas tran race_read_latch_hold_ps param='min(read_latch_hold_rise,read_latch_hold_fall)*1e12'
 
 * LOCAL BIT LINES ABOVE THE SUPPLY
-* Printed for the record; the line of the half that does not evaluate is pushed above the supply.
+* Peaks in percent of the supply: the highest of the four lines from the first clock edge to the end, and
+* that of the upper lines while the lower half reads FFFF from entry 9 on both ports.
 .save v(xdut.xslice.lbl0_lo) v(xdut.xslice.lbl0_hi) v(xdut.xslice.lbl1_lo) v(xdut.xslice.lbl1_hi)
 .meas tran lbl0_lo_max max v(xdut.xslice.lbl0_lo) from=3n to={t_end}
 .meas tran lbl0_hi_max max v(xdut.xslice.lbl0_hi) from=3n to={t_end}
 .meas tran lbl1_lo_max max v(xdut.xslice.lbl1_lo) from=3n to={t_end}
 .meas tran lbl1_hi_max max v(xdut.xslice.lbl1_hi) from=3n to={t_end}
-.meas tran line_overshoot_mv param='(max(max(lbl0_lo_max,lbl0_hi_max),max(lbl1_lo_max,lbl1_hi_max))-vdd)*1e3'
+.meas tran line_overshoot_pct param='(max(max(lbl0_lo_max,lbl0_hi_max),max(lbl1_lo_max,lbl1_hi_max))-vdd)/vdd*100'
+.meas tran lbl0_idle_max max v(xdut.xslice.lbl0_hi) from={t_fast_settled} to={t_fast_settled_end}
+.meas tran lbl1_idle_max max v(xdut.xslice.lbl1_hi) from={t_fast_settled} to={t_fast_settled_end}
+.meas tran idle_overshoot_pct param='(max(lbl0_idle_max,lbl1_idle_max)-vdd)/vdd*100'
 
 * START FROM ZERO
 * The operating point of the slice fails in every run, and the transient that ngspice then falls back on

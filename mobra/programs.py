@@ -116,8 +116,10 @@ def checkerboard() -> Program:
         cycles.append(step(write=words[j], reads=(words[j - 1][0],) * 2, group="fast"))
     cycles.append(step(reads=(words[-1][0],) * 2, group="fast"))
 
-    # The edge at which the read of entry 5 evaluates and the write of entry 6 ends.
+    # The edge at which the read of entry 5 evaluates and the write of entry 6 ends, where ra0_1 rises, and
+    # the one at which the read of entry 3 evaluates, where it falls.
     cycles[7].label = "race"
+    cycles[5].label = "address_fall"
     cycles[ENTRIES].label = "write_inverse"
     # The read of entry 9 after entry 8 in the inverse pass, at which rd0_0 rises as in the critical slice's
     # settled read.
@@ -183,12 +185,13 @@ def leakage() -> Program:
 def read_access() -> Program:
     # Each label names the edge at which the timed read evaluates. The settled read of entry 9 is
     # followed by a read of entry 6, so that edge also launches ra0_1 rising for the read-latch hold race.
+    # The read of entry 9 is launched as the read of entry 6 evaluates, with ra0_1 falling.
     zero, one, written = 6, 9, 15
 
     # fast mode
     cycles = [step(write=(zero, 0x0000), group="fast", **dict.fromkeys(SIGNALS, 0))]
     cycles.append(step(write=(one, 0xFFFF), reads=(zero, zero), group="fast"))
-    cycles.append(step(write=(written, 0x0000), reads=(one, one), group="fast"))
+    cycles.append(step(write=(written, 0x0000), reads=(one, one), group="fast", label="address_fall"))
     cycles.append(step(reads=(zero, zero), group="fast", label="fast_settled"))
     cycles.append(step(write=(written, 0xFFFF), reads=(written, written), group="fast", label="fast_zero"))
 
