@@ -79,6 +79,15 @@ Rwire_wd wd wd_0 1
 .meas tran lbl1_idle_max max v(xdut.xslice.lbl1_hi) from={t_fast_settled} to={t_fast_settled_end}
 .meas tran idle_overshoot_pct param='(max(lbl0_idle_max,lbl1_idle_max)-vdd)/vdd*100'
 
+* KEEPER LEG B IN FAST MODE
+* Its gate must sit at the supply through the fast reads, neither pulled down nor pumped above it. The
+* port-1 heads are schematic, so the node is probed there.
+.save v(xdut.xslice.xhead1_lo.keep_b)
+.meas tran leg_b_gate_max max v(xdut.xslice.xhead1_lo.keep_b) from=3n to={t_fast_written_end}
+.meas tran leg_b_gate_min min v(xdut.xslice.xhead1_lo.keep_b) from=3n to={t_fast_written_end}
+.meas tran leg_b_gate_over_mv param='(leg_b_gate_max-vdd)*1e3'
+.meas tran leg_b_gate_under_mv param='(vdd-leg_b_gate_min)*1e3'
+
 * START FROM ZERO
 * The operating point of the slice fails in every run, and the transient that ngspice then falls back on
 * took over 20 minutes in some mismatch samples. The run therefore starts with every node at 0 V and the

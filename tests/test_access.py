@@ -1,15 +1,11 @@
 import json
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
+from command import run_module
 
 from mobra.access import measure, report
 from mobra.readcheck import CheckError
 
-ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
 PERIOD = 10.0
 EDGES = [3.0 + PERIOD * k for k in range(10)]
@@ -86,9 +82,7 @@ class Capture:
 
 
 def run_cli(*args):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
-    return subprocess.run([sys.executable, "-m", "mobra.access", *map(str, args)],
-                          cwd=ROOT, env=env, capture_output=True, text=True)
+    return run_module("mobra.access", *args)
 
 
 # KNOWN ANSWERS

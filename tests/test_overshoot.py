@@ -1,15 +1,11 @@
 import json
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
+from command import run_module
 
 from mobra.overshoot import line_name, measure, report
 from mobra.readcheck import CheckError
 
-ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
 PERIOD = 10.0
 EDGES = [3.0 + PERIOD * k for k in range(6)]
@@ -55,9 +51,7 @@ class Lines:
 
 
 def run_cli(*args):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
-    return subprocess.run([sys.executable, "-m", "mobra.overshoot", *map(str, args)],
-                          cwd=ROOT, env=env, capture_output=True, text=True)
+    return run_module("mobra.overshoot", *args)
 
 
 # KNOWN ANSWERS

@@ -1,14 +1,11 @@
 import json
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+from command import run_module
 
 from mobra.readcheck import CheckError, check, count
 
-ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = [f"q{port}_{bit}" for port in (0, 1) for bit in range(16)]
 
 
@@ -53,11 +50,7 @@ def write_levels(tmp_path, reads, vdd, volts=None, wrap="v({})") -> Path:
 
 
 def run_cli(*args, vdd_env=None):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
-    if vdd_env is not None:
-        env["SIGNOFF_VDD"] = vdd_env
-    return subprocess.run([sys.executable, "-m", "mobra.readcheck", *map(str, args)],
-                          cwd=ROOT, env=env, capture_output=True, text=True)
+    return run_module("mobra.readcheck", *args, vdd=vdd_env)
 
 
 def figures(stdout: str) -> dict[str, int]:
