@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification and the
 plan. They worked concrete cases through it and reported the faults below, each with its failing
 case. A second reading of the plan added C1 to C4, and a review of the first landing and of the plan of the
-later work added V1 to V11. A review of the cost of a run on a 2-core machine added V35. The last
+later work added V1 to V11. Of the cases from the review of the third landing and of the revised plan, V12 to V14, V17, V31 and V32 are built and in the table, and the others are not built yet. A review of the cost of a run on a 2-core machine added V35. The last
 column names the bench or test that covers the case in this project. Figures come from the runs named with the results in the project overview.
 
 .. list-table::
@@ -174,6 +174,55 @@ column names the bench or test that covers the case in this project. Figures com
        which stays schematic in every bench, and the planted layout fault is a patch to the layout script.
      - faults sleep_from_robust (signoff/mobra.toml, droop_robust) and port1_gate_on_rwl0
        (signoff/column.toml, lvs), both caught in the clean-clone CI run of 9b600c8
+   * - V12
+     - One merge output gated the keepers of both halves, so once one half read a 1 the other half's local
+       bit line floated and was pumped above the rail (472 mV at ff_hot in a scratch schematic run).
+     - reliability of every device on the line
+     - Each local bit line drives its own keeper: an inverter of the line gates leg A and a NAND of the line
+       and robust gates leg B. The merge output drives only its set stack.
+     - rows line_overshoot (checkerboard, every corner) and line_overshoot_mismatch (read_access, 30 samples
+       at tt): in the clean-clone CI run of 2f12e7f every line peaked at most 5.69% of the supply above it
+       (ff_hot)
+   * - V13
+     - In fast mode the node between keeper leg B and its series switch floated and was pumped above the
+       rail.
+     - a floating node in the read path
+     - The series switch is gone. Leg B's gate comes from the NAND of the line and robust, which holds it at
+       the supply in fast mode.
+     - read_access prints leg B's gate in fast mode (leg_b_gate_over_mv, leg_b_gate_under_mv): at most
+       6.1 mV above and 28.3 mV below the supply in its 32 runs of the clean-clone CI run of 2f12e7f. Robust
+       reads slower than fast at 125 C (1.473 against 1.452 ns at ss); at -40 C the second leg's current is
+       too small to show and the two modes lie within 3 ps
+   * - V14
+     - The read-latch hold race was timed on the NMOS side at half supply, the easier edge.
+     - a row that guards the easier edge
+     - Both address edges are timed at 10% and 90% (rlat falling against a rising address, rlat_b rising
+       against a falling one), and the smaller is printed.
+     - rows race_read_latch_hold and race_read_latch_hold_mismatch: the falling edge decides, 40.0 ps at
+       ff_hot in the checkerboard of the same run (239.6 ps by the old measure)
+   * - V17
+     - The head-row lines were counted twice: 60 fF estimates in mobra_top beside the wire of the 32
+       extracted heads.
+     - a race read optimistic
+     - The estimates are cut by what the drawn heads hold (pch_b 27 fF, sleep 30 fF, robust 23 fF), and the
+       rigs' loads by their own slice's two heads.
+     - checkerboard races in the same run
+   * - V31
+     - The droop figure measured the dip as precharge turned off, before the word line moved.
+     - a margin that is not what it says
+     - Droop is measured from the line's level as the word line passes 10% and from the rail, in a case where
+       the word line rises 0.2 ns after precharge turns off and in one where it rises once the line has
+       settled (entry 8 of the lower column); the larger is printed, without device bypass.
+     - rows droop_robust, droop_robust_mismatch and column_droop_robust: 64.3 mV at ff_hot and 63.0 to
+       65.9 mV in the 20 samples in the same run
+   * - V32
+     - With per-line keepers the idle line still peaks near 100 mV above a 1.98 V rail at ff_hot, and
+       read_access never ran at the hot fast corners.
+     - a row that fails on stub wire and mismatch
+     - The peak of every local bit line above the supply, in percent of the supply, is held to 10% at every
+       corner from the checkerboard (all 64 lines) and in the 30 samples of read_access, with the idle
+       half's own peak printed beside it.
+     - rows line_overshoot and line_overshoot_mismatch, as V12
    * - V35
      - The CPU budget cannot close by additions alone. A clean clone of f88175a pinned to two cores took
        200.1 CPU-minutes and 101.2 minutes of wall time, and the repairs of the read path, the column and the

@@ -45,50 +45,64 @@ A run that ends SIGNOFF OPEN has every failing item on signoff/pending.
 
 ## Results
 
-The table below gives the main figures of the clean-clone `.ci/run` of commit 432afdd, pinned to two cores of
+The table below gives the main figures of the clean-clone `.ci/run` of commit 2f12e7f, pinned to two cores of
 this machine, whose verdicts were SIGNOFF PASS for both signoff/column.toml and signoff/mobra.toml, with all four
-planted faults caught. The clean-clone `.ci/run` of 48fee81 on all 8 cores gave the same figures to the last
-digit, with the same verdicts. Every
+planted faults caught. Every
 transistor bench simulated the column extracted from its layout in all 32 places and every other block from
 its schematic (see Netlists simulated). The worst corner is named for each figure. doc/datasheet.md holds
 every row with its margin and source, written from the same run's reports by `python3 -m mobra.datasheet`.
 
 | Figure | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| Fast-mode read access | 3.0 ns or less | 1.70 ns | ss, -40 C | read_access, critical slice |
-| Robust-mode read access | 4.5 ns or less | 1.70 ns | ss, -40 C | read_access, critical slice |
-| Fast-mode read access, whole macro, clk pin to the last rd bit | 3.0 ns or less | 1.60 ns | ss, -40 C | checkerboard, whole macro |
-| Robust droop over 20 ns | 150 mV or less | 1.5 mV | ff_hot | droop, column rig |
-| Robust droop over 20 ns, 20 mismatch samples | 150 mV or less | 1.5 mV | ff_hot, sample 4 | droop, column rig |
-| Robust droop of the column alone (signoff/column.toml) | 150 mV or less | 1.4 mV | ff_hot | column, column rig |
+| Fast-mode read access | 3.0 ns or less | 1.49 ns | ss, -40 C | read_access, critical slice |
+| Robust-mode read access | 4.5 ns or less | 1.49 ns | ss, -40 C | read_access, critical slice |
+| Fast-mode read access, whole macro, clk pin to the last rd bit | 3.0 ns or less | 1.49 ns | ss, -40 C | checkerboard, whole macro |
+| Robust droop over 20 ns | 150 mV or less | 64.3 mV | ff_hot | droop, column rig |
+| Robust droop over 20 ns, 20 mismatch samples | 150 mV or less | 65.9 mV | ff_hot, sample 4 | droop, column rig |
+| Robust droop of the column alone (signoff/column.toml) | 150 mV or less | 63.9 mV | ff_hot | column, column rig |
+| Peak of every local bit line above the supply | 10% of the supply or less | 5.69% | ff_hot | checkerboard, whole macro |
+| Peak of the slice's local bit lines above the supply, 30 mismatch samples | 10% of the supply or less | 5.04% | tt, sample 1 | read_access, critical slice |
 | Pattern bits correct | 128 or more | 128 | tt | pattern, whole macro |
 | Checkerboard bits correct, fast, 150 MHz | 1024 or more | 1024 | every corner | checkerboard, whole macro |
 | Checkerboard bits correct, robust, 100 MHz | 1024 or more | 1024 | every corner | checkerboard, whole macro |
 | Same-edge write and read, zero among ones | 0 bits wrong | 0 | every corner | wake, critical slice and sequencer |
 | First good read after wake, park withdrawn at P1 or P2 | 2 cycles or less | 2 | every corner | wake, critical slice and sequencer |
-| Write margin, slowest bit | 0 ps or more | 2607 ps | ss | checkerboard, whole macro |
+| Write margin, slowest bit | 0 ps or more | 2606 ps | ss | checkerboard, whole macro |
 | Parked leakage, sequencer excluded | 5 uA or less | 0.19 uA | ff_hot | leakage, whole macro |
-| Precharged-idle over parked leakage (stretch) | 5 or more | 337 | ff_hot | leakage, whole macro |
-| Power, two reads and one write each cycle | 3 mW or less | 1.79 mW | tt, 150 MHz | power, whole macro |
-| Read delay sigma over mean, 30 samples (stretch) | 0.0667 or less | 0.0082 | tt | read_access, critical slice |
-| Model against the slice on read access, larger of two modes | 15% or less | 3.8% | ss | model |
-| Model's fast and robust read access | 3.0 and 4.5 ns or less | 1.64 and 1.64 ns | ss | model |
-| Model's droop and parked leakage | 150 mV and 5 uA or less | 0.12 mV and 0.22 uA | ff_hot | model |
+| Precharged-idle over parked leakage (stretch) | 5 or more | 333 | ff_hot | leakage, whole macro |
+| Power, two reads and one write each cycle | 3 mW or less | 1.73 mW | tt, 150 MHz | power, whole macro |
+| Read delay sigma over mean, 30 samples (stretch) | 0.0667 or less | 0.0061 | tt | read_access, critical slice |
+| Model against the slice on read access, larger of two modes | 15% or less | 4.3% | sf_cold | model |
+| Model's fast and robust read access | 3.0 and 4.5 ns or less | 1.43 and 1.43 ns | ss | model |
+| Model's droop and parked leakage | 150 mV and 5 uA or less | 0.11 mV and 0.22 uA | ff_hot | model |
 | Sequencer checks failed and unknown outputs after reset | 0 | 0 and 0 | RTL and netlist | sequencer, Icarus |
 | Sequencer setup and hold slack, slow and fast, 5% derate | 0 ns or more | 0.940 and 0.277 ns | routed | sequencer_flow |
 | Sequencer routing violations | 0 | 0 | routed | sequencer_flow |
 
-The slice now reads 6.3% slower than the whole macro at ss and -40 C (1.698 against 1.597 ns), against
-2.2% on the schematic. Its word lines still carry the capacitors that stand for the other fifteen slices'
-gates and the schematic's 16 fF of word-line wire, while in the macro that wire comes from the extracted
-columns. The slice errs on the slow side, and its loads are on signoff/pending to be mended.
+The critical slice and the whole macro agree at ss and -40 C: the slice reads 1.492 ns against the
+macro's 1.495 ns (worst checkerboard read). The checkerboard prints the slice's five stages at its own read
+of entry 9 on port 0, and they agree within 8 ps.
 
-The local bit line of the half that does not evaluate is pushed above the supply once the other half
-has read a 1: by 370 mV at ff and 125 C (2.35 V on a 1.98 V rail) and by 212 to 357 mV at the other corners
-(bench/read_access.sp, line_overshoot_mv, in scratch runs of 925b8e5 at every corner and both
-temperature ends). The likely cause is the merge output's rise, which turns both keepers off and couples
-into the floating line through the NAND and keeper gates; that is not confirmed yet. The specification
-sets no limit on it, but every device on the line is a 1.8 V device, so it stands on signoff/pending.
+| Stage at ss, -40 C, ps | Clock | Word line | Bit line | Merge | Output |
+|---|---|---|---|---|---|
+| critical slice (read_access) | 668.9 | 240.3 | 168.7 | 108.3 | 305.2 |
+| whole macro (checkerboard) | 667.5 | 241.4 | 165.5 | 111.9 | 297.8 |
+
+Before, the slice read 6.3% slower, because its word lines carried the 35 fF estimated before the column
+was drawn, where fifteen extracted columns take 20 fF (doc/failures.md).
+
+Each local bit line drives its own keeper, so the line of the half that does not evaluate stays kept. Every
+line still rises above the supply twice a cycle: when precharge turns off, and on the idle half when the
+merge output rises. The checkerboard prints the highest of all 64 lines and the idle half's own peak, and
+read_access the same over the slice's four lines. Rows of the project hold the peak to 10% of the supply.
+
+| Corner | Highest line above the supply (checkerboard) | Line |
+|---|---|---|
+| tt | 4.81% | xslice2.lbl1_hi, idle |
+| ss | 3.93% | xslice2.lbl1_hi, idle |
+| ff_hot | 5.69% (113 mV) | xslice14.lbl1_hi, idle |
+| sf_cold | 4.31% | xslice0.lbl1_hi, idle |
+| fs_hot | 5.37% | xslice14.lbl1_hi, idle |
 
 The races of ordinary cycles held at every corner and in every one of the 30 mismatch samples at tt. The
 table gives the worst corner from the checkerboard (whole macro), the spread of the 30 samples of
@@ -96,15 +110,17 @@ read_access (critical slice), and the ff_hot margin in tt sigmas.
 
 | Race | Worst corner | Worst sample at tt | Sigma at tt | ff_hot in tt sigmas |
 |---|---|---|---|---|
-| precharge off before the word line rises | 91.2 ps, ff_hot | 88.5 ps | 4.9 ps | 19 |
-| word line low before precharge | 145.2 ps, ff_hot | 233.0 ps | 21.2 ps | 6.8 |
-| word line low before the read latches open | 134.5 ps, ff_hot | 216.0 ps | 24.6 ps | 5.5 |
-| read-latch hold against dfxtp_1 | 239.6 ps, ff_hot | 303.7 ps | 6.5 ps | 37 |
-| write word line low before new write data | 3236 ps, fs_hot | | | |
-| sleep off before precharge at wake | 3472 ps, fs_hot | | | |
+| precharge off before the word line rises | 108.3 ps, ff_hot | 80.0 ps | 4.8 ps | 22 |
+| word line low before precharge | 140.0 ps, ff_hot | 300.5 ps | 17.2 ps | 8.2 |
+| word line low before the read latches open | 134.4 ps, ff_hot | 289.7 ps | 20.5 ps | 6.5 |
+| read-latch hold against dfxtp_1, smaller edge | 40.0 ps, ff_hot | 108.6 ps | 7.7 ps | 5.2 |
+| write word line low before new write data | 3237 ps, fs_hot | | | |
+| sleep off before precharge at wake | 3478 ps, fs_hot | | | |
 
-The read-latch opening race has the least margin in sigmas. The 30 samples cover about two sigmas, so its
-ff_hot margin of 5.5 tt sigmas is the figure to watch.
+The read-latch hold race is now timed on both address edges at 10% and 90%, and the falling edge decides
+it: rlat_b, one inverter after rlat, must shut the PMOS side before the falling address arrives. Its
+ff_hot margin of 40 ps, 5.2 tt sigmas, is the figure to watch (129.8 ps on the rising edge, and 239.6 ps by
+the earlier measure at half supply on the rising edge only). The 30 samples cover about two sigmas.
 
 ### Schematic and extracted column
 
@@ -132,9 +148,9 @@ the extracted column (read_access with `--at temp=27`, droop with `--samples 0`)
 - Read access grew because each local bit line carries 12.7 fF of drawn wire against the 6 fF estimated
   (an entry is 5.76 um high). At tt the bit-line stage went from 105.8 to 135.7 ps and the merge, which
   sees the slower edge, from 145.1 to 176.9 ps. Every figure stays far inside its limit.
-- Droop fell because the supply tracks on both sides of each local bit line leave 0.002 fF between the
-  two ports' lines, against the 0.2 fF that the schematic assumed, so port 1's discharge no longer couples
-  into port 0's line. What is left is the charge shared with the just-written middle node.
+- Droop fell because the deck of that time measured the wrong event: the 1.5 mV was the dip as precharge
+  began to turn off, before the word line moved (doc/failures.md). The droop deck now measures the charge
+  shared with the selected stack (Results).
 - The precharge-off race lost 24 ps. The word lines now carry the wire extracted in the 16 columns that
   they cross in place of the 16 fF estimate, so they most likely rise earlier. The word-line edge was not
   measured on its own in these runs.
@@ -174,18 +190,19 @@ it with Magic, compares it with netgen, and holds the column's own droop row on 
 
 | Figure | Value | Run |
 |---|---|---|
-| Column outline | 3.22 x 51.38 um (entry 5.76 um, head 5.30 um) | layout/mobra_column.py |
-| mobra_column.area_um2 | 165.44 | signoff run signoff/column.toml |
-| mobra_column.wiring_fF | 82.8 | as above |
-| lbl0, lbl1 wire | 12.7 fF, 11.9 fF (estimate 6 fF) | as above |
+| Column outline | 3.22 x 50.68 um (entry 5.76 um, head 4.60 um) | layout/mobra_column.py |
+| mobra_column.area_um2 | 163.19 | signoff run signoff/column.toml, clean-clone CI run of 2f12e7f |
+| mobra_column.wiring_fF | 83.8 | as above |
+| lbl0, lbl1 wire | 13.9 fF, 11.8 fF (estimate 6 fF) | as above |
 | wbl, wblb wire | 9.0 fF each (estimate 12 fF for two columns and the driver) | as above |
-| lbl0 to lbl1 coupling | 0.002 fF (estimate 0.2 fF) | as above |
-| column_droop_robust, ff_hot | 1.38 mV (150 mV or less) | as above |
+| column_droop_robust, ff_hot | 63.9 mV (150 mV or less) | as above |
 
-We estimate the macro at about 11,000 um2. The 32 columns make an array of 51.5 x 102.8 um
-(5,294 um2). The other 2,018 devices (port-1 heads, merges, write drivers, latches, decoders and the clock
-generator) are not drawn; at the column's 1.95 um2 a device, with half as much again for their wiring,
-they add about 5,900 um2.
+The head holds the precharge device, the two keeper legs, the inverter and NAND that drive them from the
+line, and the sleep device. pch_b, robust and sleep cross the full width on met1, while the keeper gates
+stay inside the column. We estimate the macro at about 11,000 um2. The 32 columns make an array of
+51.5 x 101.4 um (5,222 um2). The other 2,208 devices (port-1 heads, merges, write drivers, latches, decoders
+and the clock generator) are not drawn; at the column's 1.81 um2 a device, with half as much again for
+their wiring, they add about 6,000 um2.
 
 The crossings in doc/crossings.md were run on the schematic (5d4276d) and have not been run again on the
 extracted column.
@@ -259,21 +276,30 @@ that of f88175a, all pinned to two cores of this machine (`taskset -c 0,1 bash .
 model bench's runs are summed from their own logs, which the runtimes table does not read. The budgets are
 those of the architecture (Budgets, simulation time).
 
-CPU minutes of each bench in the three runs, and CPU seconds and time points of each run of 432afdd:
+CPU minutes of each bench in the four runs, and CPU seconds and time points of each run of 2f12e7f, whose
+decks carry the new bit-line heads (320 devices more in a whole-macro deck, 40 more in the critical slice):
 
-| Bench | Runs | Devices, f88175a and now | f88175a | 45a68a7 | 432afdd | CPU s a run, 432afdd | Time points at tt | Budget (architecture) |
-|---|---|---|---|---|---|---|---|---|
-| checkerboard | 5 | 5,384 and 5,204 | 109.1 | 85.6 | 98.4 | 1,066 to 1,325 | 9,264 | 15 minutes a run |
-| read_access | 32 | 1,544 and 1,364 | 29.2 | 15.2 | 20.8 | 44 and 50 at ss, 26 to 56 a sample | 896 a sample | 1.2 minutes a run |
-| wake | 5 | 1,705 and 1,505 | 14.4 | 12.5 | 10.1 | 94 to 141 | 5,860 | 3 minutes a run |
-| power | 1 | 5,384 and 5,204 | 11.9 | 9.1 | 8.6 | 514 | 4,271 | 15 minutes for the three |
-| leakage | 1 | 5,384 and 5,204 | 10.4 | 9.3 | 9.3 | 560 | 4,916 at ff_hot | |
-| pattern | 1 | 5,384 and 5,204 | 6.4 | 3.4 | 5.4 | 323 | 1,507 | |
-| droop | 21 | 804 | 6.6 | 7.3 | 10.6 | 23 to 39 | | 0.8 minutes a run |
-| model | 5 | | 7.8 | 11.0 with the next row | 7.5 | 74 to 104 | | 40 minutes with the next row |
-| column configuration, build, layout, pytest, faults, sequencer and flow | | | 4.3 | | 7.3 | | | |
-| whole .ci/run, CPU minutes | | | 200.1 | 153.9 | 178.1 | | | 200 |
-| whole .ci/run, wall minutes on two cores | | | 101.2 | 78.0 | 90.9 | | | 100 |
+| Bench | Runs | Devices, f88175a, 432afdd and 2f12e7f | f88175a | 45a68a7 | 432afdd | 2f12e7f | CPU s a run, 2f12e7f | Time points at tt, 2f12e7f | Budget (architecture) |
+|---|---|---|---|---|---|---|---|---|---|
+| checkerboard | 5 | 5,384, 5,204 and 5,522 | 109.1 | 85.6 | 98.4 | 102.9 | 1,130 to 1,427 | 9,313 | 15 minutes a run |
+| read_access | 32 | 1,544, 1,364 and 1,382 | 29.2 | 15.2 | 20.8 | 26.8 | 58 and 59 at ss, 38 to 61 a sample | 894 a sample | 1.2 minutes a run |
+| wake | 5 | 1,705, 1,505 and 1,523 | 14.4 | 12.5 | 10.1 | 15.0 | 153 to 206 | 5,922 | 3 minutes a run |
+| power | 1 | as checkerboard | 11.9 | 9.1 | 8.6 | 11.7 | 705 | 4,265 | 15 minutes for the three |
+| leakage | 1 | as checkerboard | 10.4 | 9.3 | 9.3 | 12.3 | 737 | | |
+| pattern | 1 | as checkerboard | 6.4 | 3.4 | 5.4 | 4.2 | 250 | 1,481 | |
+| droop | 21 | 804 and 826 | 6.6 | 7.3 | 10.6 | 10.5 | 24 to 40 | | 0.8 minutes a run |
+| model | 5 | | 7.8 | 11.0 with the next row | 7.5 | 10.8 | 112 to 143 | | 40 minutes with the next row |
+| column configuration, build, layout, pytest, faults, sequencer and flow | | | 4.3 | | 7.3 | 6.9 | | | |
+| whole .ci/run, CPU minutes | | | 200.1 | 153.9 | 178.1 | 201.2 | | | 200 |
+| whole .ci/run, wall minutes on two cores | | | 101.2 | 78.0 | 90.9 | 102.3 | | | 100 |
+
+The clean-clone `.ci/run` of 2f12e7f took 201.2 CPU-minutes (user 198.8, system 2.4) and 102.3 minutes of
+wall time on two cores, with SIGNOFF PASS for both configurations and all four planted faults caught. That
+is 1.2 CPU-minutes over the architecture's 200. Its runs took about the time points of 432afdd (the
+checkerboard at tt 9,313 against 9,264) with 6% more devices, but 20 to 40% more CPU a run (power 705
+against 514 s, wake 153 to 206 against 94 to 141 s). The device count does not explain that; identical
+decks differed by 16% between the runs of 45a68a7 and 432afdd on the same cores. The droop bench's late word-line case and the overshoot figures
+added no run; the droop runs cost what they cost before.
 
 The clean-clone `.ci/run` of 432afdd took 178.1 CPU-minutes (user 175.6, system 2.5) and 90.9 minutes of
 wall time on two cores, with SIGNOFF PASS for both configurations and all four planted faults caught. The
@@ -290,7 +316,9 @@ and verdicts, and took 200.4 CPU-minutes (user 197.6, system 2.8) and 43.1 minut
 more CPU when more runs share the machine (the checkerboard at tt 1,192 s, power 683 s, a read_access sample
 up to 66 s), and this one stood 0.4 over the architecture's 200.
 
-The architecture's 200 CPU-minutes and 100 minutes of wall time on two cores are met by both 2-core runs. The 160
+The architecture's 200 CPU-minutes and 100 minutes of wall time on two cores are met by the 2-core runs of
+45a68a7 and 432afdd, and missed by 1.2 CPU-minutes and 2.3 wall minutes by that of 2f12e7f, which stays on
+signoff/pending (simulation_time) until a saving is measured. The 160
 that leaves room for the repairs of the read path, the column and the model (design review, case V35) is
 met only by 45a68a7, so it stays on signoff/pending (simulation_time) with that best figure. The
 checkerboard (887 to 1,325 s a run against 900 s across the two runs) and pattern, power and leakage
@@ -425,8 +453,9 @@ through the same cell netlists as the other benches, the drawn column included.
 The figures are from the records run of 619c24d (`make records`), which runs the same bench at every
 corner. At ff_hot the model's parked leakage of 0.22 uA stands against the leakage bench's 0.19 uA, and its
 idle of 63.6 uA against the bench's 63 uA (0.186 uA times 340), where the merge NAND's low-threshold
-pull-ups carry almost all of it. Its droop of 0.12 mV is a tenth of the droop bench's 1.5 mV, which adds
-charge sharing and port-1 coupling. Rows of our own hold the model's access at ss to 3.0 and 4.5 ns, its
+pull-ups carry almost all of it. Its droop of 0.12 mV is leakage alone, against the droop bench's 64 mV in the clean-clone
+CI run of 2f12e7f, which takes the charge shared with the selected stack from the line's level as its word
+line rises. Rows of our own hold the model's access at ss to 3.0 and 4.5 ns, its
 droop at ff_hot to 150 mV and its parked leakage there to 5 uA, so that a fault which moves model and
 transistors together still fails a row. The planted fault evaluate_buffer_minimum gives the final
 evaluate-clock inverter the sizes of a pin buffer; on a patched copy the model read 3.65 ns at ss (slice

@@ -189,3 +189,70 @@ only parameters given as plain numbers and split a `.param` line at its spaces. 
 now a brace expression over other parameters. The table now reads each assignment whole and evaluates
 brace expressions over the parameters already known, and a test covers a stop time that depends on
 MC_MM_SWITCH both ways.
+
+## The idle half's local bit line pumped above the supply
+
+One merge output gated the keepers of both halves of a port. Once one half read a 1 the merge output rose,
+turned the other half's keepers off, and left that line floating while the NAND's upper NMOS and the
+keepers' channels coupled charge into it. In scratch schematic runs of read_access on 5a817e7 the idle
+upper line peaked at 2.45 V on a 1.98 V rail at ff_hot (472 mV, 24% of the supply) and 287 to 346 mV at
+ss. Fix: each line drives its own keeper, leg A through an inverter of the line and leg B through a NAND
+of the line and robust, and the merge output drives only the set stack. The same runs on 8b99499 peaked at
+114 to 127 mV at ff_hot and 69 to 89 mV at ss, and the merge stage lost its four keeper gates, so fast
+access at ss and -40 C fell from 1.602 to 1.501 ns on the schematic.
+
+## A floating node in keeper leg B
+
+Leg B was the keeper device in series with a robust_n switch. In fast mode the node between them floated,
+and each rise of the keeper gate pumped it above the rail. Fix: leg B's gate comes from the NAND of the
+line and robust, which holds it at the supply in fast mode, and the series switch is gone. read_access
+prints the gate's excursion in fast mode (leg_b_gate_over_mv and leg_b_gate_under_mv).
+
+## Droop measured as precharge turned off
+
+The droop deck's word line rose about 0.2 ns after precharge turned off, while the precharge device's
+channel and overlap charge still held the line 28 to 100 mV above the rail. The charge shared with the
+just-written stack only brought the line back to the rail, and the 1.5 mV printed at every corner was the
+dip as precharge began to turn off. Fix: each drop is measured from the line's level as the word line
+passes 10% and from the rail, and a second case (entry 8 of the lower column) raises its word line once the
+line has settled. On the schematic at ff_hot the figure went from 6.2 to 73.8 mV.
+
+An ngspice `.meas` window cannot start at a time that another measure found ("Undefined parameter"), so
+each line is copied by a behavioural source that reads one supply higher until its word line passes 10%,
+and the minimum is taken over the copy. With the late word line 2.4 ns into the fast phase, the lower
+line's lowest point at ss came 20 ps before the 3.3 ns window closed; the late select now rises at 2.2 ns.
+
+## Read-latch hold timed on the easier edge
+
+The hold race was timed from rlat falling at half supply to the latch input rising at half supply, which
+is the NMOS side. A falling address is stopped by the PMOS side through rlat_b, one inverter later. Both
+edges are now timed at 10% and 90%, and the smaller is printed. At ff_hot on the schematic the falling
+edge leaves 39 ps where the rising edge leaves 118 to 130 ps and the old measure read 240 ps.
+
+## The critical slice read 6% slower than the macro
+
+The slice read 1.698 ns at ss and -40 C against the whole macro's 1.597 ns once the column was drawn. The
+checkerboard now prints the slice's five stages at its own read of entry 9, and on 5a817e7 (extracted
+column) the word line took 304 ps in the slice against 237 ps in the macro, and the bit line, which sees
+that edge, 195 against 160 ps. The rig still loaded each word line with the 35 fF estimated before the
+column was drawn. A one-off deck that drove one extracted column's word lines at ss and -40 C drew 1.36 fF a
+read word line (both ports reading a 1; 1.08 fF reading a 0, 1.72 fF with port 1 idle) and 1.87 fF a write
+word line. The rigs now load them with 20 and 28 fF for fifteen slices, and on 5a817e7 the slice then read
+1.601 against the macro's 1.591 ns, with every stage within 5 ps.
+
+## Head-row wire counted twice
+
+mobra_top carried 60 fF estimates on pch_b, sleep_buf and the keeper-strength line beside the wire that
+the 32 extracted heads already hold. The estimates are now cut by the extracted wire (33, 30 and 37 fF
+with the new head).
+
+## Stale device count in a leakage test
+
+A leakage test counted five devices in each bit-line head and failed once the head had ten. The count now
+follows the head.
+
+## Contact enclosure in the new head
+
+The first drawing of the new head failed licon.8a at the robust gate contact: its poly pad started at the
+top of the pull-down row and enclosed the contact by 0.075 um against 0.08 um. The pad is now centred on
+the contact.
