@@ -318,7 +318,9 @@ up to 66 s), and this one stood 0.4 over the architecture's 200.
 
 The architecture's 200 CPU-minutes and 100 minutes of wall time on two cores are met by the 2-core runs of
 45a68a7 and 432afdd, and missed by 1.2 CPU-minutes and 2.3 wall minutes by that of 2f12e7f, which stays on
-signoff/pending (simulation_time) until a saving is measured. The 160
+signoff/pending (simulation_time) until a saving is measured. The clean-clone `.ci/run` of a7c0fb3, which changes only documents after 2f12e7f, ran on all 8 cores
+with SIGNOFF PASS for both configurations and took 198.0 CPU-minutes (user 195.1, system 2.9) and 42.8
+minutes of wall time. The 160
 that leaves room for the repairs of the read path, the column and the model (design review, case V35) is
 met only by 45a68a7, so it stays on signoff/pending (simulation_time) with that best figure. The
 checkerboard (887 to 1,325 s a run against 900 s across the two runs) and pattern, power and leakage
