@@ -71,10 +71,12 @@ Bselected_lo selected_lo 0 V=v(xdut.xslice.lbl0_lo)+{vdd}*(1-min(1,max(0,(v(xdut
 .meas tran droop_read_robust find v(rd0) at={t_droop_robust+19.9n}
 .meas tran droop_read_fast find v(rd0) at={t_droop_fast+3.2n}
 
-* The step is bounded at 20 ps here, not at the 1 ns of the other benches: a just-written middle node
+* The step is bounded at 50 ps here, not at the 1 ns of the other benches: a just-written middle node
 * charges from below 0 V within a few hundred ps of its word line, and at ss a 1 ns bound read 12.5 mV of
 * droop where 20 ps read 18.5 mV and 10 ps 18.6 mV (Design failures, Droop under-read with a 1 ns step bound).
-.tran 20p {t_stop} 0 20p
+* On this deck 50 ps reads droop_mv and droop_fast_mv within 0.7% of 20 ps at ff_hot and ss in half the
+* time points, and 100 ps moved droop_fast_mv at ss by 2.7% (README, Simulation time).
+.tran 20p {t_stop} 0 50p
 
 * Device bypass is off here: it skips the devices of the slowly moving lines, and moved the smaller drops
 * by up to 7% at ss and ff_hot.

@@ -2,7 +2,7 @@ import argparse
 import json
 import sys
 
-from mobra.stimulus import Cycle, Program, edge_times, format_ns, write
+from mobra.stimulus import SLICE_CELL_NODE, Cycle, Program, edge_times, format_ns, write
 
 SIGNALS = {
     "ra0": 4, "re0": 1,
@@ -59,6 +59,8 @@ def on_slice(program: Program) -> Program:
         if "wd" in cycle.values:
             cycle.values["wd"] &= 1
     program.signals["wd"] = 1
+    program.preload = {entry: word & 1 for entry, word in program.preload.items()}
+    program.cell_node = SLICE_CELL_NODE
     return program
 
 
@@ -75,6 +77,11 @@ def start(group="") -> list[Cycle]:
     cycles = idle(2, group=group)
     cycles[0].values = dict.fromkeys(SIGNALS, 0)
     return cycles
+
+
+def checker_contents() -> dict[int, int]:
+    """Every entry holding its checker word, as a fill pass leaves the array."""
+    return {entry: checker(entry) for entry in range(ENTRIES)}
 
 
 def fill_pass(word_of, period_ns: float, group: str, trailing_read=True) -> list[Cycle]:
@@ -145,8 +152,11 @@ def checkerboard() -> Program:
 
 
 def power() -> Program:
+    # The entries hold their checker words from time 0. Only the last cycle of a fill pass is simulated
+    # (write 15, read 14 on both ports), so that the window starts from the inputs and outputs a fill
+    # pass leaves.
     cycles = start()
-    cycles += fill_pass(checker, PERIOD_NS, "", trailing_read=False)
+    cycles.append(step(write=(ENTRIES - 1, checker(ENTRIES - 1)), reads=(ENTRIES - 2, ENTRIES - 2)))
 
     # Entry i takes the inverse of its checker word, so wd flips every cycle.
     # Ports 0 and 1 read entries i + 2 and i + 3, which the window has not
@@ -157,13 +167,15 @@ def power() -> Program:
 
     cycles += idle(2)
     cycles[-2].label = "power_stop"
-    return Program(dict(SIGNALS), cycles, FLOPS, READ_CLOCK_PINS)
+    return Program(dict(SIGNALS), cycles, FLOPS, READ_CLOCK_PINS, preload=checker_contents())
 
 
 def leakage() -> Program:
+    # The entries hold their checker words from time 0, and the write inputs stay where a fill pass
+    # leaves them. One read sets every output latch before idle: rd0 holds 5555 and rd1 AAAA through idle
+    # and park, where otherwise each latch would keep the state that the operating point gave it.
     cycles = start()
-    for entry in range(ENTRIES):
-        cycles.append(step(write=(entry, checker(entry))))
+    cycles.append(step(reads=(0, 1), wa=ENTRIES - 1, wd=checker(ENTRIES - 1)))
     cycles += idle(2)
 
     # precharged idle, clock stopped low
@@ -183,7 +195,7 @@ def leakage() -> Program:
     # parked, clock stopped high; last, so that the transient ends in the settled parked state that the
     # bench splits by device
     cycles.append(step(PARK_SETTLE_NS + 100.0, high_ns=PARK_SETTLE_NS + 99.9, label="parked"))
-    return Program(dict(SIGNALS), cycles, FLOPS, READ_CLOCK_PINS)
+    return Program(dict(SIGNALS), cycles, FLOPS, READ_CLOCK_PINS, preload=checker_contents())
 
 
 def read_access() -> Program:
@@ -279,9 +291,11 @@ def wake() -> Program:
     cycles.append(pipeline(rst_n=0))
     cycles += [pipeline(reads=(6, 7), rst_n=1) for _ in range(2)]
 
-    # Zero among ones: entry 0 holds 0000 and the others FFFF. The fill takes every free cycle of the
-    # write port from here on, and entry 3 comes last because the same-edge cases use it.
-    fill = iter([(entry, 0x0000 if entry == 0 else 0xFFFF) for entry in range(ENTRIES) if entry != 3] + [(3, 0xFFFF)])
+    # Zero among ones: entry 0 holds 0000 and the others FFFF. The entries that no case writes hold
+    # their words from time 0, through the park and the reset above. The fill writes FFFF to those that
+    # the cases wrote, and then to two that already hold it, in the free cycles of the write port from
+    # here on: entry 6 only once it has been read, and entry 3 last, because the same-edge cases use it.
+    fill = iter([(entry, 0xFFFF) for entry in (12, 6, 7, 1, 2, 3)])
     cycles.append(pipeline(next(fill), (6, 7)))
     cycles.append(pipeline(next(fill), (3, 3)))
     cycles.append(pipeline(next(fill), label="after_reset"))
@@ -293,10 +307,12 @@ def wake() -> Program:
     cycles += same_edge_pipeline("same_edge_robust", ROBUST_PERIOD_NS, robust=1)
     cycles.append(pipeline(next(fill), period_ns=ROBUST_PERIOD_NS))
     cycles.append(pipeline(next(fill), robust=0))
-    cycles += [pipeline(write) for write in fill]
+    if next(fill, None) is not None:
+        raise ValueError("wake: the fill has more writes than free cycles")
     cycles.append(pipeline(reads=(0, 0), label="zero_among_ones"))
     cycles += [pipeline() for _ in range(2)]
-    return wake_on_slice(Program(dict(WAKE_SIGNALS), cycles, clock_pins=10))
+    preload = {entry: 0x0000 if entry == 0 else 0xFFFF for entry in range(ENTRIES) if entry not in (3, 6, 7, 12)}
+    return wake_on_slice(Program(dict(WAKE_SIGNALS), cycles, clock_pins=10, preload=preload))
 
 
 def droop() -> Program:

@@ -12,6 +12,12 @@ ENTRIES = 16
 PORTS = (0, 1)
 POINTS_PER_LINE = 6
 FLOP_CLOCK_PIN_FF = 1.794  # dfxtp_1 CLK, tt Liberty
+WORD_BITS = 16
+COLUMN_ENTRIES = 8  # entries 0 to 7 sit in a slice's upper column, 8 to 15 in its lower one
+# A stored bit as the extracted column names it, in the whole macro and in the critical slice (bit 0 only):
+# node q holds the bit.
+MACRO_CELL_NODE = "xdut.xslice{bit}.x{column}.xcell{row}_{node}"
+SLICE_CELL_NODE = "xdut.xslice.x{column}.xcell{row}_{node}"
 
 NAME_PATTERN = re.compile(r"[a-z][a-z0-9_]*")
 
@@ -37,6 +43,8 @@ class Program:
     cycles: list[Cycle] = field(default_factory=list)
     flops: frozenset = frozenset()  # pins launched by dfxtp_1; the others come through buf_1
     clock_pins: int = 0  # flip-flops of the pipeline that are not simulated but load clk
+    preload: dict[int, int] = field(default_factory=dict)  # entry -> word held from time 0, set by .ic
+    cell_node: str = MACRO_CELL_NODE  # a stored bit's nodes, with {bit} for every bit of a word
 
 
 # CHECKS AND CARRY-OVER
@@ -55,6 +63,11 @@ def resolve(program: Program) -> list[dict[str, int]]:
         raise ValueError(f"flop-launched pin {', '.join(unknown)} is not a pin of the program")
     if not program.cycles:
         raise ValueError("program has no cycles")
+    for entry, word in program.preload.items():
+        if isinstance(entry, bool) or not isinstance(entry, int) or not 0 <= entry < ENTRIES:
+            raise ValueError(f"preloaded entry {entry!r} is not an entry")
+        if isinstance(word, bool) or not isinstance(word, int) or not 0 <= word < 1 << WORD_BITS:
+            raise ValueError(f"preloaded word {word!r} of entry {entry} does not fit {WORD_BITS} bits")
 
     labels = set()
     current: dict[str, int] = {}
@@ -124,7 +137,7 @@ def labels(program: Program) -> dict[str, float]:
 def expected_reads(program: Program) -> list[dict]:
     resolved = resolve(program)
     edges = edge_times(program)
-    memory: list[int | None] = [None] * ENTRIES
+    memory: list[int | None] = [program.preload.get(entry) for entry in range(ENTRIES)]
     reads = []
 
     for k, values in enumerate(resolved):
@@ -228,6 +241,23 @@ def driver(program: Program, pin: str) -> list[str]:
     return lines
 
 
+def preload_lines(program: Program) -> list[str]:
+    """Initial conditions that hold each preloaded word in its cells at time 0.
+
+    Only q is set, and each cell's own inverter sets qb. With qb set as well, the operating point of the
+    leakage deck at ff_hot fell back on gmin stepping and took 147 s against 43 s.
+    """
+    lines = []
+    bits = range(WORD_BITS) if "{bit}" in program.cell_node else range(1)
+    for entry, word in sorted(program.preload.items()):
+        column = "upper" if entry < COLUMN_ENTRIES else "lower"
+        row = entry % COLUMN_ENTRIES
+        nodes = [(program.cell_node.format(bit=bit, column=column, row=row, node="q"), word >> bit & 1)
+                 for bit in bits]
+        lines.append(".ic " + " ".join(f"v({node})={['0', '{vdd}'][value]}" for node, value in nodes))
+    return lines
+
+
 # OUTPUT
 
 def render(program: Program, name: str) -> str:
@@ -252,6 +282,10 @@ def render(program: Program, name: str) -> str:
     lines += ["", "* DRIVERS"]
     for _, _, pin in pins(program):
         lines += driver(program, pin)
+
+    if program.preload:
+        lines += ["", "* CONTENTS AT TIME 0"]
+        lines += preload_lines(program)
 
     if program.clock_pins:
         lines += ["", "* CLOCK PINS OF THE FLIP-FLOPS THAT BUF_1 STANDS IN FOR"]

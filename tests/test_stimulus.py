@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from mobra import programs
-from mobra.stimulus import Cycle, Program, edge_times, expected_reads, render, resolve, write
+from mobra.stimulus import SLICE_CELL_NODE, Cycle, Program, edge_times, expected_reads, render, resolve, write
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -250,6 +250,51 @@ def test_sample_time_lies_in_the_capture_cycle():
     assert (read["group"], read["case"]) == ("g", "c")
 
 
+def ic_lines(text: str) -> dict[str, str]:
+    """Every node of the .ic lines with its level."""
+    levels = {}
+    for line in text.splitlines():
+        if line.startswith(".ic"):
+            for item in line.split()[1:]:
+                node, level = item.split("=")
+                assert node.startswith("v(") and node.endswith(")") and node[2:-1] not in levels
+                levels[node[2:-1]] = level
+    return levels
+
+
+def test_preloaded_word_is_read_without_a_write():
+    program = Program(dict(PORT_SIGNALS), [
+        Cycle(10.0, {**ZERO, "re0": 1, "ra0": 9}),
+        Cycle(10.0, {"re0": 0}),
+        Cycle(10.0),
+    ], preload={9: 0x1234})
+    [read] = expected_reads(program)
+    assert (read["entry"], read["word"]) == (9, 0x1234)
+
+
+def test_preload_holds_each_bit():
+    program = Program(dict(PORT_SIGNALS), [Cycle(10.0, ZERO)], preload={2: 0x0001, 9: 0x8000})
+    levels = ic_lines(render(program, "preload"))
+    assert len(levels) == 2 * 16
+    assert levels["xdut.xslice0.xupper.xcell2_q"] == "{vdd}"
+    assert levels["xdut.xslice1.xupper.xcell2_q"] == "0"
+    assert levels["xdut.xslice15.xlower.xcell1_q"] == "{vdd}"  # entry 9 is row 1 of the lower column
+    assert levels["xdut.xslice14.xlower.xcell1_q"] == "0"
+
+
+def test_slice_preload_holds_bit_0_alone():
+    program = programs.on_slice(Program(dict(PORT_SIGNALS), [Cycle(10.0, ZERO)], preload={0: 0xFFFE, 15: 0x0001}))
+    assert program.cell_node == SLICE_CELL_NODE and program.preload == {0: 0, 15: 1}
+    assert ic_lines(render(program, "preload")) == {"xdut.xslice.xupper.xcell0_q": "0",
+                                                    "xdut.xslice.xlower.xcell7_q": "{vdd}"}
+
+
+@pytest.mark.parametrize("preload", [{16: 0}, {-1: 0}, {True: 0}, {3: 0x10000}, {3: -1}, {3: 1.0}])
+def test_bad_preloads_are_refused(preload):
+    with pytest.raises(ValueError, match="preloaded"):
+        render(Program(dict(PORT_SIGNALS), [Cycle(10.0, ZERO)], preload=preload), "bad")
+
+
 # PROGRAMS
 
 def test_pattern_reads():
@@ -359,10 +404,19 @@ def test_power_window():
         assert len(words) == 12
         assert all(a ^ b == 0xFFFF for a, b in zip(words, words[1:]))
 
+    # the array holds its checker words from time 0, and the cycle before the window is a fill pass's last
+    assert program.preload == {entry: programs.checker(entry) for entry in range(16)}
+    before = program.cycles[start - 1].values
+    assert (before["we"], before["wa"], before["wd"], before["ra0"], before["ra1"]) == (1, 15, 0xAAAA, 14, 14)
+
 
 def test_leakage_program():
     program = programs.leakage()
-    assert expected_reads(program) == []
+    # the array holds its checker words from time 0, and one read sets every output latch before idle
+    assert program.preload == {entry: programs.checker(entry) for entry in range(16)}
+    assert [(read["port"], read["entry"], read["word"]) for read in expected_reads(program)] == \
+        [(0, 0, 0x5555), (1, 1, 0xAAAA)]
+    assert all(values["we"] == 0 for values in resolve(program))
     params, sources = parse_include(render(program, "leakage"))
     assert params["t_idle_end"] - params["t_idle"] == pytest.approx(200.0)
     assert params["t_parked_end"] - params["t_parked"] == pytest.approx(1400.0)  # settling and the window

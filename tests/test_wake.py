@@ -454,8 +454,8 @@ def test_wake_program_drives_the_slice():
 
 
 def replay(program):
-    """Bit 0 of every entry before each cycle's write, and each cycle's values."""
-    memory, before = {}, []
+    """Bit 0 of every entry before each cycle's write, from the preloaded words on, and each cycle's values."""
+    memory, before = dict(program.preload), []
     values = stimulus.resolve(program)
     for cycle in values:
         before.append(dict(memory))

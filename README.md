@@ -424,6 +424,66 @@ Tried and not kept:
   fast access 17 ps and robust access 22 ps lower than the default tolerance, so the decks' figures carry
   an integration error of that size, which a re-baselining against a converged reference would remove.
 
+### Levers measured on the decks of 92cab0c
+
+Each pair below was run with `signoff sim` at one corner on this machine. The figures of a pair compare;
+the CPU seconds compare only where both runs were started at the same moment, and the time points and
+Newton iterations, which do not depend on the machine's load, always do.
+
+The droop deck's step bound went from 20 to 50 ps. Pairs started at the same moment, nominal process:
+
+| Corner | Step bound | droop_mv | droop_fast_mv | Time points | CPU s |
+|---|---|---|---|---|---|
+| ff_hot | 20 ps | 64.331 | 82.791 | 3,121 | 27.0 |
+| ff_hot | 50 ps | 64.737 | 83.016 | 1,560 | 17.0 |
+| ff_hot | 100 ps | 64.830 | 83.105 | 1,140 | 15.0 |
+| ss | 20 ps | 29.723 | 38.815 | 3,109 | 23.3 |
+| ss | 50 ps | 29.752 | 38.543 | 1,443 | 14.5 |
+| ss | 100 ps | 29.432 | 37.770 | 1,047 | 15.4 |
+
+At 50 ps both figures stay within 0.7% of 20 ps at both corners, and the 20 mismatch samples at ff_hot read
+63.35 to 66.30 mV against 63.01 to 65.91 mV in the clean-clone run of 2f12e7f. At 100 ps droop_fast_mv at
+ss moved by 2.7%, so the bound is 50 ps.
+
+Power, leakage and wake now start with the array's contents held by `.ic` on each cell's q node
+(`preload` of a program in mobra/stimulus.py), in place of the write cycles that only filled it:
+
+- Power keeps the last cycle of its fill pass (write entry 15, read entry 14) before the 12-cycle window,
+  so that the window starts from the same inputs and outputs. 32 cycles became 17.
+- Leakage drops its 16 write cycles and keeps its write inputs where the fill left them (wa 15, wd AAAA).
+- Wake preloads the twelve entries that no case writes with the words of the zero-among-ones case, so
+  that the fill writes only the four entries that the cases wrote, in free cycles of the write port.
+
+| Bench, corner | Figure | Cycles written | Preloaded | Time points | Newton iterations |
+|---|---|---|---|---|---|
+| power, tt | power_mw | 1.7254 | 1.7193 | 4,265 and 2,241 | 21,872 and 11,531 |
+| | bits correct | 416 | 416 | | |
+| leakage, ff_hot | i_parked_ua | 0.19105 | 0.19094 | 5,023 and 3,157 | 19,961 and 11,244 |
+| | i_idle_ua | 64.222 | 64.201 | | |
+| | i_parked_toggling_ua (no row) | 0.4074 | 0.4106 | | |
+| | parked current by block | | within 0.0001 uA a block | | |
+| wake, tt | every count and bit figure | | unchanged | 5,922 and 4,617 | 28,274 and 22,177 |
+| | race_sleep_ps | 3682.66 | 3682.72 | | |
+| wake, ss | every count and bit figure | | unchanged | 5,633 and 4,368 | 28,694 and 22,362 |
+| | race_sleep_ps | 4095.54 | 4095.55 | | |
+
+The power and wake runs without preload are those of the clean-clone run of 2f12e7f. The leakage pair holds the read of entries 0 and 1 below in both runs. The runs took
+705 and 381 s (power), 617 and 494 s (leakage) and 153 and 98 s (wake at tt), but not at the same moments.
+
+- Setting qb as well as q held the same states, but the operating point of the leakage deck at ff_hot then
+  fell back on gmin stepping and took 147 s, against 43 s with q alone and about 2 s with no initial
+  conditions. `.nodeset` in place of `.ic` also needed gmin stepping and moved i_idle_ua by 0.4%.
+- The leakage program read nothing, so each merge's output latch held whatever state the operating point
+  at time 0 gave it. A first preload moved the parked current from 0.1930 to 0.1883 uA, all of it in the
+  merge block (doc/failures.md). The program now reads entries 0 and 1 before its idle interval, so rd0
+  holds 5555 and rd1 AAAA through idle and park, and the two runs above agree.
+
+Tried and not kept: the 30 buf_2 loads on rd pins past bit 0 as 11.73 fF capacitors (their A pin in the tt
+Liberty and 10 fF of wire), 180 devices fewer in each whole-macro deck. The checkerboard then took 1,044
+against 1,036 s of analysis at tt and 1,106 against 1,141 s at ss, started at the same moment, with more
+time points at both corners (9,356 against 9,313 and 9,447 against 9,443): the loads are bypassed while
+they hold. Its worst access moved by 6 and 7 ps at ss.
+
 ## Model
 
 mobra/model.py gives read access, droop and leakage from currents and fitted capacitances, and the command

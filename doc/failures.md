@@ -256,3 +256,11 @@ follows the head.
 The first drawing of the new head failed licon.8a at the robust gate contact: its poly pad started at the
 top of the pull-down row and enclosed the contact by 0.075 um against 0.08 um. The pad is now centred on
 the contact.
+
+## Parked leakage hung on the output latches' state at time 0
+
+The leakage program read nothing, so each merge's output latch kept the state that the operating point at
+time 0 gave it. With the array preloaded by initial conditions in place of 16 writes, that operating point
+came out otherwise, and the parked current at ff_hot moved from 0.1930 to 0.1883 uA, all of it in the merge
+block (0.0276 against 0.0229 uA). The program now reads entries 0 and 1 before the idle interval, so rd0
+holds 5555 and rd1 AAAA through idle and park. Written or preloaded, the array then gives 0.1911 and 0.1909 uA.
