@@ -80,11 +80,11 @@ Rwire_wd wd wd_0 1
 .meas tran idle_overshoot_pct param='(max(lbl0_idle_max,lbl1_idle_max)-vdd)/vdd*100'
 
 * KEEPER LEG B IN FAST MODE
-* Its gate must sit at the supply through the fast reads, neither pulled down nor pumped above it. The
-* port-1 heads are schematic, so the node is probed there.
-.save v(xdut.xslice.xhead1_lo.keep_b)
-.meas tran leg_b_gate_max max v(xdut.xslice.xhead1_lo.keep_b) from=3n to={t_fast_written_end}
-.meas tran leg_b_gate_min min v(xdut.xslice.xhead1_lo.keep_b) from=3n to={t_fast_written_end}
+* Its gate must sit at the supply through the fast reads, neither pulled down nor pumped above it. The node
+* is probed in the port-1 head of the lower column by its extracted name (xhead1.keep_b in the schematic).
+.save v(xdut.xslice.xlower.xhead1_keep_b)
+.meas tran leg_b_gate_max max v(xdut.xslice.xlower.xhead1_keep_b) from=3n to={t_fast_written_end}
+.meas tran leg_b_gate_min min v(xdut.xslice.xlower.xhead1_keep_b) from=3n to={t_fast_written_end}
 .meas tran leg_b_gate_over_mv param='(leg_b_gate_max-vdd)*1e3'
 .meas tran leg_b_gate_under_mv param='(vdd-leg_b_gate_min)*1e3'
 

@@ -21,10 +21,11 @@ import klayout.db as db
 
 DIFF, TAP, NWELL, POLY = (65, 20), (65, 44), (64, 20), (66, 20)
 LICON, LI, MCON, MET1, VIA, MET2 = (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
+VIA2, MET3 = (69, 44), (70, 20)
 NSDM, PSDM, NPC, HVTP, LVTN = (93, 44), (94, 20), (95, 20), (78, 44), (125, 44)
 MET1_LABEL, MET2_LABEL, BOUNDARY = (68, 5), (69, 5), (235, 4)
 
-WIDTH, HEIGHT, HEAD_HEIGHT, ENTRIES = 3.22, 5.76, 4.60, 8
+WIDTH, ENTRIES = 3.22, 8
 XC = WIDTH / 2
 PITCH = 0.46  # met2 track pitch
 TRACKS = {"wbl": XC - 3 * PITCH, "vdd": XC - 2 * PITCH, "lbl0": XC - PITCH, "vss": XC,
@@ -38,12 +39,29 @@ def box(cell, layer, x1, y1, x2, y2):
     cell.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
 
 
+def cbox(cell, layer, x1, y1, x2, y2):
+    # x from the column's centre line
+    box(cell, layer, XC + x1, y1, XC + x2, y2)
+
+
 def region(x1, y1, x2, y2):
     return db.Region(db.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
 
 
 def square(cell, layer, x, y, size):
     box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def csquare(cell, layer, x, y, size):
+    square(cell, layer, XC + x, y, size)
+
+
+def side_box(cell, layer, side, left, right, y1, y2):
+    # an x range right of the centre line, or its mirror image left of it
+    if side > 0:
+        cbox(cell, layer, left, y1, right, y2)
+    else:
+        cbox(cell, layer, -right, y1, -left, y2)
 
 
 def pair(cell, layer, left, y1, right, y2):
@@ -68,9 +86,33 @@ def poly_contact(cell, x, y, npc=True, mcon=True):
         box(cell, NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)  # npc opens the poly under a contact
 
 
+def contact(cell, x, y, horizontal=False):
+    # licon and li, from the centre line; li runs 0.08 past the licon along x or y
+    csquare(cell, LICON, x, y, 0.17)
+    if horizontal:
+        cbox(cell, LI, x - 0.165, y - 0.085, x + 0.165, y + 0.085)
+    else:
+        cbox(cell, LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+
+
+def gate_contact(cell, x, y, horizontal=False, mcon=True):
+    contact(cell, x, y, horizontal)
+    if mcon:
+        csquare(cell, MCON, x, y, 0.17)
+
+
 def via_stack(cell, x, y):
     square(cell, VIA, x, y, 0.15)
     box(cell, MET2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def via(cell, x, y):
+    via_stack(cell, XC + x, y)
+
+
+def via2(cell, x, y):
+    csquare(cell, VIA2, x, y, 0.2)
+    cbox(cell, MET2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
 
 
 def line(cell, layer, y1, y2):
@@ -78,98 +120,115 @@ def line(cell, layer, y1, y2):
 
 
 # ENTRY
+# Drawn with its read stacks at the bottom edge, whose p-tap row it shares with the entry below, and its
+# pull-ups at the top edge, whose n well and n tap it shares with the entry above.
+RW0_Y = 0.27  # rw0 gate contact, 0.21 of poly from the mirrored one across the edge
+C_BOTTOM = RW0_Y + 0.275
+C_TOP = C_BOTTOM + 0.84
+READ_Y = C_BOTTOM + 0.2  # read stack contacts and their vias
+GATE_Y = C_TOP + 0.275  # rw1 and wwl contacts
+A_BOTTOM = GATE_Y + 0.275
+A_TOP = A_BOTTOM + 0.42
+A_MID = A_BOTTOM + 0.21
+CROSS_Y = A_TOP + 0.275  # q and qb gate contacts
+Q_LANE = CROSS_Y + 0.34  # li from q to its gate contact
+B_BOTTOM = CROSS_Y + 0.385
+B_TOP = B_BOTTOM + 0.42
+B_MID = B_BOTTOM + 0.21
+VDD_Y = B_MID + 0.085  # vdd contact, raised clear of the q li
+HEIGHT = B_TOP + 0.355  # half of an n-tap row, 0.27 from the pull-up gates
+WELL_EDGE = A_TOP + 0.36
+RWL0_LANE = (RW0_Y - 0.115, RW0_Y + 0.115)
+RWL1_LANE = (GATE_Y - 0.485, GATE_Y - 0.255)
+WWL_LANE = (GATE_Y + 0.255, GATE_Y + 0.485)
+STRAP_Y = GATE_Y - 0.40  # via2 from the met3 straps to the supply tracks
+
+
 def draw_entry():
     cell = layout.create_cell("mobra_cell")
-    c_bottom = 1.45
-    c_top = c_bottom + 0.84
-    a_bottom = c_top + 0.81
-    a_top = a_bottom + 0.42
-    q_y = a_top + 0.285
-    qb_y = q_y + 0.39
-    b_bottom = qb_y + 0.325
-    b_top = b_bottom + 0.42
-    c_mid, a_mid, b_mid = c_bottom + 0.42, a_bottom + 0.21, b_bottom + 0.21
-    well_bottom = a_top + 0.55
-
-    # wells, taps and implants
-    box(cell, NWELL, 0, well_bottom, WIDTH, HEIGHT)
-    box(cell, TAP, XC - 0.6, 0.15, XC + 0.6, 0.44)
-    box(cell, TAP, XC - 0.5, b_top + 0.32, XC + 0.5, b_top + 0.61)
-    box(cell, PSDM, 0, 0, WIDTH, 0.565)  # p+ for the substrate tap
-    box(cell, NSDM, 0, c_bottom - 0.13, WIDTH, well_bottom)  # n+ source and drain of every NMOS
-    box(cell, PSDM, 0, well_bottom, WIDTH, b_top + 0.15)  # p+ source and drain of the latch pull-ups
-    box(cell, NSDM, 0, b_top + 0.15, WIDTH, HEIGHT)  # n+ for the well tap
-    box(cell, LVTN, 0, c_bottom - 0.18, WIDTH, c_top + 0.18)  # low threshold for the four read-stack devices
-    box(cell, HVTP, 0, b_bottom - 0.18, WIDTH, b_top + 0.18)  # high threshold for the two long-L pull-ups
 
     # read stacks: lbl0 | rwl0 | mid0 | q | vss | q | mid1 | rwl1 | lbl1
-    box(cell, DIFF, XC - 0.935, c_bottom, XC + 0.935, c_top)
-    pair(cell, POLY, 0.14, c_bottom - 0.28, 0.29, c_top + 0.13)
-    box(cell, POLY, XC - 0.29, c_bottom - 0.28, XC + 0.29, c_bottom - 0.13)
-    box(cell, POLY, XC - 0.65, c_bottom - 0.46, XC - 0.50, c_top + 0.13)
-    box(cell, POLY, XC - 0.77, c_bottom - 0.46, XC - 0.50, c_bottom - 0.13)
-    box(cell, POLY, XC + 0.50, c_bottom - 0.85, XC + 0.65, c_top + 0.13)
-    box(cell, POLY, XC + 0.50, c_bottom - 0.85, XC + 0.77, c_bottom - 0.52)
-    poly_contact(cell, XC - 0.635, c_bottom - 0.295)
-    poly_contact(cell, XC + 0.635, c_bottom - 0.685)
+    cbox(cell, DIFF, -0.935, C_BOTTOM, 0.935, C_TOP)
+    cbox(cell, POLY, -0.65, RW0_Y - 0.165, -0.50, C_TOP + 0.13)
+    cbox(cell, POLY, -0.77, RW0_Y - 0.165, -0.50, RW0_Y + 0.165)
+    cbox(cell, POLY, -0.29, C_BOTTOM - 0.28, -0.14, C_TOP + 0.13)
+    cbox(cell, POLY, -0.29, C_BOTTOM - 0.28, 0.29, C_BOTTOM - 0.13)
+    cbox(cell, POLY, 0.14, C_BOTTOM - 0.28, 0.29, B_BOTTOM)  # q, up to the pull-up
+    cbox(cell, POLY, 0.50, C_BOTTOM - 0.13, 0.65, GATE_Y + 0.165)
+    cbox(cell, POLY, 0.50, GATE_Y - 0.165, 0.77, GATE_Y + 0.165)
     for x in (-0.79, 0, 0.79):
-        diff_contact(cell, XC + x, c_mid, mcon=True)
+        contact(cell, x, READ_Y)
+    cbox(cell, LI, -0.085, 0, 0.085, A_MID)  # from the p tap on the edge to both vss sources
+    gate_contact(cell, -0.635, RW0_Y, horizontal=True)
+    cbox(cell, NPC, -0.82, 0, -0.45, RW0_Y + 0.185)  # meets the mirrored entry's
+    gate_contact(cell, 0.635, GATE_Y, horizontal=True)
+    cbox(cell, NPC, 0.45, GATE_Y - 0.185, 1.30, GATE_Y + 0.185)  # one npc with the wwl contact, too close for two
 
     # write access and pull-downs: wbl | wwl | q | qb | vss | q | qb | wwl | wblb
-    box(cell, DIFF, XC - 1.175, a_bottom, XC + 1.175, a_top)
-    pair(cell, POLY, 0.74, c_top + 0.36, 0.89, a_top + 0.13)
-    pair(cell, POLY, 0.68, c_top + 0.36, 0.95, c_top + 0.69)
-    poly_contact(cell, XC - 0.815, c_top + 0.525)
-    poly_contact(cell, XC + 0.815, c_top + 0.525)
-    box(cell, POLY, XC + 0.14, c_top + 0.13, XC + 0.29, b_bottom - 0.13)
-    box(cell, POLY, XC - 0.29, a_bottom - 0.13, XC - 0.14, b_bottom - 0.13)
-    for x in (-1.03, 0, 1.03):
-        diff_contact(cell, XC + x, a_mid, mcon=True)
-    for x in (-0.6, 0.6):
-        diff_contact(cell, XC + x, a_mid)
+    cbox(cell, DIFF, -1.455, A_BOTTOM, 1.455, A_TOP)
+    for side in (-1, 1):
+        side_box(cell, POLY, side, 1.04, 1.19, GATE_Y - 0.165, A_TOP + 0.13)
+        side_box(cell, POLY, side, 0.98, 1.25, GATE_Y - 0.165, GATE_Y + 0.165)
+        gate_contact(cell, side * 1.115, GATE_Y)
+    cbox(cell, NPC, -1.30, GATE_Y - 0.185, -0.93, GATE_Y + 0.185)
+    cbox(cell, POLY, -0.29, A_BOTTOM - 0.13, -0.14, B_BOTTOM)  # qb, up to the pull-up
+    for x in (-0.75, 0, 0.75):
+        contact(cell, x, A_MID)
+    for x in (-1.33, 1.33):
+        contact(cell, x, A_MID, horizontal=True)
+
+    # cross-coupling: qb crosses on met1, q on li above it
+    cbox(cell, POLY, -0.38, CROSS_Y - 0.165, -0.11, B_BOTTOM - 0.13)
+    cbox(cell, POLY, 0.11, CROSS_Y - 0.165, 0.38, B_BOTTOM - 0.13)
+    gate_contact(cell, -0.245, CROSS_Y, horizontal=True)
+    gate_contact(cell, 0.245, CROSS_Y, mcon=False)
+    cbox(cell, NPC, -0.43, CROSS_Y - 0.185, 0.43, CROSS_Y + 0.185)  # one npc over both contacts
+    cbox(cell, LI, 0.16, CROSS_Y, 0.33, Q_LANE + 0.085)
+    cbox(cell, LI, -1.365, Q_LANE - 0.085, 0.33, Q_LANE + 0.085)
+    cbox(cell, LI, -0.835, A_MID, -0.665, Q_LANE + 0.085)
+    cbox(cell, LI, -1.365, Q_LANE - 0.085, -1.195, B_MID)
+    cbox(cell, LI, 0.665, A_MID, 0.835, B_MID + 0.085)
+    cbox(cell, LI, 0.665, B_MID - 0.085, 1.365, B_MID + 0.085)
+    csquare(cell, MCON, 0.75, CROSS_Y, 0.17)
+    cbox(cell, MET1, -0.39, CROSS_Y - 0.115, 0.895, CROSS_Y + 0.115)
 
     # latch pull-ups: q | qb | vdd | q | qb
-    box(cell, DIFF, XC - 1.425, b_bottom, XC + 1.425, b_top)
-    pair(cell, POLY, 0.14, b_bottom - 0.13, 1.14, b_top + 0.13)
-    for x in (-1.28, 0, 1.28):
-        diff_contact(cell, XC + x, b_mid, mcon=x == 0)
+    cbox(cell, DIFF, -1.425, B_BOTTOM, 1.425, B_TOP)
+    cbox(cell, POLY, -1.14, B_BOTTOM - 0.13, -0.14, B_TOP + 0.13)
+    cbox(cell, POLY, 0.14, B_BOTTOM - 0.13, 1.14, B_TOP + 0.13)
+    for x in (-1.28, 1.28):
+        contact(cell, x, B_MID)
+    contact(cell, 0, VDD_Y, horizontal=True)
+    cbox(cell, LI, -0.085, VDD_Y, 0.085, HEIGHT)  # to the n tap on the edge
 
-    # cross-coupling: li joins each storage node's drains, met1 takes it to the other side's gate
-    box(cell, POLY, XC + 0.11, q_y - 0.165, XC + 0.38, q_y + 0.165)
-    box(cell, POLY, XC - 0.38, qb_y - 0.165, XC - 0.11, b_bottom - 0.13)
-    poly_contact(cell, XC + 0.245, q_y, npc=False)
-    poly_contact(cell, XC - 0.245, qb_y, npc=False)
-    box(cell, NPC, XC - 0.43, q_y - 0.185, XC + 0.43, qb_y + 0.185)  # one npc over both contacts, too close for two
-    pair(cell, LI, 0.515, a_mid - 0.165, 0.685, b_mid + 0.085)
-    pair(cell, LI, 0.515, b_mid - 0.085, 1.365, b_mid + 0.085)
-    square(cell, MCON, XC - 0.6, q_y, 0.17)
-    square(cell, MCON, XC + 0.6, qb_y, 0.17)
-    box(cell, MET1, XC - 0.745, q_y - 0.115, XC + 0.39, q_y + 0.115)
-    box(cell, MET1, XC - 0.39, qb_y - 0.115, XC + 0.745, qb_y + 0.115)
+    # word lines
+    line(cell, MET1, *RWL0_LANE)
+    line(cell, MET1, *RWL1_LANE)
+    line(cell, MET1, *WWL_LANE)
+    cbox(cell, MET1, 0.49, RWL1_LANE[0], 0.78, GATE_Y + 0.115)
+    for side in (-1, 1):
+        side_box(cell, MET1, side, 0.97, 1.26, GATE_Y - 0.115, WWL_LANE[1])
 
-    # tap ties
-    diff_contact(cell, XC, 0.295)
-    box(cell, LI, XC - 0.085, 0.13, XC + 0.085, c_mid)
-    diff_contact(cell, XC, b_top + 0.465)
-    box(cell, LI, XC - 0.085, b_mid, XC + 0.085, b_top + 0.63)
+    # drops to the met2 tracks and the vdd rail
+    for side in (-1, 1):
+        side_box(cell, MET1, side, 0.30, 0.935, READ_Y - 0.13, READ_Y + 0.13)
+        csquare(cell, MCON, side * 0.79, READ_Y, 0.17)
+        via(cell, side * PITCH, READ_Y)
+        side_box(cell, LI, side, 1.245, 1.415, A_MID, CROSS_Y + 0.085)
+        side_box(cell, MET1, side, 1.185, 1.54, CROSS_Y - 0.13, CROSS_Y + 0.13)
+        csquare(cell, MCON, side * 1.33, CROSS_Y, 0.17)
+        via(cell, side * 3 * PITCH, CROSS_Y)
+    cbox(cell, MET1, -0.16, READ_Y - 0.13, 0.16, READ_Y + 0.13)
+    csquare(cell, MCON, 0, READ_Y, 0.17)
+    via(cell, 0, READ_Y)
+    line(cell, MET1, VDD_Y - 0.13, VDD_Y + 0.13)
+    csquare(cell, MCON, 0, VDD_Y, 0.17)
+    for side in (-1, 1):
+        via(cell, side * 2 * PITCH, VDD_Y)
 
-    # word lines and rails
-    line(cell, MET1, c_bottom - 0.80, c_bottom - 0.57)  # rwl1
-    line(cell, MET1, c_bottom - 0.41, c_bottom - 0.18)  # rwl0
-    line(cell, MET1, c_top + 0.41, c_top + 0.64)  # wwl
-    line(cell, MET1, b_mid - 0.16, b_mid + 0.16)  # vdd
-    for x in (-0.92, 0.92):
-        via_stack(cell, XC + x, b_mid)
-
-    # bit-line drops
-    pair(cell, MET1, 0.33, c_mid - 0.16, 0.935, c_mid + 0.16)
-    box(cell, MET1, XC - 0.145, c_mid - 0.16, XC + 0.145, c_mid + 0.16)
-    pair(cell, MET1, 0.885, a_mid - 0.16, 1.51, a_mid + 0.16)
-    box(cell, MET1, XC - 0.145, a_mid - 0.16, XC + 0.145, a_mid + 0.16)
-    for x in (-PITCH, 0, PITCH):
-        via_stack(cell, XC + x, c_mid)
-    for x in (-3 * PITCH, 0, 3 * PITCH):
-        via_stack(cell, XC + x, a_mid)
+    # straps
+    for x in (0, -1.03, 1.03):
+        via2(cell, x, STRAP_Y)
     return cell
 
 
@@ -185,7 +244,8 @@ def draw_head():
 
     # wells, taps and implants
     box(cell, NWELL, 0, 0, WIDTH, 2.78)
-    box(cell, PSDM, 0, 0, WIDTH, 2.86)  # p+ source and drain of the six PMOS
+    p_plus = region(0, 0, WIDTH, 2.86) - region(XC - 0.425, 0, XC + 0.425, 0.135)
+    cell.shapes(layout.layer(*PSDM)).insert(p_plus)  # p+ source and drain of the six PMOS, less the n tap
     n_plus = region(0, 2.86, WIDTH, HEAD_HEIGHT) - region(2.05, 3.735, 2.55, HEAD_HEIGHT)
     cell.shapes(layout.layer(*NSDM)).insert(n_plus)  # n+ source and drain of the four NMOS
     box(cell, PSDM, 2.05, 3.735, 2.55, HEAD_HEIGHT)  # p+ for the substrate tap
@@ -275,33 +335,89 @@ def draw_head():
 
 
 # COLUMN
+HEAD_HEIGHT = 4.60
+ARRAY_TOP = ENTRIES * HEIGHT
+HEADS_GAP = 0.11  # so that the n tap between the keeper rows lies 0.27 from their gates
+HEADS_MID = ARRAY_TOP + HEAD_HEIGHT + HEADS_GAP / 2
+COLUMN_TOP = HEADS_MID + HEADS_GAP / 2 + HEAD_HEIGHT
+
+
+def entry_place(k):
+    # the y of entry k's read-stack edge, and +1 where the entry is drawn upward from it
+    return (k * HEIGHT, 1) if k % 2 == 0 else ((k + 1) * HEIGHT, -1)
+
+
 def draw_column():
     top = layout.create_cell("mobra_column")
     entry, head = draw_entry(), draw_head()
-    for k in range(ENTRIES):
-        top.insert(db.DCellInstArray(entry.cell_index(), db.DTrans(0, k * HEIGHT)))
-    head_y = ENTRIES * HEIGHT
-    top.insert(db.DCellInstArray(head.cell_index(), db.DTrans(0, head_y)))
-    column_top = head_y + HEAD_HEIGHT
+    nsdm, psdm, nwell, lvtn, hvtp = (db.Region() for _ in range(5))
 
+    def band(bands, y, direction, low, high):
+        y1, y2 = sorted((y + direction * low, y + direction * high))
+        bands.insert(db.DBox(0, y1, WIDTH, y2).to_itype(layout.dbu))
+
+    for k in range(ENTRIES):
+        y, direction = entry_place(k)
+        mirrored = db.DTrans.M0 if direction < 0 else db.DTrans.R0
+        top.insert(db.DCellInstArray(entry.cell_index(), db.DTrans(mirrored, 0, y)))
+        band(nsdm, y, direction, 0, WELL_EDGE)
+        band(psdm, y, direction, WELL_EDGE, HEIGHT)
+        band(nwell, y, direction, WELL_EDGE, HEIGHT)
+        band(lvtn, y, direction, C_BOTTOM - 0.18, C_TOP + 0.18)
+        band(hvtp, y, direction, B_BOTTOM - 0.18, HEIGHT)
+
+    # the port-0 head upside down on the entries, the port-1 head mirrored left to right above it
+    top.insert(db.DCellInstArray(head.cell_index(), db.DTrans(db.DTrans.M0, 0, HEADS_MID - HEADS_GAP / 2)))
+    top.insert(db.DCellInstArray(head.cell_index(), db.DTrans(db.DTrans.M90, WIDTH, HEADS_MID + HEADS_GAP / 2)))
+
+    # P TAPS
+    # On the read-stack edges between pairs, tied to both entries' vss contacts by li.
+    for y in (2 * HEIGHT, 4 * HEIGHT, 6 * HEIGHT):
+        cbox(top, TAP, -0.30, y - 0.145, 0.30, y + 0.145)
+        csquare(top, LICON, 0, y, 0.17)
+        tap_implant = region(XC - 0.425, y - 0.27, XC + 0.425, y + 0.27)
+        psdm += tap_implant
+        nsdm -= tap_implant
+
+    # N TAPS
+    # Between two facing pull-up rows, in each pair and between the heads' keeper rows.
+    psdm += region(0, HEADS_MID - HEADS_GAP / 2, WIDTH, HEADS_MID + HEADS_GAP / 2)
+    for y in [(2 * k + 1) * HEIGHT for k in range(ENTRIES // 2)] + [HEADS_MID]:
+        cbox(top, TAP, -0.30, y - 0.085, 0.30, y + 0.085)
+        csquare(top, LICON, 0, y, 0.17)
+        tap_implant = region(XC - 0.425, y - 0.19, XC + 0.425, y + 0.19)
+        nsdm += tap_implant
+        psdm -= tap_implant
+    cbox(top, LI, -0.085, HEADS_MID - 0.40, 0.085, HEADS_MID + 0.40)
+    nwell += region(0, HEADS_MID - 0.4, WIDTH, HEADS_MID + 0.4)
+
+    for layer, shapes in ((NSDM, nsdm), (PSDM, psdm), (NWELL, nwell), (LVTN, lvtn), (HVTP, hvtp)):
+        top.shapes(layout.layer(*layer)).insert(shapes.merged())
+
+    # MET2 TRACKS AND MET3 STRAPS
+    # lbl0 and lbl1 stop short of both column ends, so that nothing beyond them joins the local bit lines.
     for name, x in TRACKS.items():
-        low, high = (0.07, column_top - 0.07) if name.startswith("lbl") else (0, column_top)
+        low, high = (0.07, COLUMN_TOP - 0.07) if name.startswith("lbl") else (0, COLUMN_TOP)
         box(top, MET2, x - 0.07, low, x + 0.07, high)
-    box(top, BOUNDARY, 0, 0, WIDTH, column_top)
+    cbox(top, MET3, -0.565, 0, 0.565, COLUMN_TOP)  # vss, over both local bit lines
+    box(top, MET3, 0, 0, XC - 0.865, COLUMN_TOP)  # vdd
+    box(top, MET3, XC + 0.865, 0, WIDTH, COLUMN_TOP)  # vdd
+    box(top, BOUNDARY, 0, 0, WIDTH, COLUMN_TOP)
 
     # PORT LABELS
     def label(layer, text, x, y):
         top.shapes(layout.layer(*layer)).insert(db.DText(text, db.DTrans(x, y)))
 
     for k in range(ENTRIES):
-        y = k * HEIGHT
-        label(MET1_LABEL, f"rwl1_{k}", 0.3, y + 0.765)
-        label(MET1_LABEL, f"rwl0_{k}", 0.3, y + 1.155)
-        label(MET1_LABEL, f"wwl{k}", 0.3, y + 2.815)
+        y, direction = entry_place(k)
+        label(MET1_LABEL, f"rwl0_{k}", 0.3, y + direction * RW0_Y)
+        label(MET1_LABEL, f"rwl1_{k}", 0.3, y + direction * sum(RWL1_LANE) / 2)
+        label(MET1_LABEL, f"wwl{k}", 0.3, y + direction * sum(WWL_LANE) / 2)
     for text, y in (("pch_b", 1.20), ("robust", 3.88), ("sleep", 4.25)):
-        label(MET1_LABEL, text, 0.3, head_y + y)
+        label(MET1_LABEL, text, 0.3, HEADS_MID - HEADS_GAP / 2 - y)
+        label(MET1_LABEL, text, 0.3, HEADS_MID + HEADS_GAP / 2 + y)
     for name in ("wbl", "vdd", "lbl0", "vss", "lbl1", "wblb"):
-        label(MET2_LABEL, name, TRACKS[name], HEIGHT / 2)
+        label(MET2_LABEL, name, TRACKS[name], 1.0)
     return top
 
 

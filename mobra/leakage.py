@@ -46,7 +46,7 @@ from pathlib import Path
 KIT_PREFIX = "sky130_fd_pr__"
 PARAMETERS = ("id", "vds", "vbs", "ibd", "ibs", "igidl", "igisl", "isub")
 # The blocks of the architecture's block table that the split names, each with the devices under it.
-BLOCKS = ("mobra_column", "mobra_lbl", "mobra_merge", "mobra_wdrv", "mobra_decoder", "mobra_latch", "mobra_clkgen")
+BLOCKS = ("mobra_column", "mobra_merge", "mobra_wdrv", "mobra_decoder", "mobra_latch", "mobra_clkgen")
 # The shares must explain the supply current to this fraction: what is left is current through the
 # macro's input pins, and what the window's average differs from the last point.
 BALANCE = 0.02

@@ -13,7 +13,8 @@ Xcell5 wwl5 wbl wblb rwl0_5 lbl0 rwl1_5 lbl1 vdd vss mobra_cell
 Xcell6 wwl6 wbl wblb rwl0_6 lbl0 rwl1_6 lbl1 vdd vss mobra_cell
 Xcell7 wwl7 wbl wblb rwl0_7 lbl0 rwl1_7 lbl1 vdd vss mobra_cell
 
-* PORT 0 BIT-LINE HEAD
-Xhead lbl0 pch_b robust sleep vdd vss mobra_lbl
+* BIT-LINE HEADS
+Xhead0 lbl0 pch_b robust sleep vdd vss mobra_lbl
+Xhead1 lbl1 pch_b robust sleep vdd vss mobra_lbl
 
 .ends mobra_column

@@ -205,8 +205,7 @@ def test_macro_sources_give_every_block():
     found = leakage.devices(leakage.subcircuits(leakage.spice_files(spice)), "mobra_top", "xdut")
     blocks = {device.block for device in found}
     assert blocks == set(leakage.BLOCKS)
-    assert sum(device.block == "mobra_column" for device in found) == 32 * (8 * 10 + 10)  # cells and port-0 head
-    assert sum(device.block == "mobra_lbl" for device in found) == 32 * 10  # port-1 heads
+    assert sum(device.block == "mobra_column" for device in found) == 32 * (8 * 10 + 2 * 10)  # cells and both heads
 
 
 def test_extracted_netlist_replaces_the_schematic(tmp_path):
