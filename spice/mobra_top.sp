@@ -114,12 +114,10 @@ Cwire_wwl14 wwl14 vss {16f*column_wire}
 Cwire_wwl15 wwl15 vss {16f*column_wire}
 
 * ESTIMATED WIRE
+* pch_b, sleep and robust take no estimate, because every column draws both head rows.
 Cwire_evl evl vss 60f $ clock spine to the three decoders
 Cwire_evm evm vss 60f $ along the merge row
-Cwire_pch_b pch_b vss 27f $ 60 fF along both bit-line head rows, less the 33 fF that the 32 drawn heads hold
 Cwire_wph wph vss 60f $ write decoder and driver row
-Cwire_sleep_buf sleep_buf vss 30f $ 60 fF along both bit-line head rows, less the 30 fF that the 32 drawn heads hold
-Cwire_robust_buf robust_buf vss 23f $ 60 fF along both bit-line head rows, less the 37 fF that the 32 drawn heads hold
 Cwire_rst0_b rst0_b vss 40f $ along the merge row
 Cwire_rst1_b rst1_b vss 40f $ along the merge row
 Cwire_en0 en0 vss 40f $ along the merge row

@@ -34,8 +34,10 @@ Xslice wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13
 * WIRE AND THE GATES OF FIFTEEN SLICES
 * The word-line loads are what fifteen extracted columns take: 1.36 fF a slice on a read word line
 * (both ports reading a 1) and 1.87 fF on a write word line (a cell flipping), from the charge that one
-* column drew as its lines rose at ss and -40 C. The earlier 35 fF, estimated before the column was
-* drawn, made the slice read 6% slower than the whole macro.
+* column drew as its lines rose at ss and -40 C. The entries mirrored in pairs carry 0.10 fF more wire
+* on a port-1 read word line and 0.37 fF more on a write word line than the entries of that
+* measurement, so those lines take 1.46 and 2.24 fF a slice. The earlier 35 fF, estimated before the
+* column was drawn, made the slice read 6% slower than the whole macro.
 Cload_rwl0_0 rwl0_0 vss 20f
 Cload_rwl0_1 rwl0_1 vss 20f
 Cload_rwl0_2 rwl0_2 vss 20f
@@ -52,44 +54,44 @@ Cload_rwl0_12 rwl0_12 vss 20f
 Cload_rwl0_13 rwl0_13 vss 20f
 Cload_rwl0_14 rwl0_14 vss 20f
 Cload_rwl0_15 rwl0_15 vss 20f
-Cload_rwl1_0 rwl1_0 vss 20f
-Cload_rwl1_1 rwl1_1 vss 20f
-Cload_rwl1_2 rwl1_2 vss 20f
-Cload_rwl1_3 rwl1_3 vss 20f
-Cload_rwl1_4 rwl1_4 vss 20f
-Cload_rwl1_5 rwl1_5 vss 20f
-Cload_rwl1_6 rwl1_6 vss 20f
-Cload_rwl1_7 rwl1_7 vss 20f
-Cload_rwl1_8 rwl1_8 vss 20f
-Cload_rwl1_9 rwl1_9 vss 20f
-Cload_rwl1_10 rwl1_10 vss 20f
-Cload_rwl1_11 rwl1_11 vss 20f
-Cload_rwl1_12 rwl1_12 vss 20f
-Cload_rwl1_13 rwl1_13 vss 20f
-Cload_rwl1_14 rwl1_14 vss 20f
-Cload_rwl1_15 rwl1_15 vss 20f
-Cload_wwl0 wwl0 vss 28f
-Cload_wwl1 wwl1 vss 28f
-Cload_wwl2 wwl2 vss 28f
-Cload_wwl3 wwl3 vss 28f
-Cload_wwl4 wwl4 vss 28f
-Cload_wwl5 wwl5 vss 28f
-Cload_wwl6 wwl6 vss 28f
-Cload_wwl7 wwl7 vss 28f
-Cload_wwl8 wwl8 vss 28f
-Cload_wwl9 wwl9 vss 28f
-Cload_wwl10 wwl10 vss 28f
-Cload_wwl11 wwl11 vss 28f
-Cload_wwl12 wwl12 vss 28f
-Cload_wwl13 wwl13 vss 28f
-Cload_wwl14 wwl14 vss 28f
-Cload_wwl15 wwl15 vss 28f
+Cload_rwl1_0 rwl1_0 vss 22f
+Cload_rwl1_1 rwl1_1 vss 22f
+Cload_rwl1_2 rwl1_2 vss 22f
+Cload_rwl1_3 rwl1_3 vss 22f
+Cload_rwl1_4 rwl1_4 vss 22f
+Cload_rwl1_5 rwl1_5 vss 22f
+Cload_rwl1_6 rwl1_6 vss 22f
+Cload_rwl1_7 rwl1_7 vss 22f
+Cload_rwl1_8 rwl1_8 vss 22f
+Cload_rwl1_9 rwl1_9 vss 22f
+Cload_rwl1_10 rwl1_10 vss 22f
+Cload_rwl1_11 rwl1_11 vss 22f
+Cload_rwl1_12 rwl1_12 vss 22f
+Cload_rwl1_13 rwl1_13 vss 22f
+Cload_rwl1_14 rwl1_14 vss 22f
+Cload_rwl1_15 rwl1_15 vss 22f
+Cload_wwl0 wwl0 vss 34f
+Cload_wwl1 wwl1 vss 34f
+Cload_wwl2 wwl2 vss 34f
+Cload_wwl3 wwl3 vss 34f
+Cload_wwl4 wwl4 vss 34f
+Cload_wwl5 wwl5 vss 34f
+Cload_wwl6 wwl6 vss 34f
+Cload_wwl7 wwl7 vss 34f
+Cload_wwl8 wwl8 vss 34f
+Cload_wwl9 wwl9 vss 34f
+Cload_wwl10 wwl10 vss 34f
+Cload_wwl11 wwl11 vss 34f
+Cload_wwl12 wwl12 vss 34f
+Cload_wwl13 wwl13 vss 34f
+Cload_wwl14 wwl14 vss 34f
+Cload_wwl15 wwl15 vss 34f
 Cload_evl evl vss 60f
 Cload_evm evm vss 105f
-Cload_pch_b pch_b vss 322f $ 60 fF of wire less the 2 fF in this slice's drawn heads
+Cload_pch_b pch_b vss 329f $ gates and the 65 fF of wire that the other slices' drawn heads hold
 Cload_wph wph vss 124f
-Cload_sleep_buf sleep_buf vss 115f $ as pch_b
-Cload_robust_buf robust_buf vss 134f $ as pch_b
+Cload_sleep_buf sleep_buf vss 119f $ as pch_b, 62 fF of wire
+Cload_robust_buf robust_buf vss 148f $ as pch_b, 72 fF of wire
 Cload_rst0_b rst0_b vss 74f
 Cload_rst1_b rst1_b vss 74f
 Cload_en0 en0 vss 62f
