@@ -1,18 +1,22 @@
-# Layout of mobra_column: eight mobra_cell entries and the port-0 mobra_lbl head, drawn from SKY130 layers (um).
+# Layout of mobra_column: eight mobra_cell entries and the bit-line heads of both ports, drawn from SKY130 layers (um).
 #
-# Entry k is one mobra_cell, 3.22 wide and 5.76 high, placed by translation (never mirrored) at y = 5.76 k.
-# The head sits on top at y = 46.08 and is 4.60 high, so the column outline is (0, 0) to (3.22, 50.68).
-# Columns abut left to right at a 3.22 pitch, and the two halves of the macro abut end to end.
+# Entries are 3.22 wide and 3.79 high and mirrored in pairs. Entry 2k is drawn upward from its read stacks
+# at y = 3.79 * 2k, and entry 2k + 1 is its mirror image above it, so that the two share an n well and an
+# n-tap row, and each pair shares a p-tap row with the next. Every read stack keeps its side (lbl0 left).
+# The port-0 head lies upside down on entry 7 from y = 30.32, and the port-1 head, its mirror image left to
+# right, lies above it from y = 35.03, with an n tap between their keeper rows. The column outline is
+# (0, 0) to (3.22, 39.63), and columns abut left to right at a 3.22 pitch.
 #
-# Met2 tracks, 0.14 wide with 0.26 landing pads at the vias, run the full height at these x centres:
+# Met2 tracks, 0.14 wide with landing pads at the vias, run the full height at these x centres:
 # wbl 0.23, vdd 0.69, lbl0 1.15, vss 1.61, lbl1 2.07, vdd 2.53, wblb 2.99.
-# Each local bit line has a supply track on both sides. lbl0 and lbl1 stop 0.07 short of both column
-# ends, so abutted halves keep their own local bit lines.
+# Each local bit line has a supply track on both sides and stops 0.07 short of both column ends. Met3
+# straps run the full height: vss 1.045-2.175 over both local bit lines, and vdd 0-0.745 and 2.475-3.22,
+# with via2 down to the supply tracks in every entry.
 #
-# Met1 lines run the full width. Entry k, from y = 5.76 k: rwl1 0.65-0.88, rwl0 1.04-1.27, wwl 2.70-2.93,
-# vdd 4.57-4.89. Head, from y = 46.08: vdd 0.35-0.67, pch_b 1.085-1.315, vdd 2.19-2.51, robust 3.765-3.995,
-# sleep 4.135-4.365. Each entry has its own nwell (4.07 up to its top edge) with an ntap, and a ptap at its
-# bottom edge; the head's nwell (up to 2.78) joins that of entry 7, and its ptap is tied to the sleep source.
+# Met1 lines run the full width. Entry k, from its read-stack edge: rwl0 0.155-0.385, rwl1 1.175-1.405,
+# wwl 1.915-2.145, vdd 3.18-3.44. Each head, from its outer edge: sleep 0.235-0.465, robust 0.605-0.835,
+# vdd 2.09-2.41, pch_b 3.285-3.515, vdd 3.93-4.25. The array joins the two heads' pieces of pch_b, robust
+# and sleep at its edge.
 
 import argparse
 import os
@@ -62,12 +66,6 @@ def side_box(cell, layer, side, left, right, y1, y2):
         cbox(cell, layer, left, y1, right, y2)
     else:
         cbox(cell, layer, -right, y1, -left, y2)
-
-
-def pair(cell, layer, left, y1, right, y2):
-    # offsets from the centre line, drawn with the mirror image
-    box(cell, layer, XC + left, y1, XC + right, y2)
-    box(cell, layer, XC - right, y1, XC - left, y2)
 
 
 def diff_contact(cell, x, y, mcon=False):
@@ -158,6 +156,8 @@ def draw_entry():
     cbox(cell, POLY, 0.50, GATE_Y - 0.165, 0.77, GATE_Y + 0.165)
     for x in (-0.79, 0, 0.79):
         contact(cell, x, READ_Y)
+        contact(cell, x, READ_Y + 0.34)  # two cuts, since both ports' read current may share the vss one
+        cbox(cell, LI, x - 0.085, READ_Y, x + 0.085, READ_Y + 0.34)
     cbox(cell, LI, -0.085, 0, 0.085, A_MID)  # from the p tap on the edge to both vss sources
     gate_contact(cell, -0.635, RW0_Y, horizontal=True)
     cbox(cell, NPC, -0.82, 0, -0.45, RW0_Y + 0.185)  # meets the mirrored entry's
@@ -227,12 +227,16 @@ def draw_entry():
         via(cell, side * 2 * PITCH, VDD_Y)
 
     # straps
-    for x in (0, -1.03, 1.03):
-        via2(cell, x, STRAP_Y)
+    for x, y in ((0, STRAP_Y - 0.40), (0, STRAP_Y), (-1.03, STRAP_Y), (1.03, STRAP_Y)):
+        via2(cell, x, y)
+    cbox(cell, MET2, -0.14, READ_Y - 0.16, 0.14, STRAP_Y)  # one pad for the vss via and via2 cuts
     return cell
 
 
 # HEAD
+HEAD_HEIGHT = 4.60
+
+
 def draw_head():
     cell = layout.create_cell("mobra_lbl")
     pre_bottom, p_bottom, n_bottom = 1.56, 2.14, 3.17
@@ -335,7 +339,6 @@ def draw_head():
 
 
 # COLUMN
-HEAD_HEIGHT = 4.60
 ARRAY_TOP = ENTRIES * HEIGHT
 HEADS_GAP = 0.11  # so that the n tap between the keeper rows lies 0.27 from their gates
 HEADS_MID = ARRAY_TOP + HEAD_HEIGHT + HEADS_GAP / 2
