@@ -180,29 +180,80 @@ the dip of a just-written middle node at ss (doc/failures.md). Every figure stay
 
 ## Drawn column
 
-layout/mobra_column.py draws mobra_column (eight mobra_cell entries and the port-0 bit-line head) with
-klayout.db and writes build/layout/mobra_column.gds, which is not committed. doc/mobra_column.png shows
-it (written by layout/plot_column.py, `make doc/mobra_column.png`). The entries are placed by translation, so every read stack of a port has the
-same orientation. The bit lines run on met2 in the order wbl, vdd, lbl0, vss, lbl1, vdd, wblb, so each
-local bit line has a supply track on both sides, and the word lines cross on met1.
-`signoff run signoff/column.toml` checks it with the kit's KLayout deck and Magic's full rules, extracts
-it with Magic, compares it with netgen, and holds the column's own droop row on the column rig.
+layout/mobra_column.py draws mobra_column (eight mobra_cell entries and the bit-line heads of both ports)
+with klayout.db and writes build/layout/mobra_column.gds, which is not committed. doc/mobra_column.png shows
+it without its met3 straps (written by layout/plot_column.py, `make doc/mobra_column.png`). The entries are
+mirrored in pairs in y. Entries 2k and 2k+1 share an n well and an n-tap row, and each pair shares a p-tap
+row with the next, so every tap row and well serves two entries. Mirroring in y keeps every read stack of a
+port on its own side (lbl0 left). The port-0 head lies upside down on entry 7 and the port-1 head, its mirror
+image left to right, lies above it, so both local bit lines end at their own heads at the same end of the
+column. The bit lines run on met2 in the order wbl, vdd, lbl0, vss, lbl1, vdd, wblb, so each local bit line
+has a supply track on both sides, and the word lines cross on met1. `signoff run signoff/column.toml` checks
+it with the kit's KLayout deck and Magic's full rules, extracts it with Magic, compares it with netgen, and
+holds the column's own droop row on the column rig.
 
 | Figure | Value | Run |
 |---|---|---|
-| Column outline | 3.22 x 50.68 um (entry 5.76 um, head 4.60 um) | layout/mobra_column.py |
-| mobra_column.area_um2 | 163.19 | signoff run signoff/column.toml, clean-clone CI run of 2f12e7f |
-| mobra_column.wiring_fF | 83.8 | as above |
-| lbl0, lbl1 wire | 13.9 fF, 11.8 fF (estimate 6 fF) | as above |
-| wbl, wblb wire | 9.0 fF each (estimate 12 fF for two columns and the driver) | as above |
-| column_droop_robust, ff_hot | 63.9 mV (150 mV or less) | as above |
+| Column outline | 3.22 x 39.63 um (entry 3.79 um, each head 4.60 um, 0.11 um between the heads) | layout/mobra_column.py |
+| mobra_column.area_um2 | 127.61 (goal 120, open on signoff/pending) | signoff run signoff/column.toml on 1edcb6f |
+| mobra_column.wiring_fF | 101.4 | as above |
+| lbl0, lbl1 wire | 14.0 fF, 14.1 fF (estimate 6 fF) | as above |
+| wbl, wblb wire | 9.3 fF each (estimate 12 fF for two columns and the driver) | as above |
+| column_droop_robust, ff_hot | 67.7 mV (150 mV or less), fast mode 84.9 mV | as above |
 
-The head holds the precharge device, the two keeper legs, the inverter and NAND that drive them from the
-line, and the sleep device. pch_b, robust and sleep cross the full width on met1, while the keeper gates
-stay inside the column. We estimate the macro at about 11,000 um2. The 32 columns make an array of
-51.5 x 101.4 um (5,222 um2). The other 2,208 devices (port-1 heads, merges, write drivers, latches, decoders
-and the clock generator) are not drawn; at the column's 1.81 um2 a device, with half as much again for
-their wiring, they add about 6,000 um2.
+The entry went from 3.22 x 5.76 um to 3.22 x 3.79 um (18.5 to 12.2 um2). Sharing the tap rows and wells took
+it to 4.06 um. Joining the pull-downs' vss to the read stacks' on li, and landing the write bit lines above
+the pull-down row so that the write word line can cross it, took it to 3.79 um. The eight entries take
+97.6 um2 and the two heads 30.0 um2, which leaves the column 7.6 um2 over its goal of 120 um2. Each head is
+still drawn as the port-0 head was, and the goal needs both heads in 6.95 um of height against 9.31 um. By
+our estimate a joint head of both ports in six device rows would take about 7.8 um (about 123 um2).
+
+Each head holds the precharge device, the two keeper legs, the inverter and NAND that drive them from the
+line, and the sleep device, and its keeper gates stay inside the column. Each head carries its own met1
+piece of pch_b, robust and sleep across the full width. The array joins the pieces at its edge, so both
+configurations list them as joined.
+
+Met3 straps cover the whole height: vss, 1.13 um wide, over lbl0, vss and lbl1, and vdd over the outer
+tracks, with via2 to the met2 supply tracks in every entry (two cuts on vss, one on each vdd track). They
+shield the local bit lines from rd0, rd1 and wd, which the floorplan runs on met4 over the lower column.
+Each read stack's terminals take two contact cuts.
+
+By hand, the vss strap is 35 squares of met3, 1.6 ohm from entry 0 to the head end at 47 mohm a square
+(1.9 ohm at the high corner), where the 0.14 um met2 track alone is about 35 ohm. A read stack draws 344 uA
+at ff_hot with its line at the supply, and 457 uA at ff and -40 C (two nfet_01v8_lvt of 0.84 um at 1.98 V,
+DC operating point), so both ports reading in one column draw 0.69 mA, or 0.91 mA cold.
+
+- Fed from the head end only, the strap raises vss at entry 0 by 1.1 mV (1.5 mV cold).
+- Inside the reading entry the current passes the two via2 cuts, the via and the mcon (about 16 ohm in all),
+  about 11 mV at the li, and then the shared vss contact's two licon cuts (92 ohm at Magic's 185 ohm a cut),
+  about 75 mV at the stacks' common source. The contact drop belongs to the devices and slows that read a
+  little.
+- The extraction carries no resistance, so the simulated reads include none of these drops.
+
+We estimate the macro at about 9,200 um2. The 32 columns make an array of 51.5 x 79.3 um (4,084 um2). The
+other 1,888 devices (merges, write drivers, latches, decoders and the clock generator) are not drawn. At
+the 1.81 um2 a device of the column as first drawn, since they are logic rather than a tiled array, and with
+half as much again for their wiring, they add about 5,100 um2.
+
+The redrawn column moved read access at ss by up to 1%. The figures below are from
+`signoff sim signoff/mobra.toml read_access --corner ss --samples 0` on 4b31354 (the column as first drawn,
+port-1 heads schematic) and on 1edcb6f.
+
+| Figure at ss | 4b31354, -40 C | 1edcb6f, -40 C | 4b31354, 125 C | 1edcb6f, 125 C |
+|---|---|---|---|---|
+| t_access_fast_ns | 1.4916 | 1.4970 | 1.4516 | 1.4666 |
+| t_access_robust_ns | 1.4888 | 1.5041 | 1.4729 | 1.4838 |
+| fast read of a written 1, port 1, ns | 1.4705 | 1.4970 | 1.4463 | 1.4664 |
+| stage_bit_line_ps (port 0) | 168.7 | 174.5 | 201.6 | 208.7 |
+| line_overshoot_pct | 3.87 | 3.82 | 4.91 | 4.59 |
+| idle_overshoot_pct | 3.71 | 3.82 | 4.91 | 4.58 |
+| leg_b_gate_over_mv | 4.0 | 8.8 | 4.6 | 10.7 |
+| leg_b_gate_under_mv | 23.5 | 30.0 | 20.0 | 25.9 |
+
+- Port 1 now reads through its drawn head and wire, and its read word lines carry the wire of the new
+  entry, so it became the slower port where it was the faster one.
+- The leg-B gate is now the extracted node (0.94 fF of wire beside its line) where it was a schematic node
+  with no wire, so it moves further from the supply in fast mode, by 30 mV at most.
 
 The crossings in doc/crossings.md were run on the schematic (5d4276d) and have not been run again on the
 extracted column.
@@ -214,17 +265,24 @@ block from its schematic.
 
 | Block | Netlist in every bench |
 |---|---|
-| mobra_column (mobra_cell and the port-0 head inside it) | extracted by Magic (capacitance only) |
-| mobra_lbl (port-1 heads), mobra_merge, mobra_wdrv | schematic, spice/ |
+| mobra_column (mobra_cell and both mobra_lbl heads inside it) | extracted by Magic (capacitance only) |
+| mobra_merge, mobra_wdrv | schematic, spice/ |
 | mobra_latch, mobra_decoder, mobra_clkgen, mobra_gates | schematic, spice/ |
 | mobra_bitslice, mobra_top, the rigs in bench/common/ | schematic levels above, included by the decks |
 | sequencer (wake) | synthesised netlist in kit cells, build/sequencer/ |
 
+The stub from each column's end to its merge input is not drawn. mobra_bitslice holds it as 1 fF a local bit
+line, 3 um of met2 at the 0.33 fF/um that the line carries inside the extracted column. The rigs stand for
+the other fifteen slices with loads from the extracted column: 20 fF on a port-0 read word line, 22 fF on a
+port-1 read word line and 34 fF on a write word line, and the gates of pch_b, sleep and robust with the 65,
+62 and 72 fF of wire that those slices' heads hold. mobra_top has no estimate on these three lines, since
+every column draws both head rows.
+
 The estimated wire of the columns (local and write bit lines and word lines) sits in mobra_bitslice and
 mobra_top, scaled by column_wire, which is 0 so that no wire is counted twice. A run of the schematic
 column (`signoff sim ... --schematic`) needs column_wire set to 1 in spice/mobra_bitslice.sp, and the
-checkerboard's write-margin probes then need the schematic names of the storage nodes (xcell0.q in place
-of xcell0_q).
+checkerboard's write-margin probes and read_access's leg-B probe then need the schematic names of their
+nodes (xcell0.q in place of xcell0_q, xhead1.keep_b in place of xhead1_keep_b).
 
 ## Sequencer bench
 
