@@ -23,7 +23,8 @@ discharges every local bit line, so the low-threshold stacks have no voltage acr
         |   mobra_wdrv -> wbl, wblb                                   |
         |   upper mobra_column (entries 0-7)  -> lbl0_hi, lbl1_hi --+ |
         |   lower mobra_column (entries 8-15) -> lbl0_lo, lbl1_lo --+ |
-        |   mobra_lbl heads of port 1, two mobra_merge -> rd0, rd1   |
+        |   (each column with both ports' heads), two mobra_merge     |
+        |   -> rd0, rd1                                               |
         +------------------------------------------------------------+
 ```
 
