@@ -6,6 +6,7 @@ CONFIG := signoff/mobra.toml
 JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / 4718592); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
 LAYOUT := build/layout/mobra_column.gds
+PAIR_LAYOUT := build/layout/mobra_column_pair.gds
 PROGRAMS := pattern checkerboard read_access power leakage wake droop stages
 STIMULUS := $(PROGRAMS:%=build/stim/%.inc) build/stim/leakage_probes.inc
 
@@ -29,10 +30,13 @@ build/extracted/mobra_column.spice: $(LAYOUT) spice/mobra_column.sp spice/mobra_
 	$(SIGNOFF) extract $(CONFIG) mobra_column
 
 # LAYOUT
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(PAIR_LAYOUT)
 
 build/layout/%.gds: layout/%.py
 	$(PYTHON) $< --out $@
+
+$(PAIR_LAYOUT): layout/mobra_column_pair.py $(LAYOUT)
+	$(PYTHON) $< --column $(LAYOUT) --out $@
 
 # The committed picture of the column, remade by hand after a layout change.
 doc/mobra_column.png: layout/plot_column.py $(LAYOUT)

@@ -32,7 +32,7 @@ discharges every local bit line, so the low-threshold stacks have no voltage acr
 | Command | What it does |
 |---|---|
 | `make pattern` | Builds the stimulus, the sequencer netlist and the column's layout, then simulates the short pattern at typical and prints each read with the word written to that entry, the word read and the bits counted. |
-| `make test` | Runs the Python tests, then `signoff run signoff/column.toml` (the drawn column's DRC, LVS, extraction and droop) and `signoff run signoff/mobra.toml` over every bench and corner, with as many jobs as the cores and the memory allow. |
+| `make test` | Runs the Python tests, then `signoff run signoff/column.toml` (DRC, LVS and extraction of the drawn column and of an abutted pair, and the column's droop) and `signoff run signoff/mobra.toml` over every bench and corner, with as many jobs as the cores and the memory allow. |
 | `make crossings` | Outside CI: runs pattern, read_access, droop and wake once at each crossing of the specification's ranges and writes doc/crossings.md. |
 | `make records` | Outside CI: runs the model at every corner with its block currents over the whole range, and the critical slice at ss at three supplies and both temperature ends, then writes doc/model_records.md and the datasheet's plots. |
 
@@ -203,6 +203,15 @@ stay inside the column. We estimate the macro at about 11,000 um2. The 32 column
 51.5 x 101.4 um (5,222 um2). The other 2,208 devices (port-1 heads, merges, write drivers, latches, decoders
 and the clock generator) are not drawn; at the column's 1.81 um2 a device, with half as much again for
 their wiring, they add about 6,000 um2.
+
+The column must also tile. layout/mobra_column_pair.py reads build/layout/mobra_column.gds and places the
+column twice, side by side at the width of its outline and in the same orientation, as neighbouring bit
+slices sit. signoff/column.toml runs DRC and LVS on that cell, mobra_column_pair, against
+spice/mobra_column_pair.sp. Its pins repeat the column's labels. The word lines, pch_b, robust, sleep and
+the supplies are shared, and every other label gets the name of its column (wbl_left, wbl_right and so on),
+so a per-bit net that reaches the edge of the column shorts the two columns and fails the pair's LVS. The
+planted fault keep_a_full_width draws such a net, a met1 strap on keep_a across the full width, which the
+column alone passes.
 
 The crossings in doc/crossings.md were run on the schematic (5d4276d) and have not been run again on the
 extracted column.
@@ -567,7 +576,7 @@ clean-clone `.ci/run` of 432afdd gave the same three figures.
 | spice/ | one block a file, hand-written subcircuits with the reason for each size |
 | rtl/ | the park and wake sequencer |
 | bench/ | ngspice testbenches and their shared includes in bench/common/, and the sequencer's Icarus benches in bench/sequencer/ |
-| layout/ | the klayout.db script that draws mobra_column, and the plot of it in doc/ |
+| layout/ | the klayout.db scripts that draw mobra_column and the abutted pair mobra_column_pair, and the plot of the column in doc/ |
 | mobra/ | stimulus programs, their generator, the checks of captured read data, the sequencer bench's runner and the flow runner |
 | scripts/ | sequencer synthesis and its SPICE netlist writer, and the sequencer's OpenROAD flow in scripts/sequencer_flow/ |
 | signoff/ | the sign-off configurations of the macro and the drawn column, the locked limits and the pending list |
