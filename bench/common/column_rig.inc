@@ -200,4 +200,19 @@ Cload_rlat_b rlat_b vss 39f $ as rlat, on the wider clocked PMOS
 Cload_wlat wlat vss 56f $ 30 fF of wire and 21 write latches
 Cload_wlat_b wlat_b vss 70f $ as wlat, on the wider clocked PMOS
 Cload_park park vss 164f $ 40 fF of wire and 31 hold-delay stages at L 0.35
+
+* MET4 LINES OVER THE LOWER COLUMN
+* The floorplan runs rd0, rd1 and wd on met4 over the full height of the lower column, above its met3
+* straps. Their places in the strip are not drawn yet, so each capacitor takes its line over the strap gap
+* beside that local bit line, the worst place found by extraction (README, Drawn column). A line can lie
+* beside one gap only, so the six together overstate the coupling.
+* The rig has no write-data latch, so the wd pin stands for the latched line that crosses the column.
+* ngspice names a node of the slice xslice.NAME inside this subcircuit, so these capacitors reach the
+* lower local bit lines without a port.
+Ccouple_rd0_lbl0_lo rd0 xslice.lbl0_lo 98a $ 98 aF extracted, met4 over the gap beside lbl0 (x 0.745-1.045)
+Ccouple_rd0_lbl1_lo rd0 xslice.lbl1_lo 98a $ 98 aF extracted, met4 over the gap beside lbl1 (x 2.175-2.475)
+Ccouple_rd1_lbl0_lo rd1 xslice.lbl0_lo 98a $ as rd0
+Ccouple_rd1_lbl1_lo rd1 xslice.lbl1_lo 98a $ as rd0
+Ccouple_wd_lbl0_lo wd xslice.lbl0_lo 98a $ as rd0
+Ccouple_wd_lbl1_lo wd xslice.lbl1_lo 98a $ as rd0
 .ends mobra_column_rig

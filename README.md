@@ -231,6 +231,46 @@ DC operating point), so both ports reading in one column draw 0.69 mA, or 0.91 m
   little.
 - The extraction carries no resistance, so the simulated reads include none of these drops.
 
+The met4 lines rd0, rd1 and wd of each bit cross the whole lower column. We extracted their coupling to
+the local bit lines with Magic, with the same commands that signoff uses for the column, from scratch copies
+of the column of 4210685 with 0.3 um met4 lines added over its full height, with and without the met3 straps.
+A line couples most where it lies over one of the two 0.3 um gaps between the straps (x 0.745 to 1.045 and
+2.175 to 2.475), because the via landing pads of the local bit line beside the gap reach into it. Places
+mirrored about the centre couple the same to the other line.
+
+| Met4 line, x of its centre (um) | To lbl0, straps | To lbl1, straps | To lbl0, no straps | To lbl1, no straps |
+|---|---|---|---|---|
+| alone, over the gap beside lbl0 (0.895) | 98 aF | 12 aF | 173 aF | 78 aF |
+| alone, over lbl0 (1.15) | 33 aF | 11 aF | 205 aF | 81 aF |
+| alone, at the centre (1.61) | 11 aF | 11 aF | 102 aF | 102 aF |
+| left one of three at the 0.92 um met4 track pitch (0.69) | 34 aF | 2 aF | 106 aF | 6 aF |
+| centre one of the same three (1.61) | 8 aF | 8 aF | 95 aF | 95 aF |
+| left one of three at the 0.6 um minimum pitch (1.01) | 70 aF | 2 aF | 185 aF | 6 aF |
+
+The straps take the worst coupling from 205 to 98 aF, and to about 10 aF wherever a line stays clear of the
+gaps. A line alone has 6.2 to 7.7 fF in all with the straps, by its place, and about 3.6 fF without them,
+and three lines at the track pitch have 3.1 fF between neighbours.
+
+Until the strip is drawn, the column rig couples each of rd0, rd1 and wd to both lbl0_lo and lbl1_lo by
+98 aF, as if each line lay over the gap beside each local bit line, which overstates the sum. The rig has no
+input latch, so its wd pin stands for the latched write data that crosses the column. The droop figures
+below are from `signoff sim signoff/mobra.toml droop --corner ff_hot --samples 0` on 4210685 and with the
+capacitors added.
+
+| Figure at ff_hot (mV) | Without | With 98 aF |
+|---|---|---|
+| droop_mv | 67.665 | 67.664 |
+| droop_fast_mv | 85.082 | 85.082 |
+| droop_robust_late_line_mv (lower line) | 6.819 | 6.770 |
+| droop_fast_late_line_mv (lower line) | 13.108 | 14.025 |
+| overshoot_robust_hi_mv, overshoot_robust_lo_mv | 77.963, 78.014 | 77.963, 77.377 |
+| overshoot_fast_hi_mv, overshoot_fast_lo_mv | 90.382, 90.497 | 90.382, 89.665 |
+
+The droop program moves none of the three lines while the lower line holds after its word line rises. The
+last edges of rd1 come 1.4 to 2.6 ns before that, and rd0 and wd hold, so the lower line's figures moved by
+under 1 mV and the upper line's, which set droop_mv and droop_fast_mv, not at all. A full-swing fall of one
+line through 98 aF would take about 8 mV from a local bit line of about 23 fF.
+
 We estimate the macro at about 9,200 um2. The 32 columns make an array of 51.5 x 79.3 um (4,084 um2). The
 other 1,888 devices (merges, write drivers, latches, decoders and the clock generator) are not drawn. At
 the 1.81 um2 a device of the column as first drawn, since they are logic rather than a tiled array, and with
