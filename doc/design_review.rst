@@ -232,8 +232,10 @@ column names the bench or test that covers the case in this project. Figures com
        checkerboard, pattern, power and wake), off in read_access, leakage, droop and the model's block runs,
        where it moved a figure. The 30 typical samples stop after the fast reads. Only ra0_1 is launched by a
        dfxtp_1, the other inputs come through buf_1, with the nine flip-flops' clock pins kept on clk as
-       16.1 fF. Each lever's before-and-after runs are in the project overview (Simulation time).
-     - .ci/run's ci cpu line and runtimes table, pinned to two cores: the clean-clone run of 432afdd took
-       178.1 CPU-minutes and 90.9 minutes, and that of 45a68a7 (the same decks) 153.9 and 78.0, both SIGNOFF
-       PASS. 160 is met by 45a68a7 only, and simulation_time stays on signoff/pending. The run of 48fee81 on
-       8 cores gave the same figures in 200.4 CPU-minutes.
+       16.1 fF. Power, leakage and wake start from an array preloaded by initial conditions in place of
+       their fill writes, and the droop deck's step bound is 50 ps. Each lever's before-and-after runs are in
+       the project overview (Simulation time).
+     - .ci/run's ci cpu line and runtimes table, pinned to two cores: the clean-clone run of 4b31354, with the
+       bit-line heads of V12, took 165.9 CPU-minutes and 84.0 minutes with SIGNOFF PASS for both
+       configurations. Those of 432afdd and 45a68a7 (the same decks) took 178.1 and 153.9 CPU-minutes. 160 is
+       met by 45a68a7 only, and simulation_time stays on signoff/pending.

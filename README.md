@@ -45,7 +45,7 @@ A run that ends SIGNOFF OPEN has every failing item on signoff/pending.
 
 ## Results
 
-The table below gives the main figures of the clean-clone `.ci/run` of commit 2f12e7f, pinned to two cores of
+The table below gives the main figures of the clean-clone `.ci/run` of commit 4b31354, pinned to two cores of
 this machine, whose verdicts were SIGNOFF PASS for both signoff/column.toml and signoff/mobra.toml, with all four
 planted faults caught. Every
 transistor bench simulated the column extracted from its layout in all 32 places and every other block from
@@ -57,9 +57,9 @@ every row with its margin and source, written from the same run's reports by `py
 | Fast-mode read access | 3.0 ns or less | 1.49 ns | ss, -40 C | read_access, critical slice |
 | Robust-mode read access | 4.5 ns or less | 1.49 ns | ss, -40 C | read_access, critical slice |
 | Fast-mode read access, whole macro, clk pin to the last rd bit | 3.0 ns or less | 1.49 ns | ss, -40 C | checkerboard, whole macro |
-| Robust droop over 20 ns | 150 mV or less | 64.3 mV | ff_hot | droop, column rig |
-| Robust droop over 20 ns, 20 mismatch samples | 150 mV or less | 65.9 mV | ff_hot, sample 4 | droop, column rig |
-| Robust droop of the column alone (signoff/column.toml) | 150 mV or less | 63.9 mV | ff_hot | column, column rig |
+| Robust droop over 20 ns | 150 mV or less | 64.7 mV | ff_hot | droop, column rig |
+| Robust droop over 20 ns, 20 mismatch samples | 150 mV or less | 66.3 mV | ff_hot, sample 4 | droop, column rig |
+| Robust droop of the column alone (signoff/column.toml) | 150 mV or less | 64.4 mV | ff_hot | column, column rig |
 | Peak of every local bit line above the supply | 10% of the supply or less | 5.69% | ff_hot | checkerboard, whole macro |
 | Peak of the slice's local bit lines above the supply, 30 mismatch samples | 10% of the supply or less | 5.04% | tt, sample 1 | read_access, critical slice |
 | Pattern bits correct | 128 or more | 128 | tt | pattern, whole macro |
@@ -69,8 +69,8 @@ every row with its margin and source, written from the same run's reports by `py
 | First good read after wake, park withdrawn at P1 or P2 | 2 cycles or less | 2 | every corner | wake, critical slice and sequencer |
 | Write margin, slowest bit | 0 ps or more | 2606 ps | ss | checkerboard, whole macro |
 | Parked leakage, sequencer excluded | 5 uA or less | 0.19 uA | ff_hot | leakage, whole macro |
-| Precharged-idle over parked leakage (stretch) | 5 or more | 333 | ff_hot | leakage, whole macro |
-| Power, two reads and one write each cycle | 3 mW or less | 1.73 mW | tt, 150 MHz | power, whole macro |
+| Precharged-idle over parked leakage (stretch) | 5 or more | 336 | ff_hot | leakage, whole macro |
+| Power, two reads and one write each cycle | 3 mW or less | 1.72 mW | tt, 150 MHz | power, whole macro |
 | Read delay sigma over mean, 30 samples (stretch) | 0.0667 or less | 0.0061 | tt | read_access, critical slice |
 | Model against the slice on read access, larger of two modes | 15% or less | 4.3% | sf_cold | model |
 | Model's fast and robust read access | 3.0 and 4.5 ns or less | 1.43 and 1.43 ns | ss | model |
@@ -191,11 +191,11 @@ it with Magic, compares it with netgen, and holds the column's own droop row on 
 | Figure | Value | Run |
 |---|---|---|
 | Column outline | 3.22 x 50.68 um (entry 5.76 um, head 4.60 um) | layout/mobra_column.py |
-| mobra_column.area_um2 | 163.19 | signoff run signoff/column.toml, clean-clone CI run of 2f12e7f |
+| mobra_column.area_um2 | 163.19 | signoff run signoff/column.toml, clean-clone CI run of 4b31354 |
 | mobra_column.wiring_fF | 83.8 | as above |
 | lbl0, lbl1 wire | 13.9 fF, 11.8 fF (estimate 6 fF) | as above |
 | wbl, wblb wire | 9.0 fF each (estimate 12 fF for two columns and the driver) | as above |
-| column_droop_robust, ff_hot | 63.9 mV (150 mV or less) | as above |
+| column_droop_robust, ff_hot | 64.4 mV (150 mV or less) | as above |
 
 The head holds the precharge device, the two keeper legs, the inverter and NAND that drive them from the
 line, and the sleep device. pch_b, robust and sleep cross the full width on met1, while the keeper gates
@@ -271,60 +271,54 @@ sleep at the same edge as hold. The bench fails 84 checks on it, 42 on each desi
 The decks' control blocks end with `rusage all`, and `python3 -m mobra.runtimes build/signoff/mobra` turns the
 logs of a run into a table by bench. `.ci/run` prints that table for both configurations and its own CPU
 and wall minutes (user and system time of everything it ran). Each ngspice run is one thread, so its
-elapsed seconds are its CPU seconds. The table below sets the clean-clone `.ci/runs` of 45a68a7 and 432afdd beside
-that of f88175a, all pinned to two cores of this machine (`taskset -c 0,1 bash .ci/run`, so two runs at once). The
-model bench's runs are summed from their own logs, which the runtimes table does not read. The budgets are
-those of the architecture (Budgets, simulation time).
+elapsed seconds are its CPU seconds. The table below sets the clean-clone `.ci/runs` of 45a68a7, 432afdd,
+2f12e7f and 4b31354 beside that of f88175a, all pinned to two cores of this machine (`taskset -c 0,1 bash
+.ci/run`, so two runs at once). The model bench's runs are summed from their own logs, which the runtimes
+table does not read. The budgets are those of the architecture (Budgets, simulation time).
 
-CPU minutes of each bench in the four runs, and CPU seconds and time points of each run of 2f12e7f, whose
-decks carry the new bit-line heads (320 devices more in a whole-macro deck, 40 more in the critical slice):
+CPU minutes of each bench in the five runs, and CPU seconds and time points of each run of 4b31354. 2f12e7f
+added the new bit-line heads (320 devices more in a whole-macro deck, 40 more in the critical slice), and
+4b31354 the preloaded array and the droop deck's 50 ps step bound (Levers measured on the decks of 92cab0c):
 
-| Bench | Runs | Devices, f88175a, 432afdd and 2f12e7f | f88175a | 45a68a7 | 432afdd | 2f12e7f | CPU s a run, 2f12e7f | Time points at tt, 2f12e7f | Budget (architecture) |
-|---|---|---|---|---|---|---|---|---|---|
-| checkerboard | 5 | 5,384, 5,204 and 5,522 | 109.1 | 85.6 | 98.4 | 102.9 | 1,130 to 1,427 | 9,313 | 15 minutes a run |
-| read_access | 32 | 1,544, 1,364 and 1,382 | 29.2 | 15.2 | 20.8 | 26.8 | 58 and 59 at ss, 38 to 61 a sample | 894 a sample | 1.2 minutes a run |
-| wake | 5 | 1,705, 1,505 and 1,523 | 14.4 | 12.5 | 10.1 | 15.0 | 153 to 206 | 5,922 | 3 minutes a run |
-| power | 1 | as checkerboard | 11.9 | 9.1 | 8.6 | 11.7 | 705 | 4,265 | 15 minutes for the three |
-| leakage | 1 | as checkerboard | 10.4 | 9.3 | 9.3 | 12.3 | 737 | | |
-| pattern | 1 | as checkerboard | 6.4 | 3.4 | 5.4 | 4.2 | 250 | 1,481 | |
-| droop | 21 | 804 and 826 | 6.6 | 7.3 | 10.6 | 10.5 | 24 to 40 | | 0.8 minutes a run |
-| model | 5 | | 7.8 | 11.0 with the next row | 7.5 | 10.8 | 112 to 143 | | 40 minutes with the next row |
-| column configuration, build, layout, pytest, faults, sequencer and flow | | | 4.3 | | 7.3 | 6.9 | | | |
-| whole .ci/run, CPU minutes | | | 200.1 | 153.9 | 178.1 | 201.2 | | | 200 |
-| whole .ci/run, wall minutes on two cores | | | 101.2 | 78.0 | 90.9 | 102.3 | | | 100 |
+| Bench | Runs | Devices, f88175a, 432afdd and 2f12e7f on | f88175a | 45a68a7 | 432afdd | 2f12e7f | 4b31354 | CPU s a run, 4b31354 | Time points at tt, 2f12e7f and 4b31354 | Budget (architecture) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| checkerboard | 5 | 5,384, 5,204 and 5,522 | 109.1 | 85.6 | 98.4 | 102.9 | 96.2 | 1,001 to 1,302 | 9,313 and 9,313 | 15 minutes a run |
+| read_access | 32 | 1,544, 1,364 and 1,382 | 29.2 | 15.2 | 20.8 | 26.8 | 19.9 | 46 and 62 at ss, 27 to 47 a sample | 894 and 894 a sample | 1.2 minutes a run |
+| wake | 5 | 1,705, 1,505 and 1,523 | 14.4 | 12.5 | 10.1 | 15.0 | 8.5 | 94 to 116 | 5,922 and 4,617 | 3 minutes a run |
+| power | 1 | as checkerboard | 11.9 | 9.1 | 8.6 | 11.7 | 7.4 | 441 | 4,265 and 2,241 | 15 minutes for the three |
+| leakage | 1 | as checkerboard | 10.4 | 9.3 | 9.3 | 12.3 | 8.2 | 493 | 4,892 and 3,157 at ff_hot | |
+| pattern | 1 | as checkerboard | 6.4 | 3.4 | 5.4 | 4.2 | 5.0 | 299 | 1,481 and 1,481 | |
+| droop | 21 | 804 and 826 | 6.6 | 7.3 | 10.6 | 10.5 | 7.2 | 14 to 43 | 3,121 and 1,560 at ff_hot | 0.8 minutes a run |
+| model | 5 | | 7.8 | 11.0 with the next row | 7.5 | 10.8 | 8.5 | 84 to 118 | | 40 minutes with the next row |
+| column configuration, build, layout, pytest, faults, sequencer and flow | | | 4.3 | | 7.3 | 6.9 | 5.1 | | | |
+| whole .ci/run, CPU minutes | | | 200.1 | 153.9 | 178.1 | 201.2 | 165.9 | | | 200 |
+| whole .ci/run, wall minutes on two cores | | | 101.2 | 78.0 | 90.9 | 102.3 | 84.0 | | | 100 |
+
+The clean-clone `.ci/run` of 4b31354 took 165.9 CPU-minutes (user 163.9, system 2.0) and 84.0 minutes of
+wall time on two cores, with SIGNOFF PASS for both configurations, all four planted faults caught and 356
+tests passed. The preload took 47% of the time points from power, 35% from leakage and 22% from wake, and
+the droop deck's bound half of its points. The checkerboard and read_access simulated the same decks as in
+2f12e7f, with the same time points, and took 7% and 26% less CPU (pattern 19% more), so part of the 35.3
+CPU-minutes between the two runs is this machine's speed. The benches whose decks changed (wake, power,
+leakage and droop) came down by 18.2 CPU-minutes, and the others, the model included, by 16.9. The figures of the
+two runs are the same except where the levers moved them: droop_mv 64.3 to 64.7 mV, parked leakage 0.1930
+to 0.1909 uA (the read that now sets the output latches) and power 1.7254 to 1.7193 mW.
+
+The architecture's 200 CPU-minutes and 100 minutes of wall time on two cores are met by the runs of
+45a68a7, 432afdd and 4b31354, and missed by 1.2 CPU-minutes and 2.3 wall minutes by that of 2f12e7f. The
+160 that leaves room for the repairs of the read path, the column and the model (design review, case V35)
+is met only by 45a68a7, so it stays on signoff/pending (simulation_time) with that best figure. The
+checkerboard (1,001 to 1,302 s a run against 900 s) and pattern, power and leakage together (20.6 minutes
+against 15) stay over their part budgets on signoff/pending.
 
 The clean-clone `.ci/run` of 2f12e7f took 201.2 CPU-minutes (user 198.8, system 2.4) and 102.3 minutes of
-wall time on two cores, with SIGNOFF PASS for both configurations and all four planted faults caught. That
-is 1.2 CPU-minutes over the architecture's 200. Its runs took about the time points of 432afdd (the
-checkerboard at tt 9,313 against 9,264) with 6% more devices, but 20 to 40% more CPU a run (power 705
-against 514 s, wake 153 to 206 against 94 to 141 s). The device count does not explain that; identical
-decks differed by 16% between the runs of 45a68a7 and 432afdd on the same cores. The droop bench's late word-line case and the overshoot figures
-added no run; the droop runs cost what they cost before.
-
-The clean-clone `.ci/run` of 432afdd took 178.1 CPU-minutes (user 175.6, system 2.5) and 90.9 minutes of
-wall time on two cores, with SIGNOFF PASS for both configurations and all four planted faults caught. The
-same decks at 45a68a7, started 81 minutes earlier on the same two cores, took 153.9 CPU-minutes (user 151.8,
-system 2.1) and 78.0 minutes, also with SIGNOFF PASS for both, but that run's last step failed: the runtimes
-table could not read the sample stop of read_access (doc/failures.md). 432afdd mends only that step. Each run
-took the same time points in both, so the 16% between them is the speed of this machine: the checkerboard at
-tt took 924 and 1,198 s for its 9,264 points, and a droop run 21 and 30 s on average, while leakage took 561
-and 560 s. Against f88175a's 200.1 CPU-minutes the whole run came down by 23% and 11%.
-
-The last clean-clone `.ci/run`, of 48fee81 (a parsing fix to the runtimes table on top of 432afdd), ran on all
-8 cores, with up to four runs at once as the job count follows the free memory. It gave the same figures
-and verdicts, and took 200.4 CPU-minutes (user 197.6, system 2.8) and 43.1 minutes of wall time: a run costs
-more CPU when more runs share the machine (the checkerboard at tt 1,192 s, power 683 s, a read_access sample
-up to 66 s), and this one stood 0.4 over the architecture's 200.
-
-The architecture's 200 CPU-minutes and 100 minutes of wall time on two cores are met by the 2-core runs of
-45a68a7 and 432afdd, and missed by 1.2 CPU-minutes and 2.3 wall minutes by that of 2f12e7f, which stays on
-signoff/pending (simulation_time) until a saving is measured. The clean-clone `.ci/run` of a7c0fb3, which changes only documents after 2f12e7f, ran on all 8 cores
-with SIGNOFF PASS for both configurations and took 198.0 CPU-minutes (user 195.1, system 2.9) and 42.8
-minutes of wall time. The 160
-that leaves room for the repairs of the read path, the column and the model (design review, case V35) is
-met only by 45a68a7, so it stays on signoff/pending (simulation_time) with that best figure. The
-checkerboard (887 to 1,325 s a run against 900 s across the two runs) and pattern, power and leakage
-together (21.8 and 23.3 minutes against 15) stay over their part budgets on signoff/pending.
+wall time on two cores. Its runs took about the time points of 432afdd (the checkerboard at tt 9,313
+against 9,264) with 6% more devices, but 20 to 40% more CPU a run (power 705 against 514 s, wake 153 to 206
+against 94 to 141 s). The clean-clone `.ci/run` of 432afdd took 178.1 CPU-minutes and 90.9 minutes. The
+same decks at 45a68a7, started 81 minutes earlier on the same two cores, took 153.9 CPU-minutes and 78.0
+minutes with the same time points, but that run's last step failed: the runtimes table could not read the
+sample stop of read_access (doc/failures.md). Runs on all 8 cores cost more CPU, as up to four runs share
+the machine: 200.4 CPU-minutes for 48fee81 (the decks of 432afdd) and 198.0 for a7c0fb3 (those of 2f12e7f).
 
 The first landing's levers took one checkerboard run at tt from 1,373 s of CPU for 12,957 time points with
 6,300 devices (6569e71) to 835 s on the same machine: kit buffers in place of the flip-flops of inputs that
