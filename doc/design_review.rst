@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification and the
 plan. They worked concrete cases through it and reported the faults below, each with its failing
 case. A second reading of the plan added C1 to C4, and a review of the first landing and of the plan of the
-later work added V1 to V11. Of the cases from the review of the third landing and of the revised plan, V12 to V14, V17, V31 and V32 are built and in the table, and the others are not built yet. A review of the cost of a run on a 2-core machine added V35. The last
+later work added V1 to V11. Of the cases from the review of the third landing and of the revised plan, V12 to V19, V30 to V33 are built and in the table, and the others are not built yet. A review of the cost of a run on a 2-core machine added V35. The last
 column names the bench or test that covers the case in this project. Figures come from the runs named with the results in the project overview.
 
 .. list-table::
@@ -200,13 +200,52 @@ column names the bench or test that covers the case in this project. Figures com
        against a falling one), and the smaller is printed.
      - rows race_read_latch_hold and race_read_latch_hold_mismatch: the falling edge decides, 40.0 ps at
        ff_hot in the checkerboard of the same run (239.6 ps by the old measure)
+   * - V15
+     - A per-bit net of the head was drawn as a full-width met1 line, so abutted columns would short the
+       merge outputs of all 16 bits, and one column alone passed DRC and LVS.
+     - the drawn column cannot tile
+     - Every per-bit net stays inside its column. The cell mobra_column_pair places two columns side by side
+       at the column's pitch, in the orientation of neighbouring bit slices, with its own schematic, and
+       signoff/column.toml runs DRC and LVS on it. The halves do not abut, since the heads and the merge row
+       lie between them.
+     - signoff/column.toml: DRC and LVS of mobra_column_pair, and the planted fault keep_a_full_width (a
+       met1 strap on keep_a across the full width), which the column alone passes and the pair's LVS
+       catches, in the clean-clone CI run of b933621
+   * - V16
+     - The wire from the column's end to the port-1 head and the merge was in no netlist.
+     - read access and droop optimistic
+     - The port-1 head is drawn in the column beside the port-0 head, so both local bit lines end at their
+       own heads and their wire is extracted. The stub to each merge input, not drawn, is 1 fF in
+       mobra_bitslice (3 um of met2 at the line's own 0.33 fF/um).
+     - read access rows on the extracted column (read_access and checkerboard) in the same run
    * - V17
      - The head-row lines were counted twice: 60 fF estimates in mobra_top beside the wire of the 32
        extracted heads.
      - a race read optimistic
-     - The estimates are cut by what the drawn heads hold (pch_b 27 fF, sleep 30 fF, robust 23 fF), and the
-       rigs' loads by their own slice's two heads.
+     - Every column draws both heads, so mobra_top carries no estimate on pch_b, sleep and robust, and the
+       rigs load them with the wire that the other fifteen slices' heads hold.
      - checkerboard races in the same run
+   * - V18
+     - The 10T entry was 3.22 x 5.76 um, because entries were translated and each had its own taps and well
+       edge.
+     - area
+     - Entries are mirrored in pairs in y and share tap rows and wells, with every read stack of a port on
+       its own side. The entry is 3.22 x 3.79 um and the column with both heads 127.61 um2.
+     - goal mobra_column.area_um2 (120 um2 or less), open on signoff/pending at 127.61 um2 with its attempts
+   * - V19
+     - The column's vss was one 0.14 um met2 track, about 46 ohm a column.
+     - read and droop margins on paper
+     - vdd and vss are strapped on met3 over the column, with via2 to the met2 supply tracks in every entry.
+       By hand the vss strap is 1.6 ohm along the column, and both ports reading in one column raise vss by
+       1.1 mV at entry 0 (README, Drawn column).
+     - README, Drawn column; DRC and LVS of the strapped column in the same run
+   * - V30
+     - Crossings were run on the schematic before the column was drawn, and the whole macro's read access
+       was printed only at -40 C.
+     - corners closed on an old netlist
+     - make crossings runs each block's shortest bench on the netlists that CI simulates, with the extracted
+       column, and the whole macro's checkerboard at ss, 125 C and 1.62 V.
+     - doc/crossings.md, from the run of b933621
    * - V31
      - The droop figure measured the dip as precharge turned off, before the word line moved.
      - a margin that is not what it says
@@ -223,6 +262,15 @@ column names the bench or test that covers the case in this project. Figures com
        corner from the checkerboard (all 64 lines) and in the 30 samples of read_access, with the idle
        half's own peak printed beside it.
      - rows line_overshoot and line_overshoot_mismatch, as V12
+   * - V33
+     - rd0, rd1 and wd run on met4 over the lower column, above the met2 local bit lines.
+     - droop and reads disturbed by a full-swing neighbour
+     - The met3 supply straps cover the local bit lines. By extraction a met4 line over the column couples
+       at most 98 aF to a local bit line, over the gap between two straps, against 205 aF without the straps.
+       The droop rig couples each of rd0, rd1 and wd to both lower local bit lines by 98 aF.
+     - rows droop_robust and column_droop_robust on the rig in the same run. The droop program moves none of
+       the three lines while a lower line holds; by hand one line falling full swing through 98 aF takes
+       about 8 mV from a line of about 23 fF
    * - V35
      - The CPU budget cannot close by additions alone. A clean clone of f88175a pinned to two cores took
        200.1 CPU-minutes and 101.2 minutes of wall time, and the repairs of the read path, the column and the

@@ -34,7 +34,7 @@ discharges every local bit line, so the low-threshold stacks have no voltage acr
 |---|---|
 | `make pattern` | Builds the stimulus, the sequencer netlist and the column's layout, then simulates the short pattern at typical and prints each read with the word written to that entry, the word read and the bits counted. |
 | `make test` | Runs the Python tests, then `signoff run signoff/column.toml` (DRC, LVS and extraction of the drawn column and of an abutted pair, and the column's droop) and `signoff run signoff/mobra.toml` over every bench and corner, with as many jobs as the cores and the memory allow. |
-| `make crossings` | Outside CI: runs pattern, read_access, droop and wake once at each crossing of the specification's ranges and writes doc/crossings.md. |
+| `make crossings` | Outside CI: runs pattern, read_access, droop and wake once at each crossing of the specification's ranges, and the checkerboard at ss, 125 C and 1.62 V, then writes doc/crossings.md. |
 | `make records` | Outside CI: runs the model at every corner with its block currents over the whole range, and the critical slice at ss at three supplies and both temperature ends, then writes doc/model_records.md and the datasheet's plots. |
 
 Both commands build what they need. `.ci/run` installs pytest and klayout (and make and rsync if they are missing), runs
@@ -305,8 +305,9 @@ so a per-bit net that reaches the edge of the column shorts the two columns and 
 planted fault keep_a_full_width draws such a net, a met1 strap on keep_a across the full width, which the
 column alone passes.
 
-The crossings in doc/crossings.md were run on the schematic (5d4276d) and have not been run again on the
-extracted column.
+The crossings in doc/crossings.md were run on b933621, on the netlists that CI simulates, and every row that
+they judged was met. At ss, 125 C and 1.62 V the whole macro's checkerboard read 1.484 ns in fast mode and
+1.489 ns in robust mode (port 1, entry 8), against the critical slice's 1.467 and 1.484 ns at the same point.
 
 ### Netlists simulated
 
