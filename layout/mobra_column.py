@@ -1,11 +1,12 @@
 # Layout of mobra_column: eight mobra_cell entries and the bit-line heads of both ports, drawn from SKY130 layers (um).
 #
-# Entries are 3.22 wide and 3.79 high and mirrored in pairs. Entry 2k is drawn upward from its read stacks
-# at y = 3.79 * 2k, and entry 2k + 1 is its mirror image above it, so that the two share an n well and an
+# Entries are 3.22 wide and 3.76 high and mirrored in pairs. Entry 2k is drawn upward from its read stacks
+# at y = 3.76 * 2k, and entry 2k + 1 is its mirror image above it, so that the two share an n well and an
 # n-tap row, and each pair shares a p-tap row with the next. Every read stack keeps its side (lbl0 left).
-# The port-0 head lies upside down on entry 7 from y = 30.32, and the port-1 head, its mirror image left to
-# right, lies above it from y = 35.03, with an n tap between their keeper rows. The column outline is
-# (0, 0) to (3.22, 39.63), and columns abut left to right at a 3.22 pitch.
+# Each head is 4.45 high. The port-0 head lies upside down on entry 7 from y = 30.08, and the port-1 head,
+# its mirror image left to right, lies above it from y = 34.53, so that their keeper rows meet with no tap
+# between them. Each head has its own n tap under the vdd source of its control pull-ups. The column
+# outline is (0, 0) to (3.22, 38.98), and columns abut left to right at a 3.22 pitch.
 #
 # Met2 tracks, 0.14 wide with landing pads at the vias, run the full height at these x centres:
 # wbl 0.23, vdd 0.69, lbl0 1.15, vss 1.61, lbl1 2.07, vdd 2.53, wblb 2.99.
@@ -13,9 +14,9 @@
 # straps run the full height: vss 1.045-2.175 over both local bit lines, and vdd 0-0.745 and 2.475-3.22,
 # with via2 down to the supply tracks in every entry.
 #
-# Met1 lines run the full width. Entry k, from its read-stack edge: rwl0 0.155-0.385, rwl1 1.175-1.405,
-# wwl 1.915-2.145, vdd 3.18-3.44. Each head, from its outer edge: sleep 0.235-0.465, robust 0.605-0.835,
-# vdd 2.09-2.41, pch_b 3.285-3.515, vdd 3.93-4.25. The array joins the two heads' pieces of pch_b, robust
+# Met1 lines run the full width. Entry k, from its read-stack edge: rwl0 0.125-0.355, rwl1 1.145-1.375,
+# wwl 1.885-2.115, vdd 3.15-3.41. Each head, from its outer edge: sleep 0.205-0.435, robust 0.575-0.805,
+# vdd 2.045-2.365, pch_b 3.20-3.43, vdd 3.845-4.165. The array joins the two heads' pieces of pch_b, robust
 # and sleep at its edge.
 
 import argparse
@@ -75,9 +76,12 @@ def diff_contact(cell, x, y, mcon=False):
         square(cell, MCON, x, y, 0.17)
 
 
-def poly_contact(cell, x, y, npc=True, mcon=True):
+def poly_contact(cell, x, y, npc=True, mcon=True, horizontal=False):
     square(cell, LICON, x, y, 0.17)
-    box(cell, LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    if horizontal:
+        box(cell, LI, x - 0.165, y - 0.085, x + 0.165, y + 0.085)
+    else:
+        box(cell, LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
     if mcon:
         square(cell, MCON, x, y, 0.17)
     if npc:
@@ -120,7 +124,7 @@ def line(cell, layer, y1, y2):
 # ENTRY
 # Drawn with its read stacks at the bottom edge, whose p-tap row it shares with the entry below, and its
 # pull-ups at the top edge, whose n well and n tap it shares with the entry above.
-RW0_Y = 0.27  # rw0 gate contact, 0.21 of poly from the mirrored one across the edge
+RW0_Y = 0.24  # rw0 gate contact, 0.21 of poly from the mirrored one across the edge
 C_BOTTOM = RW0_Y + 0.275
 C_TOP = C_BOTTOM + 0.84
 READ_Y = C_BOTTOM + 0.2  # read stack contacts and their vias
@@ -147,8 +151,8 @@ def draw_entry():
 
     # read stacks: lbl0 | rwl0 | mid0 | q | vss | q | mid1 | rwl1 | lbl1
     cbox(cell, DIFF, -0.935, C_BOTTOM, 0.935, C_TOP)
-    cbox(cell, POLY, -0.65, RW0_Y - 0.165, -0.50, C_TOP + 0.13)
-    cbox(cell, POLY, -0.77, RW0_Y - 0.165, -0.50, RW0_Y + 0.165)
+    cbox(cell, POLY, -0.65, RW0_Y - 0.135, -0.50, C_TOP + 0.13)
+    cbox(cell, POLY, -0.83, RW0_Y - 0.135, -0.50, RW0_Y + 0.135)  # wide and low, to keep the edge close
     cbox(cell, POLY, -0.29, C_BOTTOM - 0.28, -0.14, C_TOP + 0.13)
     cbox(cell, POLY, -0.29, C_BOTTOM - 0.28, 0.29, C_BOTTOM - 0.13)
     cbox(cell, POLY, 0.14, C_BOTTOM - 0.28, 0.29, B_BOTTOM)  # q, up to the pull-up
@@ -159,8 +163,8 @@ def draw_entry():
         contact(cell, x, READ_Y + 0.34)  # two cuts, since both ports' read current may share the vss one
         cbox(cell, LI, x - 0.085, READ_Y, x + 0.085, READ_Y + 0.34)
     cbox(cell, LI, -0.085, 0, 0.085, A_MID)  # from the p tap on the edge to both vss sources
-    gate_contact(cell, -0.635, RW0_Y, horizontal=True)
-    cbox(cell, NPC, -0.82, 0, -0.45, RW0_Y + 0.185)  # meets the mirrored entry's
+    gate_contact(cell, -0.665, RW0_Y, horizontal=True)
+    cbox(cell, NPC, -0.85, 0, -0.48, RW0_Y + 0.185)  # meets the mirrored entry's
     gate_contact(cell, 0.635, GATE_Y, horizontal=True)
     cbox(cell, NPC, 0.45, GATE_Y - 0.185, 1.30, GATE_Y + 0.185)  # one npc with the wwl contact, too close for two
 
@@ -234,37 +238,57 @@ def draw_entry():
 
 
 # HEAD
-HEAD_HEIGHT = 4.60
+# Drawn from the keeper row at its inner edge to the sleep line at its outer edge.
+K_BOTTOM = 0.235  # keeper gates 0.21 of poly from the other head's
+K_TOP, K_MID = K_BOTTOM + 0.42, K_BOTTOM + 0.21
+GATE_Y_KEEP = K_TOP + 0.33  # keeper gate contacts
+PCH_Y = K_TOP + 0.48  # pch_b contact, 0.21 of poly from the keep_b gate
+PRE_BOTTOM = PCH_Y + 0.32  # licon.9 with psdm.5a: 0.235 from p diffusion
+P_BOTTOM = PRE_BOTTOM + 0.58
+P_TOP, P_MID = P_BOTTOM + 0.42, P_BOTTOM + 0.21
+LBL_Y = P_TOP + 0.32  # control gate contacts
+N_BOTTOM = LBL_Y + 0.29
+N_TOP, N_MID = N_BOTTOM + 0.42, N_BOTTOM + 0.21
+ROBUST_Y = N_MID + 0.485
+SLEEP_Y = ROBUST_Y + 0.37
+HEAD_HEIGHT = SLEEP_Y + 0.32  # the sleep contact's npc, half a spacing from the outer edge
 
 
 def draw_head():
     cell = layout.create_cell("mobra_lbl")
-    pre_bottom, p_bottom, n_bottom = 1.56, 2.14, 3.17
-    p_top, n_top = p_bottom + 0.42, n_bottom + 0.42
-    p_mid, n_mid = p_bottom + 0.21, n_bottom + 0.21
-    gate_y, pch_y, lbl_y = 1.05, 1.20, p_mid + 0.53
-    robust_y, sleep_y = n_mid + 0.50, n_mid + 0.87
+    pre_bottom, p_bottom, n_bottom = PRE_BOTTOM, P_BOTTOM, N_BOTTOM
+    p_top, n_top, p_mid, n_mid = P_TOP, N_TOP, P_MID, N_MID
+    gate_y, pch_y, lbl_y, robust_y, sleep_y = GATE_Y_KEEP, PCH_Y, LBL_Y, ROBUST_Y, SLEEP_Y
     spine = 2.89  # li that joins every lbl drain on the right
 
     # wells, taps and implants
-    box(cell, NWELL, 0, 0, WIDTH, 2.78)
-    p_plus = region(0, 0, WIDTH, 2.86) - region(XC - 0.425, 0, XC + 0.425, 0.135)
+    box(cell, NWELL, 0, 0, WIDTH, p_top + 0.20)
+    tap_n = (0.94, K_TOP + 0.27, 1.13, p_bottom - 0.27)
+    n_tap_implant = region(tap_n[0] - 0.125, tap_n[1] - 0.125, tap_n[2] + 0.125, tap_n[3] + 0.125)
+    p_plus = region(0, 0, WIDTH, p_top + 0.29) - n_tap_implant
     cell.shapes(layout.layer(*PSDM)).insert(p_plus)  # p+ source and drain of the six PMOS, less the n tap
-    n_plus = region(0, 2.86, WIDTH, HEAD_HEIGHT) - region(2.05, 3.735, 2.55, HEAD_HEIGHT)
+    cell.shapes(layout.layer(*NSDM)).insert(n_tap_implant)
+    p_tap_y = n_top + 0.475
+    n_plus = region(0, p_top + 0.29, WIDTH, HEAD_HEIGHT) - region(2.05, n_top + 0.145, 2.55, HEAD_HEIGHT)
     cell.shapes(layout.layer(*NSDM)).insert(n_plus)  # n+ source and drain of the four NMOS
-    box(cell, PSDM, 2.05, 3.735, 2.55, HEAD_HEIGHT)  # p+ for the substrate tap
-    box(cell, TAP, 2.175, 3.86, 2.425, 4.27)
+    box(cell, PSDM, 2.05, n_top + 0.145, 2.55, HEAD_HEIGHT)  # p+ for the substrate tap
+    box(cell, TAP, 2.175, p_tap_y - 0.205, 2.425, p_tap_y + 0.205)
 
     # keeper legs: lbl | keep_a | vdd | keep_b | lbl
-    box(cell, DIFF, 0.185, 0.30, 3.035, 0.72)
-    box(cell, POLY, 0.47, 0.17, 1.47, 0.85)
-    box(cell, POLY, 1.75, 0.17, 2.75, 0.85)
-    box(cell, POLY, 0.47, 0.85, 0.74, 1.215)
-    box(cell, POLY, 1.75, 0.85, 2.02, 1.215)
+    box(cell, DIFF, 0.185, K_BOTTOM, 3.035, K_TOP)
+    box(cell, POLY, 0.47, K_BOTTOM - 0.13, 1.47, K_TOP + 0.13)
+    box(cell, POLY, 1.75, K_BOTTOM - 0.13, 2.75, K_TOP + 0.13)
+    box(cell, POLY, 0.47, K_TOP + 0.13, 0.74, gate_y + 0.165)
+    box(cell, POLY, 1.75, K_TOP + 0.13, 2.02, gate_y + 0.165)
     poly_contact(cell, 0.605, gate_y, mcon=False)
     poly_contact(cell, 1.885, gate_y, mcon=False, npc=False)
     for x in (0.33, XC, spine):
-        diff_contact(cell, x, 0.51, mcon=x == XC)
+        diff_contact(cell, x, K_MID, mcon=x == XC)
+
+    # n tap under the vdd source of the control pull-ups, tied to it on li
+    box(cell, TAP, *tap_n)
+    square(cell, LICON, 1.035, (tap_n[1] + tap_n[3]) / 2, 0.17)
+    box(cell, LI, 0.95, tap_n[1] + 0.12, 1.12, p_mid)
 
     # precharge and control pull-ups: keep_a | lbl | vdd | robust | keep_b | lbl | vdd | pch_b | lbl
     box(cell, DIFF, 0.40, p_bottom, 1.89, p_top)
@@ -272,13 +296,13 @@ def draw_head():
     box(cell, POLY, 2.215, pre_bottom - 0.13, 2.715, p_top + 0.13)
     box(cell, POLY, 2.30, pch_y - 0.135, 2.63, pre_bottom - 0.13)
     poly_contact(cell, 2.465, pch_y, npc=False)
-    box(cell, NPC, 1.70, 0.865, 2.65, 1.385)  # one npc over the keep_b and pch_b contacts, too close for two
+    box(cell, NPC, 1.70, gate_y - 0.185, 2.65, pch_y + 0.185)  # one npc over the keep_b and pch_b contacts, too close for two
     for x in (0.545, 1.035, 1.525, 2.015):
         diff_contact(cell, x, p_mid, mcon=x in (1.035, 2.015))
-    for y in (1.80, 2.32):
+    for y in (pre_bottom + 0.24, pre_bottom + 0.76):
         diff_contact(cell, 2.855, y)
-    diff_contact(cell, 2.015, 1.80)
-    box(cell, LI, 1.93, 1.80, 2.10, p_mid)
+    diff_contact(cell, 2.015, pre_bottom + 0.24)
+    box(cell, LI, 1.93, pre_bottom + 0.24, 2.10, p_mid)
 
     # control pull-downs: keep_a | lbl | vss | robust | ctl_b | lbl | keep_b
     box(cell, DIFF, 0.40, n_bottom, 2.10, n_top)
@@ -288,15 +312,15 @@ def draw_head():
         diff_contact(cell, x, n_mid, mcon=x == 1.035)
 
     # control gate contacts
-    box(cell, POLY, 0.75, lbl_y - 0.165, 1.02, lbl_y + 0.165)
+    box(cell, POLY, 0.755, lbl_y - 0.165, 1.025, lbl_y + 0.165)
     box(cell, POLY, 1.73, lbl_y - 0.165, 2.00, lbl_y + 0.165)
-    poly_contact(cell, 0.885, lbl_y)
+    poly_contact(cell, 0.89, lbl_y)
     poly_contact(cell, 1.865, lbl_y)
     box(cell, POLY, 1.175, robust_y - 0.165, 1.445, robust_y + 0.165)
-    poly_contact(cell, 1.31, robust_y)
+    poly_contact(cell, 1.31, robust_y, horizontal=True)
 
     # keep_a and keep_b, on li clear of both sides
-    box(cell, LI, 0.46, gate_y, 0.63, n_mid)
+    box(cell, LI, 0.465, gate_y, 0.635, n_mid)
     box(cell, LI, 1.44, gate_y - 0.085, 1.97, gate_y + 0.085)
     box(cell, LI, 1.44, gate_y - 0.085, 1.61, n_mid + 0.085)
     box(cell, LI, 1.44, n_mid - 0.085, 2.04, n_mid + 0.085)
@@ -308,16 +332,17 @@ def draw_head():
     poly_contact(cell, 2.76, sleep_y)
     diff_contact(cell, 2.515, n_mid, mcon=True)
     diff_contact(cell, 2.945, n_mid)
-    diff_contact(cell, 2.30, 4.065)
+    diff_contact(cell, 2.30, p_tap_y)
     box(cell, LI, 2.215, n_mid - 0.005, 2.60, n_mid + 0.165)
-    box(cell, LI, 2.215, n_mid, 2.385, 4.065)
+    box(cell, LI, 2.215, n_mid, 2.385, p_tap_y)
 
     # lbl spine and its drops to the track
-    box(cell, LI, spine - 0.085, 0.51, spine + 0.085, n_mid)
-    box(cell, LI, 0.245, -0.015, 0.415, 0.51)
-    square(cell, MCON, 0.33, 0.07, 0.17)
-    box(cell, MET1, 0.185, -0.07, 1.31, 0.21)
-    via_stack(cell, TRACKS["lbl0"], 0.07)
+    drop_y = K_MID - 0.44
+    box(cell, LI, spine - 0.085, K_MID, spine + 0.085, n_mid)
+    box(cell, LI, 0.245, drop_y - 0.085, 0.415, K_MID)
+    square(cell, MCON, 0.33, drop_y, 0.17)
+    box(cell, MET1, 0.185, drop_y - 0.14, 1.31, drop_y + 0.14)
+    via_stack(cell, TRACKS["lbl0"], drop_y)
     square(cell, MCON, spine, lbl_y, 0.17)
     box(cell, MET1, 0.74, lbl_y - 0.16, spine + 0.145, lbl_y + 0.16)
     via_stack(cell, TRACKS["lbl0"], lbl_y)
@@ -327,12 +352,12 @@ def draw_head():
     via_stack(cell, TRACKS["vss"], n_mid)
 
     # control lines and vdd rails
-    line(cell, MET1, 0.35, 0.67)  # vdd
+    line(cell, MET1, K_MID - 0.16, K_MID + 0.16)  # vdd
     line(cell, MET1, pch_y - 0.115, pch_y + 0.115)  # pch_b
     line(cell, MET1, p_mid - 0.16, p_mid + 0.16)  # vdd
     line(cell, MET1, robust_y - 0.115, robust_y + 0.115)  # robust
     line(cell, MET1, sleep_y - 0.115, sleep_y + 0.115)  # sleep
-    for y in (0.51, p_mid):
+    for y in (K_MID, p_mid):
         via_stack(cell, TRACKS["vdd"], y)
         via_stack(cell, TRACKS["vdd_right"], y)
     return cell
@@ -340,9 +365,8 @@ def draw_head():
 
 # COLUMN
 ARRAY_TOP = ENTRIES * HEIGHT
-HEADS_GAP = 0.11  # so that the n tap between the keeper rows lies 0.27 from their gates
-HEADS_MID = ARRAY_TOP + HEAD_HEIGHT + HEADS_GAP / 2
-COLUMN_TOP = HEADS_MID + HEADS_GAP / 2 + HEAD_HEIGHT
+HEADS_MID = ARRAY_TOP + HEAD_HEIGHT
+COLUMN_TOP = HEADS_MID + HEAD_HEIGHT
 
 
 def entry_place(k):
@@ -370,8 +394,8 @@ def draw_column():
         band(hvtp, y, direction, B_BOTTOM - 0.18, HEIGHT)
 
     # the port-0 head upside down on the entries, the port-1 head mirrored left to right above it
-    top.insert(db.DCellInstArray(head.cell_index(), db.DTrans(db.DTrans.M0, 0, HEADS_MID - HEADS_GAP / 2)))
-    top.insert(db.DCellInstArray(head.cell_index(), db.DTrans(db.DTrans.M90, WIDTH, HEADS_MID + HEADS_GAP / 2)))
+    top.insert(db.DCellInstArray(head.cell_index(), db.DTrans(db.DTrans.M0, 0, HEADS_MID)))
+    top.insert(db.DCellInstArray(head.cell_index(), db.DTrans(db.DTrans.M90, WIDTH, HEADS_MID)))
 
     # P TAPS
     # On the read-stack edges between pairs, tied to both entries' vss contacts by li.
@@ -383,16 +407,13 @@ def draw_column():
         nsdm -= tap_implant
 
     # N TAPS
-    # Between two facing pull-up rows, in each pair and between the heads' keeper rows.
-    psdm += region(0, HEADS_MID - HEADS_GAP / 2, WIDTH, HEADS_MID + HEADS_GAP / 2)
-    for y in [(2 * k + 1) * HEIGHT for k in range(ENTRIES // 2)] + [HEADS_MID]:
+    # Between two facing pull-up rows, in each pair.
+    for y in [(2 * k + 1) * HEIGHT for k in range(ENTRIES // 2)]:
         cbox(top, TAP, -0.30, y - 0.085, 0.30, y + 0.085)
         csquare(top, LICON, 0, y, 0.17)
         tap_implant = region(XC - 0.425, y - 0.19, XC + 0.425, y + 0.19)
         nsdm += tap_implant
         psdm -= tap_implant
-    cbox(top, LI, -0.085, HEADS_MID - 0.40, 0.085, HEADS_MID + 0.40)
-    nwell += region(0, HEADS_MID - 0.4, WIDTH, HEADS_MID + 0.4)
 
     for layer, shapes in ((NSDM, nsdm), (PSDM, psdm), (NWELL, nwell), (LVTN, lvtn), (HVTP, hvtp)):
         top.shapes(layout.layer(*layer)).insert(shapes.merged())
@@ -416,9 +437,9 @@ def draw_column():
         label(MET1_LABEL, f"rwl0_{k}", 0.3, y + direction * RW0_Y)
         label(MET1_LABEL, f"rwl1_{k}", 0.3, y + direction * sum(RWL1_LANE) / 2)
         label(MET1_LABEL, f"wwl{k}", 0.3, y + direction * sum(WWL_LANE) / 2)
-    for text, y in (("pch_b", 1.20), ("robust", 3.88), ("sleep", 4.25)):
-        label(MET1_LABEL, text, 0.3, HEADS_MID - HEADS_GAP / 2 - y)
-        label(MET1_LABEL, text, 0.3, HEADS_MID + HEADS_GAP / 2 + y)
+    for text, y in (("pch_b", PCH_Y), ("robust", ROBUST_Y), ("sleep", SLEEP_Y)):
+        label(MET1_LABEL, text, 0.3, HEADS_MID - y)
+        label(MET1_LABEL, text, 0.3, HEADS_MID + y)
     for name in ("wbl", "vdd", "lbl0", "vss", "lbl1", "wblb"):
         label(MET2_LABEL, name, TRACKS[name], 1.0)
     return top
