@@ -3,10 +3,10 @@
 # Entries are 3.22 wide and 3.76 high and mirrored in pairs. Entry 2k is drawn upward from its read stacks
 # at y = 3.76 * 2k, and entry 2k + 1 is its mirror image above it, so that the two share an n well and an
 # n-tap row, and each pair shares a p-tap row with the next. Every read stack keeps its side (lbl0 left).
-# Each head is 4.45 high. The port-0 head lies upside down on entry 7 from y = 30.08, and the port-1 head,
-# its mirror image left to right, lies above it from y = 34.53, so that their keeper rows meet with no tap
+# Each head is 4.315 high. The port-0 head lies upside down on entry 7 from y = 30.08, and the port-1 head,
+# its mirror image left to right, lies above it from y = 34.395, so that their keeper rows meet with no tap
 # between them. Each head has its own n tap under the vdd source of its control pull-ups. The column
-# outline is (0, 0) to (3.22, 38.98), and columns abut left to right at a 3.22 pitch.
+# outline is (0, 0) to (3.22, 38.71), and columns abut left to right at a 3.22 pitch.
 #
 # Met2 tracks, 0.14 wide with landing pads at the vias, run the full height at these x centres:
 # wbl 0.23, vdd 0.69, lbl0 1.15, vss 1.61, lbl1 2.07, vdd 2.53, wblb 2.99.
@@ -15,8 +15,8 @@
 # with via2 down to the supply tracks in every entry.
 #
 # Met1 lines run the full width. Entry k, from its read-stack edge: rwl0 0.125-0.355, rwl1 1.145-1.375,
-# wwl 1.885-2.115, vdd 3.15-3.41. Each head, from its outer edge: sleep 0.205-0.435, robust 0.575-0.805,
-# vdd 2.045-2.365, pch_b 3.20-3.43, vdd 3.845-4.165. The array joins the two heads' pieces of pch_b, robust
+# wwl 1.885-2.115, vdd 3.15-3.41. Each head, from its outer edge: sleep 0.07-0.30, robust 0.44-0.67,
+# vdd 1.91-2.23, pch_b 3.065-3.295, vdd 3.71-4.03. The array joins the two heads' pieces of pch_b, robust
 # and sleep at its edge.
 
 import argparse
@@ -251,7 +251,7 @@ N_BOTTOM = LBL_Y + 0.29
 N_TOP, N_MID = N_BOTTOM + 0.42, N_BOTTOM + 0.21
 ROBUST_Y = N_MID + 0.485
 SLEEP_Y = ROBUST_Y + 0.37
-HEAD_HEIGHT = SLEEP_Y + 0.32  # the sleep contact's npc, half a spacing from the outer edge
+HEAD_HEIGHT = SLEEP_Y + 0.185  # half a met1 spacing past the sleep line
 
 
 def draw_head():
@@ -327,9 +327,13 @@ def draw_head():
 
     # sleep: vss | sleep | lbl, and the substrate tap on its source
     box(cell, DIFF, 2.37, n_bottom, 3.09, n_top)
-    box(cell, POLY, 2.655, n_bottom - 0.13, 2.805, sleep_y - 0.085)
-    box(cell, POLY, 2.625, sleep_y - 0.165, 2.895, sleep_y + 0.165)
-    poly_contact(cell, 2.76, sleep_y)
+    # The sleep gate is contacted beside the robust one and reaches its line on li, so that no npc
+    # sets the outer edge.
+    box(cell, POLY, 2.655, n_bottom - 0.13, 2.805, robust_y - 0.085)
+    box(cell, POLY, 2.625, robust_y - 0.165, 2.895, robust_y + 0.165)
+    poly_contact(cell, 2.76, robust_y, mcon=False, horizontal=True)
+    box(cell, LI, 2.675, robust_y, 2.845, sleep_y + 0.085)
+    square(cell, MCON, 2.76, sleep_y, 0.17)
     diff_contact(cell, 2.515, n_mid, mcon=True)
     diff_contact(cell, 2.945, n_mid)
     diff_contact(cell, 2.30, p_tap_y)
