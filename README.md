@@ -195,12 +195,12 @@ holds the column's own droop row on the column rig.
 
 | Figure | Value | Run |
 |---|---|---|
-| Column outline | 3.22 x 38.98 um (entry 3.76 um, each head 4.45 um) | layout/mobra_column.py |
-| mobra_column.area_um2 | 125.52 (goal 120, open on signoff/pending) | signoff run signoff/column.toml on 5efc773 |
-| mobra_column.wiring_fF | 100.9 | as above |
-| lbl0, lbl1 wire | 13.9 fF, 14.0 fF (estimate 6 fF) | as above |
+| Column outline | 3.22 x 38.71 um (entry 3.76 um, each head 4.315 um) | layout/mobra_column.py |
+| mobra_column.area_um2 | 124.65 (goal 120, open on signoff/pending) | signoff run signoff/column.toml on af7fb3d |
+| mobra_column.wiring_fF | 100.6 | as above |
+| lbl0, lbl1 wire | 13.8 fF, 13.9 fF (estimate 6 fF) | as above |
 | wbl, wblb wire | 9.2 fF each (estimate 12 fF for two columns and the driver) | as above |
-| column_droop_robust, ff_hot | 67.8 mV (150 mV or less), fast mode 85.3 mV | as above |
+| column_droop_robust, ff_hot | 67.9 mV (150 mV or less), fast mode 85.4 mV | as above |
 
 The entry went from 3.22 x 5.76 um to 3.22 x 3.76 um (18.5 to 12.1 um2). Sharing the tap rows and wells took
 it to 4.06 um. Joining the pull-downs' vss to the read stacks' on li, and landing the write bit lines above
@@ -210,12 +210,13 @@ the entry to 3.76 um.
 
 The two heads meet at their keeper rows, whose gates lie 0.21 um apart. Each head has its own n tap under
 the vdd source of its control pull-ups, tied to that source on li, so the shared n tap between the heads
-and the 0.11 um gap that it needed are gone. The rows of each head are at the kit's spacings: a poly
-contact lies 0.235 um from p diffusion and 0.19 um from n diffusion, and the sleep contact's npc lies half
-a spacing inside the outer edge. Each head went from 4.60 to 4.45 um.
+and the 0.11 um gap that it needed are gone. The rows of each head are at the kit's spacings, where a poly
+contact lies 0.235 um from p diffusion and 0.19 um from n diffusion. The sleep gate is contacted beside the
+robust gate and reaches the sleep line on li, so the outer edge lies half a met1 spacing past the sleep line
+and no contact's npc sets it. Each head went from 4.60 to 4.315 um.
 
-The eight entries take 96.9 um2 and the two heads 28.7 um2, which leaves the column 5.5 um2 over its goal
-of 120 um2. The goal needs both heads in 7.18 um of height against 8.90 um. A joint head of both ports in
+The eight entries take 96.9 um2 and the two heads 27.8 um2, which leaves the column 4.6 um2 over its goal
+of 120 um2. The goal needs both heads in 7.18 um of height against 8.63 um. A joint head of both ports in
 six device rows, estimated at about 7.8 um before the heads were tightened, was not drawn.
 
 Each head holds the precharge device, the two keeper legs, the inverter and NAND that drive them from the

@@ -175,9 +175,9 @@ the droop bench.
 
 ![Drawn column](mobra_column.png)
 
-The drawn column (eight cells and the heads of both ports) measures 3.22 x 38.98 um, 125.52 um2
-(layout/mobra_column.py, signoff run signoff/column.toml on 5efc773). The 32 columns make an array of
-51.5 x 78.0 um (4,017 um2). The other 1,888 devices (merges, write drivers, latches, decoders and the clock
+The drawn column (eight cells and the heads of both ports) measures 3.22 x 38.71 um, 124.65 um2
+(layout/mobra_column.py, signoff run signoff/column.toml on af7fb3d). The 32 columns make an array of
+51.5 x 77.4 um (3,989 um2). The other 1,888 devices (merges, write drivers, latches, decoders and the clock
 generator) are not drawn. At the 1.81 um2 a device of the column as first drawn, with half as much again for
 their wiring, they add about 5,100 um2, so we estimate the macro at about 9,100 um2. The routed sequencer
 takes 322 um2 of cells in a 50 x 50 um die.
