@@ -246,7 +246,7 @@ PCH_Y = K_TOP + 0.48  # pch_b contact, 0.21 of poly from the keep_b gate
 PRE_BOTTOM = PCH_Y + 0.32  # licon.9 with psdm.5a: 0.235 from p diffusion
 P_BOTTOM = PRE_BOTTOM + 0.58
 P_TOP, P_MID = P_BOTTOM + 0.42, P_BOTTOM + 0.21
-LBL_Y = K_TOP + 0.88  # control gate contact, on a poly strap under the control pull-ups
+LBL_Y = P_BOTTOM - 0.34  # control gate contact, on a poly strap under the control pull-ups
 N_BOTTOM = P_TOP + 0.52  # 0.18 of n well past the p diffusion and 0.34 to the n diffusion
 N_TOP, N_MID = N_BOTTOM + 0.42, N_BOTTOM + 0.21
 ROBUST_Y = N_MID + 0.485
@@ -351,10 +351,9 @@ def draw_head():
     square(cell, MCON, 0.33, drop_y, 0.17)
     box(cell, MET1, 0.185, drop_y - 0.14, 1.31, drop_y + 0.14)
     via_stack(cell, TRACKS["lbl0"], drop_y)
-    bar_y = lbl_y + 0.015  # clear of the pch_b line
-    square(cell, MCON, spine, bar_y, 0.17)
-    box(cell, MET1, 0.12, bar_y - 0.16, spine + 0.145, bar_y + 0.16)
-    via_stack(cell, TRACKS["lbl0"], bar_y)
+    square(cell, MCON, spine, lbl_y, 0.17)
+    box(cell, MET1, 0.12, lbl_y - 0.16, spine + 0.145, lbl_y + 0.16)
+    via_stack(cell, TRACKS["lbl0"], lbl_y)
 
     # vss bar
     box(cell, MET1, 0.89, n_mid - 0.16, 2.66, n_mid + 0.16)
