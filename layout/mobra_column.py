@@ -3,10 +3,10 @@
 # Entries are 3.22 wide and 3.76 high and mirrored in pairs. Entry 2k is drawn upward from its read stacks
 # at y = 3.76 * 2k, and entry 2k + 1 is its mirror image above it, so that the two share an n well and an
 # n-tap row, and each pair shares a p-tap row with the next. Every read stack keeps its side (lbl0 left).
-# Each head is 4.225 high. The port-0 head lies upside down on entry 7 from y = 30.08, and the port-1 head,
-# its mirror image left to right, lies above it from y = 34.305, so that their keeper rows meet with no tap
-# between them. Each head has its own n tap between its keeper and control pull-up rows. The column
-# outline is (0, 0) to (3.22, 38.53), and columns abut left to right at a 3.22 pitch.
+# Each head is 4.315 high. The port-0 head lies upside down on entry 7 from y = 30.08, and the port-1 head,
+# its mirror image left to right, lies above it from y = 34.395, so that their keeper rows meet with no tap
+# between them. Each head has its own n tap under the vdd source of its control pull-ups. The column
+# outline is (0, 0) to (3.22, 38.71), and columns abut left to right at a 3.22 pitch.
 #
 # Met2 tracks, 0.14 wide with landing pads at the vias, run the full height at these x centres:
 # wbl 0.23, vdd 0.69, lbl0 1.15, vss 1.61, lbl1 2.07, vdd 2.53, wblb 2.99.
@@ -16,7 +16,7 @@
 #
 # Met1 lines run the full width. Entry k, from its read-stack edge: rwl0 0.125-0.355, rwl1 1.145-1.375,
 # wwl 1.885-2.115, vdd 3.15-3.41. Each head, from its outer edge: sleep 0.07-0.30, robust 0.44-0.67,
-# vdd 1.82-2.14, pch_b 2.975-3.205, vdd 3.62-3.94. The array joins the two heads' pieces of pch_b, robust
+# vdd 1.91-2.23, pch_b 3.065-3.295, vdd 3.71-4.03. The array joins the two heads' pieces of pch_b, robust
 # and sleep at its edge.
 
 import argparse
@@ -246,8 +246,8 @@ PCH_Y = K_TOP + 0.48  # pch_b contact, 0.21 of poly from the keep_b gate
 PRE_BOTTOM = PCH_Y + 0.32  # licon.9 with psdm.5a: 0.235 from p diffusion
 P_BOTTOM = PRE_BOTTOM + 0.58
 P_TOP, P_MID = P_BOTTOM + 0.42, P_BOTTOM + 0.21
-LBL_Y = P_BOTTOM - 0.34  # control gate contact, on a poly strap under the control pull-ups
-N_BOTTOM = P_TOP + 0.52  # 0.18 of n well past the p diffusion and 0.34 to the n diffusion
+LBL_Y = P_TOP + 0.32  # control gate contacts
+N_BOTTOM = LBL_Y + 0.29
 N_TOP, N_MID = N_BOTTOM + 0.42, N_BOTTOM + 0.21
 ROBUST_Y = N_MID + 0.485
 SLEEP_Y = ROBUST_Y + 0.37
@@ -262,8 +262,8 @@ def draw_head():
     spine = 2.89  # li that joins every lbl drain on the right
 
     # wells, taps and implants
-    box(cell, NWELL, 0, 0, WIDTH, p_top + 0.18)
-    tap_n = (0.935, K_TOP + 0.27, 1.355, K_TOP + 0.44)
+    box(cell, NWELL, 0, 0, WIDTH, p_top + 0.20)
+    tap_n = (0.94, K_TOP + 0.27, 1.13, p_bottom - 0.27)
     n_tap_implant = region(tap_n[0] - 0.125, tap_n[1] - 0.125, tap_n[2] + 0.125, tap_n[3] + 0.125)
     p_plus = region(0, 0, WIDTH, p_top + 0.29) - n_tap_implant
     cell.shapes(layout.layer(*PSDM)).insert(p_plus)  # p+ source and drain of the six PMOS, less the n tap
@@ -280,15 +280,15 @@ def draw_head():
     box(cell, POLY, 1.75, K_BOTTOM - 0.13, 2.75, K_TOP + 0.13)
     box(cell, POLY, 0.47, K_TOP + 0.13, 0.74, gate_y + 0.165)
     box(cell, POLY, 1.75, K_TOP + 0.13, 2.02, gate_y + 0.165)
-    poly_contact(cell, 0.605, gate_y, mcon=False, npc=False)
+    poly_contact(cell, 0.605, gate_y, mcon=False)
     poly_contact(cell, 1.885, gate_y, mcon=False, npc=False)
     for x in (0.33, XC, spine):
         diff_contact(cell, x, K_MID, mcon=x == XC)
 
-    # n tap, tied on li to the vdd source of the control pull-ups
+    # n tap under the vdd source of the control pull-ups, tied to it on li
     box(cell, TAP, *tap_n)
-    square(cell, LICON, 1.145, (tap_n[1] + tap_n[3]) / 2, 0.17)
-    box(cell, LI, 1.06, tap_n[1] - 0.08, 1.23, p_mid)
+    square(cell, LICON, 1.035, (tap_n[1] + tap_n[3]) / 2, 0.17)
+    box(cell, LI, 0.95, tap_n[1] + 0.12, 1.12, p_mid)
 
     # precharge and control pull-ups: keep_a | lbl | vdd | robust | keep_b | lbl | vdd | pch_b | lbl
     box(cell, DIFF, 0.40, p_bottom, 1.89, p_top)
@@ -312,19 +312,15 @@ def draw_head():
         diff_contact(cell, x, n_mid, mcon=x == 1.035)
 
     # control gate contacts
-    # Both lbl gates reach down to one poly strap under the pull-ups, contacted at the left edge, so that no
-    # contact row lies between the pull-up and pull-down rows.
-    box(cell, POLY, 0.685, lbl_y - 0.15, 0.835, p_bottom - 0.13)
-    box(cell, POLY, 1.665, lbl_y - 0.15, 1.815, p_bottom - 0.13)
-    box(cell, POLY, 0.13, lbl_y - 0.15, 1.815, lbl_y)
-    box(cell, POLY, 0.13, lbl_y - 0.165, 0.40, lbl_y + 0.165)
-    poly_contact(cell, 0.265, lbl_y, npc=False)
-    box(cell, NPC, 0.08, gate_y - 0.185, 0.79, lbl_y + 0.185)  # one npc over the keep_a and lbl contacts, too close for two
+    box(cell, POLY, 0.755, lbl_y - 0.165, 1.025, lbl_y + 0.165)
+    box(cell, POLY, 1.73, lbl_y - 0.165, 2.00, lbl_y + 0.165)
+    poly_contact(cell, 0.89, lbl_y)
+    poly_contact(cell, 1.865, lbl_y)
     box(cell, POLY, 1.175, robust_y - 0.165, 1.445, robust_y + 0.165)
     poly_contact(cell, 1.31, robust_y, horizontal=True)
 
     # keep_a and keep_b, on li clear of both sides
-    box(cell, LI, 0.52, gate_y, 0.69, n_mid)
+    box(cell, LI, 0.465, gate_y, 0.635, n_mid)
     box(cell, LI, 1.44, gate_y - 0.085, 1.97, gate_y + 0.085)
     box(cell, LI, 1.44, gate_y - 0.085, 1.61, n_mid + 0.085)
     box(cell, LI, 1.44, n_mid - 0.085, 2.04, n_mid + 0.085)
@@ -352,7 +348,7 @@ def draw_head():
     box(cell, MET1, 0.185, drop_y - 0.14, 1.31, drop_y + 0.14)
     via_stack(cell, TRACKS["lbl0"], drop_y)
     square(cell, MCON, spine, lbl_y, 0.17)
-    box(cell, MET1, 0.12, lbl_y - 0.16, spine + 0.145, lbl_y + 0.16)
+    box(cell, MET1, 0.74, lbl_y - 0.16, spine + 0.145, lbl_y + 0.16)
     via_stack(cell, TRACKS["lbl0"], lbl_y)
 
     # vss bar
