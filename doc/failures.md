@@ -264,3 +264,45 @@ time 0 gave it. With the array preloaded by initial conditions in place of 16 wr
 came out otherwise, and the parked current at ff_hot moved from 0.1930 to 0.1883 uA, all of it in the merge
 block (0.0276 against 0.0229 uA). The program now reads entries 0 and 1 before the idle interval, so rd0
 holds 5555 and rd1 AAAA through idle and park. Written or preloaded, the array then gives 0.1911 and 0.1909 uA.
+
+## Rule failures in the mirrored entry
+
+Mirroring the entries in pairs brought several drawings below the kit's rules, each caught by Magic's full
+rules or the KLayout deck and mended in the drawing:
+
+- The pull-up gate ends of two mirrored entries met across their shared well edge 0.14 um apart (poly.2).
+  The gap between the facing pull-up rows was widened.
+- An n tap butted between the two pull-up rows was refused, since a tap must lie 0.27 um from a p-channel
+  gate and had less than the minimum area. The tap got a row of its own.
+- The cross-coupling contact pads left 0.175 um notches against pull-up gates of the same net (poly.2), and
+  the vss via and via2 pads left a met2 notch (m2.2). The pads were extended, and the two met2 pads merged.
+- The implant left in the gap between the two heads was 0.11 um wide (psdm.1). The gap was filled.
+- The write bit-line contact's li came 0.16 um from the write word-line contact's once the write bit-line vias
+  moved up (li.3), and the two cuts of each read contact left a 0.01 um li notch. The first li was turned
+  horizontal, and each pair of cuts takes one bar.
+- A slip in the script passed an x range where a y coordinate belonged and drew met1 3.8 um wide. Boxes that
+  are drawn on one side of the centre line now go through one helper.
+
+## Head-row lines in two pieces
+
+With both heads in the column, each head carries its own met1 piece of pch_b, robust and sleep, and LVS
+found the three ports open. The array joins the pieces at its edge, so both configurations list them as
+joined.
+
+## Rule failures in the tightened heads
+
+- Poly contacts moved to 0.19 um from diffusion failed licon.9 and psdm.5a next to p diffusion, which needs
+  0.235 um. The contacts sit at 0.235 um from p and 0.19 um from n diffusion.
+- A new n tap at the column's left edge shorted pch_b to vdd through its met1 link, and its well could not
+  enclose it by 0.18 um inside the outline. The tap now lies under the vdd source of the control pull-ups,
+  tied on li.
+- The sleep contact, moved beside the robust one, came 0.17 um from the lbl drain contact's li (li.3). Its li
+  was turned horizontal.
+
+## A tighter head that raised droop
+
+Taking both lbl gates of each head to one poly strap made the column 124.07 um2, but the lbl met1 bar then
+crossed the precharge gate and the line's coupling to pch_b went from 0.15 to 0.34 fF. The line then sat
+higher above the supply as the word line rose, and droop_mv at ff_hot went from 67.9 to 78.9 mV, while the
+drop from the rail did not change. The step was not kept, and the column stays at 124.65 um2.
+
