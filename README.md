@@ -46,9 +46,10 @@ A run that ends SIGNOFF OPEN has every failing item on signoff/pending.
 
 ## Results
 
-The table below gives the main figures of the clean-clone `.ci/run` of commit 4b31354, pinned to two cores of
-this machine, whose verdicts were SIGNOFF PASS for both signoff/column.toml and signoff/mobra.toml, with all four
-planted faults caught. Every
+The table below gives the main figures of the clean-clone `.ci/run` of commit 7bd7121, pinned to six cores of
+this machine (`taskset -c 2-7`), whose verdicts were SIGNOFF PASS for signoff/mobra.toml and SIGNOFF OPEN for
+signoff/column.toml, where the column's area goal alone stays open on signoff/pending, with all five planted
+faults caught. Every
 transistor bench simulated the column extracted from its layout in all 32 places and every other block from
 its schematic (see Netlists simulated). The worst corner is named for each figure. doc/datasheet.md holds
 every row with its margin and source, written from the same run's reports by `python3 -m mobra.datasheet`.
@@ -56,41 +57,43 @@ every row with its margin and source, written from the same run's reports by `py
 | Figure | Limit | Result | Where | Bench |
 |---|---|---|---|---|
 | Fast-mode read access | 3.0 ns or less | 1.49 ns | ss, -40 C | read_access, critical slice |
-| Robust-mode read access | 4.5 ns or less | 1.49 ns | ss, -40 C | read_access, critical slice |
-| Fast-mode read access, whole macro, clk pin to the last rd bit | 3.0 ns or less | 1.49 ns | ss, -40 C | checkerboard, whole macro |
-| Robust droop over 20 ns | 150 mV or less | 64.7 mV | ff_hot | droop, column rig |
-| Robust droop over 20 ns, 20 mismatch samples | 150 mV or less | 66.3 mV | ff_hot, sample 4 | droop, column rig |
-| Robust droop of the column alone (signoff/column.toml) | 150 mV or less | 64.4 mV | ff_hot | column, column rig |
-| Peak of every local bit line above the supply | 10% of the supply or less | 5.69% | ff_hot | checkerboard, whole macro |
-| Peak of the slice's local bit lines above the supply, 30 mismatch samples | 10% of the supply or less | 5.04% | tt, sample 1 | read_access, critical slice |
+| Robust-mode read access | 4.5 ns or less | 1.51 ns | ss, -40 C | read_access, critical slice |
+| Fast-mode read access, whole macro, clk pin to the last rd bit | 3.0 ns or less | 1.52 ns | ss, -40 C | checkerboard, whole macro |
+| Robust droop over 20 ns | 150 mV or less | 67.9 mV | ff_hot | droop, column rig |
+| Robust droop over 20 ns, 20 mismatch samples | 150 mV or less | 68.9 mV | ff_hot, sample 4 | droop, column rig |
+| Robust droop of the column alone (signoff/column.toml) | 150 mV or less | 67.9 mV | ff_hot | column, column rig |
+| Peak of every local bit line above the supply | 10% of the supply or less | 5.35% | ff_hot | checkerboard, whole macro |
+| Peak of the slice's local bit lines above the supply, 30 mismatch samples | 10% of the supply or less | 4.86% | tt, sample 24 | read_access, critical slice |
 | Pattern bits correct | 128 or more | 128 | tt | pattern, whole macro |
 | Checkerboard bits correct, fast, 150 MHz | 1024 or more | 1024 | every corner | checkerboard, whole macro |
 | Checkerboard bits correct, robust, 100 MHz | 1024 or more | 1024 | every corner | checkerboard, whole macro |
 | Same-edge write and read, zero among ones | 0 bits wrong | 0 | every corner | wake, critical slice and sequencer |
 | First good read after wake, park withdrawn at P1 or P2 | 2 cycles or less | 2 | every corner | wake, critical slice and sequencer |
-| Write margin, slowest bit | 0 ps or more | 2606 ps | ss | checkerboard, whole macro |
+| Write margin, slowest bit | 0 ps or more | 2585 ps | ss | checkerboard, whole macro |
 | Parked leakage, sequencer excluded | 5 uA or less | 0.19 uA | ff_hot | leakage, whole macro |
-| Precharged-idle over parked leakage (stretch) | 5 or more | 336 | ff_hot | leakage, whole macro |
-| Power, two reads and one write each cycle | 3 mW or less | 1.72 mW | tt, 150 MHz | power, whole macro |
-| Read delay sigma over mean, 30 samples (stretch) | 0.0667 or less | 0.0061 | tt | read_access, critical slice |
-| Model against the slice on read access, larger of two modes | 15% or less | 4.3% | sf_cold | model |
-| Model's fast and robust read access | 3.0 and 4.5 ns or less | 1.43 and 1.43 ns | ss | model |
+| Precharged-idle over parked leakage (stretch) | 5 or more | 334 | ff_hot | leakage, whole macro |
+| Power, two reads and one write each cycle | 3 mW or less | 1.76 mW | tt, 150 MHz | power, whole macro |
+| Read delay sigma over mean, 30 samples (stretch) | 0.0667 or less | 0.0079 | tt | read_access, critical slice |
+| Model against the slice on read access, larger of two modes | 15% or less | 5.2% | sf_cold | model |
+| Model's fast and robust read access | 3.0 and 4.5 ns or less | 1.44 and 1.44 ns | ss | model |
 | Model's droop and parked leakage | 150 mV and 5 uA or less | 0.11 mV and 0.22 uA | ff_hot | model |
 | Sequencer checks failed and unknown outputs after reset | 0 | 0 and 0 | RTL and netlist | sequencer, Icarus |
 | Sequencer setup and hold slack, slow and fast, 5% derate | 0 ns or more | 0.940 and 0.277 ns | routed | sequencer_flow |
 | Sequencer routing violations | 0 | 0 | routed | sequencer_flow |
 
-The critical slice and the whole macro agree at ss and -40 C: the slice reads 1.492 ns against the
-macro's 1.495 ns (worst checkerboard read). The checkerboard prints the slice's five stages at its own read
-of entry 9 on port 0, and they agree within 8 ps.
+With both heads drawn, the whole macro reads 2% slower than the critical slice at ss and -40 C: 1.519 ns
+(worst checkerboard read) against 1.490 ns. The checkerboard prints the slice's five stages at its own read
+of entry 9 on port 0, and the word line and the bit line account for the gap. The rig's word-line loads
+were scaled from the extraction of the redrawn column and not measured again, so the gap stays on
+signoff/pending (slice_loads). The macro's own row, macro_read_access_fast, holds the macro.
 
 | Stage at ss, -40 C, ps | Clock | Word line | Bit line | Merge | Output |
 |---|---|---|---|---|---|
-| critical slice (read_access) | 668.9 | 240.3 | 168.7 | 108.3 | 305.2 |
-| whole macro (checkerboard) | 667.5 | 241.4 | 165.5 | 111.9 | 297.8 |
+| critical slice (read_access) | 668.5 | 243.7 | 174.0 | 110.4 | 283.6 |
+| whole macro (checkerboard) | 667.4 | 263.8 | 187.9 | 106.3 | 277.4 |
 
-Before, the slice read 6.3% slower, because its word lines carried the 35 fF estimated before the column
-was drawn, where fifteen extracted columns take 20 fF (doc/failures.md).
+In the run of 4b31354, before the column was redrawn, the slice read 1.492 ns against the macro's 1.495 ns,
+with every stage within 8 ps.
 
 Each local bit line drives its own keeper, so the line of the half that does not evaluate stays kept. Every
 line still rises above the supply twice a cycle: when precharge turns off, and on the idle half when the
@@ -99,11 +102,11 @@ read_access the same over the slice's four lines. Rows of the project hold the p
 
 | Corner | Highest line above the supply (checkerboard) | Line |
 |---|---|---|
-| tt | 4.81% | xslice2.lbl1_hi, idle |
-| ss | 3.93% | xslice2.lbl1_hi, idle |
-| ff_hot | 5.69% (113 mV) | xslice14.lbl1_hi, idle |
-| sf_cold | 4.31% | xslice0.lbl1_hi, idle |
-| fs_hot | 5.37% | xslice14.lbl1_hi, idle |
+| tt | 4.74% | xslice1.lbl0_hi, idle |
+| ss | 3.76% | xslice2.lbl0_hi, idle |
+| ff_hot | 5.35% (106 mV) | xslice0.lbl0_hi, idle |
+| sf_cold | 4.21% | xslice0.lbl0_hi, idle |
+| fs_hot | 5.06% | xslice1.lbl0_hi, idle |
 
 The races of ordinary cycles held at every corner and in every one of the 30 mismatch samples at tt. The
 table gives the worst corner from the checkerboard (whole macro), the spread of the 30 samples of
@@ -111,16 +114,16 @@ read_access (critical slice), and the ff_hot margin in tt sigmas.
 
 | Race | Worst corner | Worst sample at tt | Sigma at tt | ff_hot in tt sigmas |
 |---|---|---|---|---|
-| precharge off before the word line rises | 108.3 ps, ff_hot | 80.0 ps | 4.8 ps | 22 |
-| word line low before precharge | 140.0 ps, ff_hot | 300.5 ps | 17.2 ps | 8.2 |
-| word line low before the read latches open | 134.4 ps, ff_hot | 289.7 ps | 20.5 ps | 6.5 |
-| read-latch hold against dfxtp_1, smaller edge | 40.0 ps, ff_hot | 108.6 ps | 7.7 ps | 5.2 |
-| write word line low before new write data | 3237 ps, fs_hot | | | |
-| sleep off before precharge at wake | 3478 ps, fs_hot | | | |
+| precharge off before the word line rises | 105.1 ps, ff_hot | 75.0 ps | 4.9 ps | 21 |
+| word line low before precharge | 115.2 ps, ff_hot | 298.5 ps | 17.6 ps | 6.5 |
+| word line low before the read latches open | 108.4 ps, ff_hot | 289.1 ps | 20.3 ps | 5.3 |
+| read-latch hold against dfxtp_1, smaller edge | 40.1 ps, ff_hot | 108.7 ps | 7.7 ps | 5.2 |
+| write word line low before new write data | 3211 ps, fs_hot | | | |
+| sleep off before precharge at wake | 3451 ps, fs_hot | | | |
 
 The read-latch hold race is now timed on both address edges at 10% and 90%, and the falling edge decides
 it: rlat_b, one inverter after rlat, must shut the PMOS side before the falling address arrives. Its
-ff_hot margin of 40 ps, 5.2 tt sigmas, is the figure to watch (129.8 ps on the rising edge, and 239.6 ps by
+ff_hot margin of 40 ps, 5.2 tt sigmas, is the figure to watch (129.9 ps on the rising edge, and 239.6 ps by
 the earlier measure at half supply on the rising edge only). The 30 samples cover about two sigmas.
 
 ### Schematic and extracted column
@@ -196,7 +199,7 @@ holds the column's own droop row on the column rig.
 | Figure | Value | Run |
 |---|---|---|
 | Column outline | 3.22 x 38.71 um (entry 3.76 um, each head 4.315 um) | layout/mobra_column.py |
-| mobra_column.area_um2 | 124.65 (goal 120, open on signoff/pending) | signoff run signoff/column.toml on af7fb3d |
+| mobra_column.area_um2 | 124.65 (goal 120, open on signoff/pending) | signoff run signoff/column.toml on af7fb3d, and the clean-clone CI run of 7bd7121 |
 | mobra_column.wiring_fF | 100.6 | as above |
 | lbl0, lbl1 wire | 13.8 fF, 13.9 fF (estimate 6 fF) | as above |
 | wbl, wblb wire | 9.2 fF each (estimate 12 fF for two columns and the driver) | as above |
@@ -422,6 +425,13 @@ CPU-minutes between the two runs is this machine's speed. The benches whose deck
 leakage and droop) came down by 18.2 CPU-minutes, and the others, the model included, by 16.9. The figures of the
 two runs are the same except where the levers moved them: droop_mv 64.3 to 64.7 mV, parked leakage 0.1930
 to 0.1909 uA (the read that now sets the output latches) and power 1.7254 to 1.7193 mW.
+
+The redrawn column with both heads adds no device to any deck. The clean-clone `.ci/run` of b933621 (both
+heads, mirrored entries) pinned to two cores took 188.4 CPU-minutes and 95.3 minutes, with SIGNOFF PASS for
+the macro and SIGNOFF OPEN for the column (its area goal), while a second clean-clone run and the crossings
+shared the other six cores: its checkerboard at tt took 1,257 s for 9,213 time points, against 1,137 s for
+9,313 in the run of 4b31354. The clean-clone `.ci/run` of 7bd7121 on six cores took 182.7 CPU-minutes and
+62.6 minutes with the same verdicts.
 
 The architecture's 200 CPU-minutes and 100 minutes of wall time on two cores are met by the runs of
 45a68a7, 432afdd and 4b31354, and missed by 1.2 CPU-minutes and 2.3 wall minutes by that of 2f12e7f. The
