@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification and the
 plan. They worked concrete cases through it and reported the faults below, each with its failing
 case. A second reading of the plan added C1 to C4, and a review of the first landing and of the plan of the
-later work added V1 to V11. Of the cases from the review of the third landing and of the revised plan, V12 to V19, V30 to V33 are built and in the table, and the others are not built yet. A review of the cost of a run on a 2-core machine added V35. The last
+later work added V1 to V11. Of the cases from the review of the third landing and of the revised plan, V12 to V19, V30 to V33 are built and in the table, and the others are not built yet. A review of the cost of a run on a 2-core machine added V35. A reading of the documents against the sequencer and the droop deck added V36. The last
 column names the bench or test that covers the case in this project. Figures come from the runs named with the results in the project overview.
 
 .. list-table::
@@ -287,3 +287,9 @@ column names the bench or test that covers the case in this project. Figures com
        bit-line heads of V12, took 165.9 CPU-minutes and 84.0 minutes with SIGNOFF PASS for both
        configurations. Those of 432afdd and 45a68a7 (the same decks) took 178.1 and 153.9 CPU-minutes. 160 is
        met by 45a68a7 only, and simulation_time stays on signoff/pending.
+   * - V36
+     - Reset without a running clock leaves hold and sleep unknown, and the droop rows were put down to
+       shared charge.
+     - misleads a user
+     - The datasheet states the two-edge reset rule and what the droop rows hold.
+     - documents only, no bench

@@ -81,6 +81,11 @@ every row with its margin and source, written from the same run's reports by `py
 | Sequencer setup and hold slack, slow and fast, 5% derate | 0 ns or more | 0.940 and 0.277 ns | routed | sequencer_flow |
 | Sequencer routing violations | 0 | 0 | routed | sequencer_flow |
 
+The three droop rows (droop_robust, droop_robust_mismatch and column_droop_robust) are the larger of the
+line's fall from its level as its word line passes 10% and its drop below the rail. In the early case the
+line still lies above the rail after precharge turns off, so the figure is mostly its return to the rail
+through the keeper. line_overshoot holds that rise.
+
 With both heads drawn, the whole macro reads 2% slower than the critical slice at ss and -40 C: 1.519 ns
 (worst checkerboard read) against 1.490 ns. The checkerboard prints the slice's five stages at its own read
 of entry 9 on port 0, and the word line and the bit line account for the gap. The rig's word-line loads
@@ -153,8 +158,8 @@ the extracted column (read_access with `--at temp=27`, droop with `--samples 0`)
   (an entry is 5.76 um high). At tt the bit-line stage went from 105.8 to 135.7 ps and the merge, which
   sees the slower edge, from 145.1 to 176.9 ps. Every figure stays far inside its limit.
 - Droop fell because the deck of that time measured the wrong event: the 1.5 mV was the dip as precharge
-  began to turn off, before the word line moved (doc/failures.md). The droop deck now measures the charge
-  shared with the selected stack (Results).
+  began to turn off, before the word line moved (doc/failures.md). The droop deck now measures each drop
+  from the line's level as its word line passes 10% and from the rail (Results).
 - The precharge-off race lost 24 ps. The word lines now carry the wire extracted in the 16 columns that
   they cross in place of the 16 fF estimate, so they most likely rise earlier. The word-line edge was not
   measured on its own in these runs.
@@ -621,7 +626,8 @@ through the same cell netlists as the other benches, the drawn column included.
   125 C, with the currents of bench/model/currents.sp measured at the same points and at the corner.
   Robust mode changes only the keeper current of the bit-line term.
 - Droop is seven unselected stacks' leakage against the keeper's conductance over the evaluate time. It
-  leaves out charge sharing and coupling, which the droop bench includes.
+  leaves out the rise when precharge turns off and the line's return from it, which set the droop bench's
+  figure, so it reads far below the bench.
 - Parked and precharged-idle leakage are the off width of each device size in a table of the parked state
   times that size's off current. The kit's models are binned by width, so each size is measured.
 - The bench then runs bench/read_access.sp on the critical slice at the corner and prints
@@ -639,8 +645,7 @@ The figures are from the records run of 619c24d (`make records`), which runs the
 corner. At ff_hot the model's parked leakage of 0.22 uA stands against the leakage bench's 0.19 uA, and its
 idle of 63.6 uA against the bench's 63 uA (0.186 uA times 340), where the merge NAND's low-threshold
 pull-ups carry almost all of it. Its droop of 0.12 mV is leakage alone, against the droop bench's 64 mV in the clean-clone
-CI run of 2f12e7f, which takes the charge shared with the selected stack from the line's level as its word
-line rises. Rows of our own hold the model's access at ss to 3.0 and 4.5 ns, its
+CI run of 2f12e7f. Rows of our own hold the model's access at ss to 3.0 and 4.5 ns, its
 droop at ff_hot to 150 mV and its parked leakage there to 5 uA, so that a fault which moves model and
 transistors together still fails a row. The planted fault evaluate_buffer_minimum gives the final
 evaluate-clock inverter the sizes of a pin buffer; on a patched copy the model read 3.65 ns at ss (slice

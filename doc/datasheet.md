@@ -26,7 +26,8 @@ The sequencer sits beside the macro on the same clk and has these pins.
 
 | Pin | Dir | Function |
 |---|---|---|
-| clk, rst_n | in | system clock, reset asserted low; rst_n must be released from a flip-flop on clk |
+| clk | in | system clock, the macro's clk |
+| rst_n | in | reset, asserted low; clk must give two rising edges while rst_n is low, and rst_n is released from a flip-flop on clk |
 | park | in | 1 requests standby |
 | re0_in, re1_in, we_in | in | the pipeline's enables |
 | hold, sleep | out | to the macro, from flip-flops on the rising edge of clk |
@@ -141,18 +142,25 @@ Figures of the clean-clone .ci/run of 7bd7121 on six cores; verdicts PASS (macro
 
 <!-- end of rows -->
 
+droop_robust, droop_robust_mismatch and column_droop_robust are the larger of the line's fall from its
+level as its word line passes 10% and its drop below the rail. In the early case the line still lies above
+the rail after precharge turns off, so the figure is mostly its return to the rail through the keeper.
+line_overshoot holds that rise. The late case, whose word line rises once the line has settled at the rail,
+holds the charge shared with the selected stack and the leakage, and the droop deck prints it on its own
+(droop_robust_late_line_mv, droop_fast_late_line_mv).
+
 ## Model
 
 The model (mobra/model.py) gives read access as the sum of five stage delays, each two terms of a supply
-over a device current: the clock chain and word line (NMOS and hvt PMOS drive), the local bit line (half
-the supply over the read stack's current less the keeper's, plus its overlap with the word line), the merge
-NAND (low-threshold PMOS) and the output driver. The weights are fitted at each corner from column-rig reads
-at 1.62 and 1.98 V and -40 and 125 C, with device and block currents measured at the same points. Droop is
-the leakage of seven unselected stacks against the keeper's conductance over the evaluate time. It leaves
-out the charge shared with the selected stack, which the droop bench measures, so it reads far below the
-bench. Parked and idle leakage are the off width of each device size in a table of the parked state times
-its measured off current. The table counts a series stack as one device and a data-dependent state as half
-of each side, so it errs high.
+over a device current: the clock chain and word line (NMOS and hvt PMOS drive), the local bit line (half the
+supply over the read stack's current less the keeper's, plus its overlap with the word line), the merge NAND
+(low-threshold PMOS) and the output driver. The weights are fitted at each corner from column-rig reads at
+1.62 and 1.98 V and -40 and 125 C, with device and block currents measured at the same points. Droop is the
+leakage of seven unselected stacks against the keeper's conductance over the evaluate time. It leaves out
+the rise when precharge turns off and the line's return from it, which set the droop bench's figure, so it
+reads far below the bench. Parked and idle leakage are the off width of each device size in a table of the
+parked state times its measured off current. The table counts a series stack as one device and a
+data-dependent state as half of each side, so it errs high.
 
 ![Read access against supply at ss](access_vs_supply.png)
 
@@ -186,5 +194,6 @@ takes 322 um2 of cells in a 50 x 50 um die.
 
 The macro has no feedback amplifier and no self-biased block, so it has no stability or start-up figure.
 Its clocking is static CMOS and dynamic logic driven from the user's clock, and its only bias is the
-static robust pin. Power-up state is not specified: cells and latches start random, and the sequencer's
-reset parks the macro.
+static robust pin. Power-up state is not specified: cells and latches start random. The sequencer's reset
+parks the macro at the second rising edge of clk in reset. With clk stopped the reset does not park it:
+hold and sleep stay unknown, and a high sleep with clk low holds precharge on against the sleep devices.
