@@ -75,7 +75,7 @@ Bselected_lo selected_lo 0 V=v(xdut.xslice.lbl0_lo)+{vdd}*(1-min(1,max(0,(v(xdut
 * charges from below 0 V within a few hundred ps of its word line, and at ss a 1 ns bound read 12.5 mV of
 * droop where 20 ps read 18.5 mV and 10 ps 18.6 mV (Design failures, Droop under-read with a 1 ns step bound).
 * On this deck 50 ps reads droop_mv and droop_fast_mv within 0.7% of 20 ps at ff_hot and ss in half the
-* time points, and 100 ps moved droop_fast_mv at ss by 2.7% (README, Simulation time).
+* time points, and 100 ps moved droop_fast_mv at ss by 2.7% (MOBRA simulation time).
 .tran 20p {t_stop} 0 50p
 
 * Device bypass is off here: it skips the devices of the slowly moving lines, and moved the smaller drops

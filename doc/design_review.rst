@@ -104,7 +104,7 @@ column names the bench or test that covers the case in this project. Figures com
        so the whole-macro decks lose about 1,300 flip-flop devices. A 1 ns step bound, fewer idle cycles,
        the same-edge, zero-among-ones and wake cases on the critical slice, droop on a column rig.
      - .ci/run prints its CPU and wall minutes and the cost of every ngspice run by bench
-       (python3 -m mobra.runtimes); the simulation-time table in the project overview
+       (python3 -m mobra.runtimes); the table by bench in MOBRA simulation time
    * - V2
      - read_access, droop and the races are judged on rigs whose other slices are capacitors, and nothing
        compared a rig with the whole macro.
@@ -112,7 +112,7 @@ column names the bench or test that covers the case in this project. Figures com
      - The checkerboard prints the whole macro's fast-mode read access, clk pin to the last rd bit, at
        every corner, held by a row of our own to 3.0 ns.
      - checkerboard (t_access_fast_ns, row checkerboard_access_fast); the slice and the whole macro are
-       compared in the project overview
+       compared in MOBRA read path results
    * - V3
      - The races had no mismatch run, and read-latch hold is fastest at ff, -40 C, 1.98 V, which no corner
        has.
@@ -151,7 +151,7 @@ column names the bench or test that covers the case in this project. Figures com
      - a target that cannot be met
      - A budget by bench (checkerboard 15 CPU-minutes a corner, read_access 1.2 a run, droop 0.8 a run),
        met by the levers of V1.
-     - the simulation-time table in the project overview
+     - the table by bench in MOBRA simulation time
    * - V9
      - The budget covered one configuration and a sum of logs, which misses command benches and fault
        copies.
@@ -170,7 +170,7 @@ column names the bench or test that covers the case in this project. Figures com
      - Once the column is extracted, a patch to the cell or bit-line head reaches no simulated netlist.
      - circuit faults go uncaught
      - Every bench simulates the column extracted from its layout, and the other blocks from their
-       schematics (the table in the project overview). The planted circuit fault is in the clock generator,
+       schematics (MOBRA drawn column, Netlists simulated). The planted circuit fault is in the clock generator,
        which stays schematic in every bench, and the planted layout fault is a patch to the layout script.
      - faults sleep_from_robust (signoff/mobra.toml, droop_robust) and port1_gate_on_rwl0
        (signoff/column.toml, lvs), both caught in the clean-clone CI run of 9b600c8
@@ -237,8 +237,8 @@ column names the bench or test that covers the case in this project. Figures com
      - read and droop margins on paper
      - vdd and vss are strapped on met3 over the column, with via2 to the met2 supply tracks in every entry.
        By hand the vss strap is 1.6 ohm along the column, and both ports reading in one column raise vss by
-       1.1 mV at entry 0 (README, Drawn column).
-     - README, Drawn column; DRC and LVS of the strapped column in the same run
+       1.1 mV at entry 0 (MOBRA drawn column).
+     - MOBRA drawn column; DRC and LVS of the strapped column in the same run
    * - V30
      - Crossings were run on the schematic before the column was drawn, and the whole macro's read access
        was printed only at -40 C.
@@ -282,7 +282,7 @@ column names the bench or test that covers the case in this project. Figures com
        dfxtp_1, the other inputs come through buf_1, with the nine flip-flops' clock pins kept on clk as
        16.1 fF. Power, leakage and wake start from an array preloaded by initial conditions in place of
        their fill writes, and the droop deck's step bound is 50 ps. Each lever's before-and-after runs are in
-       the project overview (Simulation time).
+       MOBRA simulation time.
      - .ci/run's ci cpu line and runtimes table, pinned to two cores: the clean-clone run of 4b31354, with the
        bit-line heads of V12, took 165.9 CPU-minutes and 84.0 minutes with SIGNOFF PASS for both
        configurations. Those of 432afdd and 45a68a7 (the same decks) took 178.1 and 153.9 CPU-minutes. 160 is

@@ -204,7 +204,7 @@ Cload_park park vss 164f $ 40 fF of wire and 31 hold-delay stages at L 0.35
 * MET4 LINES OVER THE LOWER COLUMN
 * The floorplan runs rd0, rd1 and wd on met4 over the full height of the lower column, above its met3
 * straps. Their places in the strip are not drawn yet, so each capacitor takes its line over the strap gap
-* beside that local bit line, the worst place found by extraction (README, Drawn column). A line can lie
+* beside that local bit line, the worst place found by extraction (MOBRA drawn column). A line can lie
 * beside one gap only, so the six together overstate the coupling.
 * The rig has no write-data latch, so the wd pin stands for the latched line that crosses the column.
 * ngspice names a node of the slice xslice.NAME inside this subcircuit, so these capacitors reach the
