@@ -45,6 +45,13 @@ shared the other six cores: its checkerboard at tt took 1,257 s for 9,213 time p
 9,313 in the run of 4b31354. The clean-clone `.ci/run` of 7bd7121 on six cores took 182.7 CPU-minutes and
 62.6 minutes with the same verdicts.
 
+The decks of 7bd7121 ran twice more, unchanged, in the clean-clone `.ci/run`s of c57e285 and d67372c on all
+eight cores, about 90 minutes apart with nothing else of ours running. Both simulated the same time points
+(the checkerboard at tt 9,219) and gave the same figures, but took 177.0 and 219.9 CPU-minutes (38.2 and
+46.7 minutes of wall time): the checkerboard at tt 1,093 against 1,398 s, pattern 216 against 411 s and all
+ngspice runs 160.6 against 202.1 minutes. The second run is over the architecture's 200 CPU-minutes on this
+machine's speed alone.
+
 The architecture's 200 CPU-minutes and 100 minutes of wall time on two cores are met by the runs of
 45a68a7, 432afdd and 4b31354, and missed by 1.2 CPU-minutes and 2.3 wall minutes by that of 2f12e7f. The
 160 that leaves room for the repairs of the read path, the column and the model (design review, case V35)
