@@ -48,8 +48,11 @@ pattern: all
 	cat build/signoff/pattern/spec/pattern/tt/post.log
 
 # TESTS
+# mobra.implants checks the kit's implant enclosure and spacing rules, which the KLayout deck that signoff runs
+# does not hold, on both drawn cells.
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m mobra.implants mobra_column=$(LAYOUT) mobra_column_pair=$(PAIR_LAYOUT)
 	$(SIGNOFF) run signoff/column.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 

@@ -28,6 +28,7 @@ DIFF, TAP, NWELL, POLY = (65, 20), (65, 44), (64, 20), (66, 20)
 LICON, LI, MCON, MET1, VIA, MET2 = (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
 VIA2, MET3 = (69, 44), (70, 20)
 NSDM, PSDM, NPC, HVTP, LVTN = (93, 44), (94, 20), (95, 20), (78, 44), (125, 44)
+TAP_IMPLANT = 0.13  # past each tap edge, since the opposite implant that meets it must clear the tap by 0.13
 MET1_LABEL, MET2_LABEL, BOUNDARY = (68, 5), (69, 5), (235, 4)
 
 WIDTH, ENTRIES = 3.22, 8
@@ -51,6 +52,10 @@ def cbox(cell, layer, x1, y1, x2, y2):
 
 def region(x1, y1, x2, y2):
     return db.Region(db.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
+
+
+def implant_around(x1, y1, x2, y2):
+    return region(x1 - TAP_IMPLANT, y1 - TAP_IMPLANT, x2 + TAP_IMPLANT, y2 + TAP_IMPLANT)
 
 
 def square(cell, layer, x, y, size):
@@ -264,15 +269,17 @@ def draw_head():
     # wells, taps and implants
     box(cell, NWELL, 0, 0, WIDTH, p_top + 0.20)
     tap_n = (0.94, K_TOP + 0.27, 1.13, p_bottom - 0.27)
-    n_tap_implant = region(tap_n[0] - 0.125, tap_n[1] - 0.125, tap_n[2] + 0.125, tap_n[3] + 0.125)
+    n_tap_implant = implant_around(*tap_n)
     p_plus = region(0, 0, WIDTH, p_top + 0.29) - n_tap_implant
     cell.shapes(layout.layer(*PSDM)).insert(p_plus)  # p+ source and drain of the six PMOS, less the n tap
     cell.shapes(layout.layer(*NSDM)).insert(n_tap_implant)
     p_tap_y = n_top + 0.475
-    n_plus = region(0, p_top + 0.29, WIDTH, HEAD_HEIGHT) - region(2.05, n_top + 0.145, 2.55, HEAD_HEIGHT)
+    tap_p = (2.175, p_tap_y - 0.205, 2.425, p_tap_y + 0.205)
+    p_tap_implant = region(tap_p[0] - TAP_IMPLANT, tap_p[1] - TAP_IMPLANT, tap_p[2] + TAP_IMPLANT, HEAD_HEIGHT)
+    n_plus = region(0, p_top + 0.29, WIDTH, HEAD_HEIGHT) - p_tap_implant
     cell.shapes(layout.layer(*NSDM)).insert(n_plus)  # n+ source and drain of the four NMOS
-    box(cell, PSDM, 2.05, n_top + 0.145, 2.55, HEAD_HEIGHT)  # p+ for the substrate tap
-    box(cell, TAP, 2.175, p_tap_y - 0.205, 2.425, p_tap_y + 0.205)
+    cell.shapes(layout.layer(*PSDM)).insert(p_tap_implant)  # p+ for the substrate tap, out to the outer edge
+    box(cell, TAP, *tap_p)
 
     # keeper legs: lbl | keep_a | vdd | keep_b | lbl
     box(cell, DIFF, 0.185, K_BOTTOM, 3.035, K_TOP)
@@ -406,7 +413,7 @@ def draw_column():
     for y in (2 * HEIGHT, 4 * HEIGHT, 6 * HEIGHT):
         cbox(top, TAP, -0.30, y - 0.145, 0.30, y + 0.145)
         csquare(top, LICON, 0, y, 0.17)
-        tap_implant = region(XC - 0.425, y - 0.27, XC + 0.425, y + 0.27)
+        tap_implant = implant_around(XC - 0.30, y - 0.145, XC + 0.30, y + 0.145)
         psdm += tap_implant
         nsdm -= tap_implant
 
@@ -415,7 +422,7 @@ def draw_column():
     for y in [(2 * k + 1) * HEIGHT for k in range(ENTRIES // 2)]:
         cbox(top, TAP, -0.30, y - 0.085, 0.30, y + 0.085)
         csquare(top, LICON, 0, y, 0.17)
-        tap_implant = region(XC - 0.425, y - 0.19, XC + 0.425, y + 0.19)
+        tap_implant = implant_around(XC - 0.30, y - 0.085, XC + 0.30, y + 0.085)
         nsdm += tap_implant
         psdm -= tap_implant
 

@@ -33,7 +33,7 @@ discharges every local bit line, so the low-threshold stacks have no voltage acr
 | Command | What it does |
 |---|---|
 | `make pattern` | Builds the stimulus, the sequencer netlist and the column's layout, then simulates the short pattern at typical and prints each read with the word written to that entry, the word read and the bits counted. |
-| `make test` | Runs the Python tests, then `signoff run signoff/column.toml` (DRC, LVS and extraction of the drawn column and of an abutted pair, and the column's droop) and `signoff run signoff/mobra.toml` over every bench and corner, with as many jobs as the cores and the memory allow. |
+| `make test` | Runs the Python tests and the implant rules of the drawn cells (mobra/implants.py), then `signoff run signoff/column.toml` (DRC, LVS and extraction of the drawn column and of an abutted pair, and the column's droop) and `signoff run signoff/mobra.toml` over every bench and corner, with as many jobs as the cores and the memory allow. |
 | `make crossings` | Outside CI: runs pattern, read_access, droop and wake once at each crossing of the specification's ranges, and the checkerboard at ss, 125 C and 1.62 V, then writes doc/crossings.md. |
 | `make records` | Outside CI: runs the model at every corner with its block currents over the whole range, and the critical slice at ss at three supplies and both temperature ends, then writes doc/model_records.md and the datasheet's plots. |
 
@@ -101,6 +101,9 @@ Each stands on signoff/pending with its reason, attempts and best figure, and .c
   repairs. The same decks and time points took 177.0 CPU-minutes in the clean-clone run of c57e285 and
   219.9 in that of d67372c (both on eight cores), over the architecture's 200. The checkerboard and the
   three single runs stay over their part budgets (MOBRA simulation time).
+- implant_rules: the KLayout deck that signoff runs holds no rule on the enclosure of diff and tap by nsdm
+  and psdm or on their spacing to the other type. mobra/implants.py checks those rules on the column and the
+  pair in `make test` (MOBRA drawn column).
 - The design review cases V20 to V29 and V34 are not built yet (Design review).
 
 ## Notes

@@ -12,7 +12,10 @@ image left to right, lies above it, so both local bit lines end at their own hea
 column. The bit lines run on met2 in the order wbl, vdd, lbl0, vss, lbl1, vdd, wblb, so each local bit line
 has a supply track on both sides, and the word lines cross on met1. `signoff run signoff/column.toml` checks
 it with the kit's KLayout deck and Magic's full rules, extracts it with Magic, compares it with netgen, and
-holds the column's own droop row on the column rig.
+holds the column's own droop row on the column rig. That deck holds the width and spacing of nsdm and psdm but
+not their enclosure of diff and tap or their spacing to diff and tap of the other type, so `make test` also
+runs mobra/implants.py on the column and the pair (n/psd.5a, 5b, 7 and 9). Every tap's implant runs 0.13 um
+past the tap.
 
 | Figure | Value | Run |
 |---|---|---|

@@ -306,3 +306,11 @@ crossed the precharge gate and the line's coupling to pch_b went from 0.15 to 0.
 higher above the supply as the word line rose, and droop_mv at ff_hot went from 67.9 to 78.9 mV, while the
 drop from the rail did not change. The step was not kept, and the column stays at 124.65 um2.
 
+## Tap implants short of the kit's rules (drawn column)
+
+The nsdm of each n tap between two pull-up rows ended 0.105 um past the tap's top and bottom edges, against
+0.125 um (nsd.5b), and every tap's implant ended 0.125 um past it where the other implant began, against the
+0.13 um that an implant must keep from a tap of the other type (nsd.7, psd.7). Neither the KLayout deck that
+signoff runs nor Magic's full rules reported them. Every tap's implant now runs 0.13 um past the tap, and
+mobra/implants.py checks these rules on the column and the pair in `make test`. The extracted column did not
+change.
