@@ -245,7 +245,7 @@ column names the bench or test that covers the case in this project. Figures com
      - corners closed on an old netlist
      - make crossings runs each block's shortest bench on the netlists that CI simulates, with the extracted
        column, and the whole macro's checkerboard at ss, 125 C and 1.62 V.
-     - doc/crossings.md, from the run of c2952b4
+     - doc/crossings.md, from the run of f7465c3
    * - V31
      - The droop figure measured the dip as precharge turned off, before the word line moved.
      - a margin that is not what it says

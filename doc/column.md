@@ -139,8 +139,9 @@ so a per-bit net that reaches the edge of the column shorts the two columns and 
 planted fault keep_a_full_width draws such a net, a met1 strap on keep_a across the full width, which the
 column alone passes.
 
-The crossings in doc/crossings.md were run on c2952b4, whose drawn column is that of 7bd7121, on the
-netlists that CI simulates, and every row that they judged was met. At ss, 125 C and 1.62 V the whole
+The crossings in doc/crossings.md were run on f7465c3, whose drawn column differs from that of 7bd7121
+only in its tap implants and extracts to the same netlist, on the netlists that CI simulates, and every
+row that they judged was met. At ss, 125 C and 1.62 V the whole
 macro's checkerboard read 1.484 ns in fast mode and 1.488 ns in robust mode, against the critical slice's
 1.466 and 1.483 ns at the same point.
 
