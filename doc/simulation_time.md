@@ -52,6 +52,13 @@ eight cores, about 90 minutes apart with nothing else of ours running. Both simu
 ngspice runs 160.6 against 202.1 minutes. The second run is over the architecture's 200 CPU-minutes on this
 machine's speed alone.
 
+The clean-clone `.ci/run` of 04ee41f, whose drawn column differs from that of 7bd7121 only in its tap
+implants and extracts to the same netlist, ran the same decks and time points on eight cores and gave the
+same figures and verdicts. It took 306.7 CPU-minutes and 66.8 minutes of wall time, with the checkerboard at
+tt 1,907 s and all ngspice runs 275.5 minutes. Pattern at tt, run alone on the idle machine right after it,
+took 380 s for its 1,487 time points, against 216 s inside the run of c57e285, so the machine ran about 1.75
+times slower than on that run.
+
 The architecture's 200 CPU-minutes and 100 minutes of wall time on two cores are met by the runs of
 45a68a7, 432afdd and 4b31354, and missed by 1.2 CPU-minutes and 2.3 wall minutes by that of 2f12e7f. The
 160 that leaves room for the repairs of the read path, the column and the model (design review, case V35)
