@@ -55,12 +55,12 @@ def violations(found):
         rules[f"{prefix}.5b"] = implant.enclosing_check(typed["tap"][side], ENCLOSURE_NM)
         rules[f"{prefix}.7"] = implant.separation_check(opposite, SPACING_NM)
     rules["n/psd.9"] = typed["diff untyped"] + typed["tap untyped"]
-    return {rule: places(found) for rule, found in rules.items() if not found.is_empty()}
+    return {rule: places(flagged) for rule, flagged in rules.items() if not flagged.is_empty()}
 
 
-def places(found):
+def places(flagged):
     centres = {(round(item.bbox().center().x / 1000, 3), round(item.bbox().center().y / 1000, 3))
-               for item in found.each()}
+               for item in flagged.each()}
     return sorted(centres)
 
 
