@@ -52,8 +52,8 @@ for signoff/column.toml, where the column's area goal alone stays open on signof
 planted faults caught. Every transistor bench simulated the column extracted from its layout in all 32
 places and every other block from its schematic (MOBRA drawn column, Netlists simulated). The worst corner
 is named for each figure. doc/datasheet.md holds every row with its margin and source, written from the same
-run's reports by `python3 -m mobra.datasheet`. The clean-clone runs of d67372c and 04ee41f on eight cores
-gave the same figure in every row, with the same verdicts.
+run's reports by `python3 -m mobra.datasheet`. The clean-clone runs of d67372c, 04ee41f and cbe1f49 on
+eight cores gave the same figure in every row, with the same verdicts.
 
 | Figure | Limit | Result | Where | Bench |
 |---|---|---|---|---|
@@ -99,8 +99,8 @@ Each stands on signoff/pending with its reason, attempts and best figure, and .c
 - simulation_time, simulation_time_checkerboard and simulation_time_singles: the clean-clone runs of
   4b31354 and b933621 on two cores took 165.9 and 188.4 CPU-minutes, over the 160 that leaves room for the
   repairs. The same decks and time points took 177.0 CPU-minutes in the clean-clone run of c57e285 and
-  219.9 and 306.7 in those of d67372c and 04ee41f (all on eight cores), the last two over the architecture's
-  200 on this machine's speed. The checkerboard and the three single runs stay over their part budgets
+  219.9, 306.7 and 290.7 in those of d67372c, 04ee41f and cbe1f49 (all on eight cores), the last three over
+  the architecture's 200 on this machine's speed. The checkerboard and the three single runs stay over their part budgets
   (MOBRA simulation time).
 - implant_rules: the KLayout deck that signoff runs holds no rule on the enclosure of diff and tap by nsdm
   and psdm or on their spacing to the other type. mobra/implants.py checks those rules on the column and the

@@ -57,7 +57,8 @@ implants and extracts to the same netlist, ran the same decks and time points on
 same figures and verdicts. It took 306.7 CPU-minutes and 66.8 minutes of wall time, with the checkerboard at
 tt 1,907 s and all ngspice runs 275.5 minutes. Pattern at tt, run alone on the idle machine right after it,
 took 380 s for its 1,487 time points, against 216 s inside the run of c57e285, so the machine ran about 1.75
-times slower than on that run.
+times slower than on that run. The clean-clone `.ci/run` of cbe1f49, on the same decks, took 290.7
+CPU-minutes and 61.8 minutes, with the checkerboard at tt 1,879 s and the same figures and verdicts.
 
 The architecture's 200 CPU-minutes and 100 minutes of wall time on two cores are met by the runs of
 45a68a7, 432afdd and 4b31354, and missed by 1.2 CPU-minutes and 2.3 wall minutes by that of 2f12e7f. The
